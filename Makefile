@@ -1,10 +1,11 @@
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bq_bias bq_clkgen bq_ota bq_cmfb bq_swsplit bq_swsingle
-SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
-NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/bluquad.toml
+FILTER_BENCHES := tones hd3 settle offset power
+BLOCK_BENCHES := clocks startup ota_window loop noise
 
-.PHONY: netlist typ test
+.PHONY: netlist typ corners mc test layout drc lvs pex compare model datasheet
 
 netlist: $(NETLISTS)
 
@@ -13,4 +14,23 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem build/home/.xschem
 	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
-	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+typ: netlist
+	@for bench in $(FILTER_BENCHES) $(BLOCK_BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+corners: netlist
+	@for corner in tt ss_cold ff_hot; do for bench in $(FILTER_BENCHES) $(BLOCK_BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done
+
+mc: netlist
+	signoff sim $(CONFIG) offset --corner tt --samples 30
+
+test: netlist
+	tclsh tests/all.tcl
+	signoff lock
+	signoff run $(CONFIG)
+
+layout drc lvs pex compare model datasheet:
+	@echo "make $@: not built yet, see signoff/pending"; exit 1

@@ -4,8 +4,7 @@ vsupd supd 0 {vdd}
 rsupa supa vdda 1
 rsupd supd vddd 1
 
-* 16 MHz clock, high for phase 1, 200 ps edges through 100 ohm
-vclk clks 0 pulse(0 {vdd} 10n 200p 200p 31.05n 62.5n)
+* clock and reset through 100 ohm, the clock source (clks) is the deck's own
 rclk clks clk 100
 vrst rsts 0 pwl(0 0 {trst} 0 {trst+200p} {vdd})
 rrst rsts rst_n 100
@@ -27,10 +26,7 @@ cwoutp outp 0 50f
 cwoutn outn 0 50f
 
 * output sampler as an ADC would present it: 1 pF of MIM a side behind a transmission gate
-* it tracks from tconn after the clk rising edge until the clk falling edge, then resets to 0.9 V
-vps ps 0 pulse(0 {vdd} {10n+tconn} 200p 200p {31.05n-tconn} 62.5n)
-vpsb psb 0 pulse({vdd} 0 {10n+tconn} 200p 200p {31.05n-tconn} 62.5n)
-vpr pr 0 pulse(0 {vdd} 43.5n 200p 200p 20n 62.5n)
+* it tracks on ps and psb and is reset to 0.9 V on pr, all three driven by the deck
 vadcref adcref 0 0.9
 xmsp outp ps csp 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmspb outp psb csp supa sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,15 +1,16 @@
 bluquad tones: 187.5 kHz and 1 MHz at half full scale each
 .param trst=1u tconn=4n gap1=1 gap0=1
-.param amp=0.2 f1=187.5k f2=1meg
+.param amp=0.4 f1=187.5k f2=1meg
 .include benches/filter_levels.spice
 .include benches/filter_fixture.spice
+.include benches/filter_clocks.spice
 
 * both tones land on whole bins of the 256-sample record
 vcmin cmin 0 0.9
-vtonep1 tonep cmin sin(0 {amp/2} {f1})
-vtonep2 sigp tonep sin(0 {amp/2} {f2})
-vtonen1 tonen cmin sin(0 {-amp/2} {f1})
-vtonen2 sign tonen sin(0 {-amp/2} {f2})
+vtonep1 tonep cmin sin(0 {amp/4} {f1})
+vtonep2 sigp tonep sin(0 {amp/4} {f2})
+vtonen1 tonen cmin sin(0 {-amp/4} {f1})
+vtonen2 sign tonen sin(0 {-amp/4} {f2})
 .save v(inp) v(inn) v(outp) v(outn)
 
 * first sample at a clk falling edge 4 us after reset

@@ -1,0 +1,268 @@
+clock generator phases, gaps and reset at four gap codes
+
+* sources
+vclk clksrc 0 pulse(0 {vdd} 5n 0.2n 0.2n 31.05n 62.5n)
+rclk clksrc clk 100
+vrst rstsrc 0 pwl(0 0 110n 0 110.2n {vdd})
+rrst rstsrc rst_n 100
+vdd vdd 0 {vdd}
+
+* bq_bias stand-in: bench-only 10 uA into the vbclk diode, until xschem/bq_bias.sch netlists
+ibclk vdd vbclk 10u
+xbd vbclk vbclk 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+
+* one generator per gap code, gap1 first
+vs00 s00 0 {vdd}
+rs00 s00 vddd00 1
+x00 vddd00 0 clk rst_n 0 0 vbclk p1_00 p1b_00 p1w_00 p1n_00 p2_00 p2b_00 p2e_00 rst_00 rstb_00 bq_clkgen
+vs01 s01 0 {vdd}
+rs01 s01 vddd01 1
+x01 vddd01 0 clk rst_n 0 vdd vbclk p1_01 p1b_01 p1w_01 p1n_01 p2_01 p2b_01 p2e_01 rst_01 rstb_01 bq_clkgen
+vs10 s10 0 {vdd}
+rs10 s10 vddd10 1
+x10 vddd10 0 clk rst_n vdd 0 vbclk p1_10 p1b_10 p1w_10 p1n_10 p2_10 p2b_10 p2e_10 rst_10 rstb_10 bq_clkgen
+vs11 s11 0 {vdd}
+rs11 s11 vddd11 1
+x11 vddd11 0 clk rst_n vdd vdd vbclk p1_11 p1b_11 p1w_11 p1n_11 p2_11 p2b_11 p2e_11 rst_11 rstb_11 bq_clkgen
+
+* switch gates and wiring, estimated
+cp1_00 p1_00 0 0.1p
+cp1b_00 p1b_00 0 0.15p
+cp1w_00 p1w_00 0 0.1p
+cp1n_00 p1n_00 0 0.05p
+cp2_00 p2_00 0 0.1p
+cp2b_00 p2b_00 0 0.15p
+cp2e_00 p2e_00 0 0.1p
+crst_00 rst_00 0 0.1p
+crstb_00 rstb_00 0 0.1p
+cp1_01 p1_01 0 0.1p
+cp1b_01 p1b_01 0 0.15p
+cp1w_01 p1w_01 0 0.1p
+cp1n_01 p1n_01 0 0.05p
+cp2_01 p2_01 0 0.1p
+cp2b_01 p2b_01 0 0.15p
+cp2e_01 p2e_01 0 0.1p
+crst_01 rst_01 0 0.1p
+crstb_01 rstb_01 0 0.1p
+cp1_10 p1_10 0 0.1p
+cp1b_10 p1b_10 0 0.15p
+cp1w_10 p1w_10 0 0.1p
+cp1n_10 p1n_10 0 0.05p
+cp2_10 p2_10 0 0.1p
+cp2b_10 p2b_10 0 0.15p
+cp2e_10 p2e_10 0 0.1p
+crst_10 rst_10 0 0.1p
+crstb_10 rstb_10 0 0.1p
+cp1_11 p1_11 0 0.1p
+cp1b_11 p1b_11 0 0.15p
+cp1w_11 p1w_11 0 0.1p
+cp1n_11 p1n_11 0 0.05p
+cp2_11 p2_11 0 0.1p
+cp2b_11 p2b_11 0 0.15p
+cp2e_11 p2e_11 0 0.1p
+crst_11 rst_11 0 0.1p
+crstb_11 rstb_11 0 0.1p
+
+.control
+set num_threads=1
+save clk rst_n s00
++ p1_00 p1b_00 p1w_00 p1n_00 p2_00 p2b_00 p2e_00 rst_00 rstb_00 i(vs00)
++ p1_01 p1b_01 p1w_01 p1n_01 p2_01 p2b_01 p2e_01 rst_01 rstb_01 i(vs01)
++ p1_10 p1b_10 p1w_10 p1n_10 p2_10 p2b_10 p2e_10 rst_10 rstb_10 i(vs10)
++ p1_11 p1b_11 p1w_11 p1n_11 p2_11 p2b_11 p2e_11 rst_11 rstb_11 i(vs11)
+tran 20p 455n
+
+* the last full period runs from the clk rise near 380 ns to the one near 442.5 ns
+* every edge time is cleared to zero before its measure, so one that finds nothing reads zero
+let vh = v(s00)[0] / 2
+let t0 = 375e-9
+let t1 = 430e-9
+let missing = 0
+
+let ckr0 = 0
+meas tran ckr0 when v(clk)=$&vh rise=1 td=$&t0
+let ckf = 0
+meas tran ckf when v(clk)=$&vh fall=1 td=$&t0
+let ckr1 = 0
+meas tran ckr1 when v(clk)=$&vh rise=1 td=$&t1
+let rstnr = 0
+meas tran rstnr when v(rst_n)=$&vh rise=1
+let ckrst = 0
+meas tran ckrst when v(clk)=$&vh rise=1 td=$&rstnr
+compose times values $&ckr0 $&ckf $&ckr1 $&rstnr $&ckrst
+if vecmin(times) <= 0
+  echo "error: a clk or rst_n edge was not found"
+  let missing = missing + 1
+end
+
+* running minima and maxima in ns, min(a, b) = (a + b - abs(a - b)) / 2
+let lag1 = 1e3
+let lag2 = 1e3
+let nonoverlap = 1e3
+let ph1 = 1e3
+let ph2 = 1e3
+let p2off = -1e3
+let p1on = -1e3
+let p1woff = -1e3
+let p2on = -1e3
+let idd = 0
+let rstok = 1
+
+foreach k 00 01 10 11
+
+  * phase 2 ends and phase 1 starts at the first edge
+  let p2ef0 = 0
+  meas tran p2ef0 when v(p2e_$k)=$&vh fall=1 td=$&t0
+  let p2f0 = 0
+  meas tran p2f0 when v(p2_$k)=$&vh fall=1 td=$&t0
+  let p2br0 = 0
+  meas tran p2br0 when v(p2b_$k)=$&vh rise=1 td=$&t0
+  let p1wr0 = 0
+  meas tran p1wr0 when v(p1w_$k)=$&vh rise=1 td=$&t0
+  let p1nr0 = 0
+  meas tran p1nr0 when v(p1n_$k)=$&vh rise=1 td=$&t0
+  let p1r0 = 0
+  meas tran p1r0 when v(p1_$k)=$&vh rise=1 td=$&t0
+  let p1bf0 = 0
+  meas tran p1bf0 when v(p1b_$k)=$&vh fall=1 td=$&t0
+
+  * phase 1 ends and phase 2 starts
+  let p1wf = 0
+  meas tran p1wf when v(p1w_$k)=$&vh fall=1 td=$&t0
+  let p1nf = 0
+  meas tran p1nf when v(p1n_$k)=$&vh fall=1 td=$&t0
+  let p1f = 0
+  meas tran p1f when v(p1_$k)=$&vh fall=1 td=$&t0
+  let p1br = 0
+  meas tran p1br when v(p1b_$k)=$&vh rise=1 td=$&t0
+  let p2er = 0
+  meas tran p2er when v(p2e_$k)=$&vh rise=1 td=$&t0
+  let p2r = 0
+  meas tran p2r when v(p2_$k)=$&vh rise=1 td=$&t0
+  let p2bf = 0
+  meas tran p2bf when v(p2b_$k)=$&vh fall=1 td=$&t0
+
+  * phase 2 ends and phase 1 starts at the second edge
+  let p2ef1 = 0
+  meas tran p2ef1 when v(p2e_$k)=$&vh fall=1 td=$&t1
+  let p2f1 = 0
+  meas tran p2f1 when v(p2_$k)=$&vh fall=1 td=$&t1
+  let p2br1 = 0
+  meas tran p2br1 when v(p2b_$k)=$&vh rise=1 td=$&t1
+  let p1wr1 = 0
+  meas tran p1wr1 when v(p1w_$k)=$&vh rise=1 td=$&t1
+  let p1nr1 = 0
+  meas tran p1nr1 when v(p1n_$k)=$&vh rise=1 td=$&t1
+  let p1r1 = 0
+  meas tran p1r1 when v(p1_$k)=$&vh rise=1 td=$&t1
+  let p1bf1 = 0
+  meas tran p1bf1 when v(p1b_$k)=$&vh fall=1 td=$&t1
+
+  * reset release
+  let rstf = 0
+  meas tran rstf when v(rst_$k)=$&vh fall=1
+  let rstbr = 0
+  meas tran rstbr when v(rstb_$k)=$&vh rise=1
+
+  let iavg = 0
+  meas tran iavg avg i(vs$k) from=$&ckr0 to=$&ckr1
+
+  compose times values $&p2ef0 $&p2f0 $&p2br0 $&p1wr0 $&p1nr0 $&p1r0 $&p1bf0 $&p1wf $&p1nf $&p1f $&p1br $&p2er $&p2r $&p2bf $&p2ef1 $&p2f1 $&p2br1 $&p1wr1 $&p1nr1 $&p1r1 $&p1bf1 $&rstf $&rstbr
+  if vecmin(times) <= 0 or iavg = 0
+    echo "error: a measure found nothing for code $k"
+    let missing = missing + 1
+  end
+
+  compose times values $&p1wr0 $&p1nr0 $&p1r0 $&p1bf0
+  let p1on0 = vecmax(times)
+  let p1first0 = vecmin(times)
+  compose times values $&p1wr1 $&p1nr1 $&p1r1 $&p1bf1
+  let p1on1 = vecmax(times)
+  let p1first1 = vecmin(times)
+  compose times values $&p1wf $&p1nf $&p1f $&p1br
+  let p1off = vecmin(times)
+  let p1last = vecmax(times)
+  compose times values $&p1f $&p1br
+  let p1top = vecmin(times)
+  compose times values $&p2er $&p2r $&p2bf
+  let p2on0 = vecmax(times)
+  let p2first = vecmin(times)
+  compose times values $&p2ef0 $&p2f0 $&p2br0
+  let p2last0 = vecmax(times)
+  compose times values $&p2f0 $&p2br0
+  let p2top0 = vecmin(times)
+  compose times values $&p2ef1 $&p2f1 $&p2br1
+  let p2off1 = vecmin(times)
+  let p2last1 = vecmax(times)
+  compose times values $&p2f1 $&p2br1
+  let p2top1 = vecmin(times)
+
+  let gap_$k = (p1nf - p1wf) * 1e9
+
+  let a = (p1top - p1nf) * 1e9
+  let lag1 = (lag1 + a - abs(lag1 - a)) / 2
+  let a = (p2top0 - p2ef0) * 1e9
+  let lag2 = (lag2 + a - abs(lag2 - a)) / 2
+  let a = (p2top1 - p2ef1) * 1e9
+  let lag2 = (lag2 + a - abs(lag2 - a)) / 2
+
+  let a = (p1first0 - p2last0) * 1e9
+  let nonoverlap = (nonoverlap + a - abs(nonoverlap - a)) / 2
+  let a = (p2first - p1last) * 1e9
+  let nonoverlap = (nonoverlap + a - abs(nonoverlap - a)) / 2
+  let a = (p1first1 - p2last1) * 1e9
+  let nonoverlap = (nonoverlap + a - abs(nonoverlap - a)) / 2
+
+  let a = (p1off - p1on0) * 1e9
+  let ph1 = (ph1 + a - abs(ph1 - a)) / 2
+  let a = (p2off1 - p2on0) * 1e9
+  let ph2 = (ph2 + a - abs(ph2 - a)) / 2
+
+  let a = (p2ef1 - ckr1) * 1e9
+  let p2off = (p2off + a + abs(p2off - a)) / 2
+  let a = (p1on1 - ckr1) * 1e9
+  let p1on = (p1on + a + abs(p1on - a)) / 2
+  let a = (p1wf - ckf) * 1e9
+  let p1woff = (p1woff + a + abs(p1woff - a)) / 2
+  let a = (p2er - ckf) * 1e9
+  let p2on = (p2on + a + abs(p2on - a)) / 2
+  let a = -iavg * 1e6
+  let idd = (idd + a + abs(idd - a)) / 2
+
+  * rst and rstb start asserted and release within 3 ns of the first clk rise after rst_n
+  if rstf < ckrst or rstf > ckrst + 3e-9 or rstbr < ckrst or rstbr > ckrst + 3e-9
+    let rstok = 0
+  end
+  if v(rst_$k)[0] < vh or v(rstb_$k)[0] > vh
+    let rstok = 0
+  end
+end
+
+let a = gap_01 - gap_00
+let b = gap_10 - gap_01
+let steps = (a + b - abs(a - b)) / 2
+let a = gap_11 - gap_10
+let steps = (steps + a - abs(steps - a)) / 2
+
+if missing > 0
+  echo "error: $&missing measure groups failed, no figures printed"
+else
+  echo "gap_00_ns = $&gap_00"
+  echo "gap_01_ns = $&gap_01"
+  echo "gap_10_ns = $&gap_10"
+  echo "gap_11_ns = $&gap_11"
+  echo "gap_step_ns = $&steps"
+  echo "p1_lag_ns = $&lag1"
+  echo "p2_lag_ns = $&lag2"
+  echo "nonoverlap_ns = $&nonoverlap"
+  echo "ph1_ns = $&ph1"
+  echo "ph2_ns = $&ph2"
+  echo "t_rise_p2off_ns = $&p2off"
+  echo "t_rise_p1on_ns = $&p1on"
+  echo "t_fall_p1woff_ns = $&p1woff"
+  echo "t_fall_p2on_ns = $&p2on"
+  echo "rst_ok = $&rstok"
+  echo "idd_ua = $&idd"
+end
+.endc
+.end

@@ -1,0 +1,16 @@
+source [file join [file dirname [info script]] measlib.tcl]
+
+# FILE is a wrdata table with columns time, vin and vout (differential
+# input and output), one row per sample at fs = 16 MHz.
+meas::run "tones|hd3|offset FILE" 2 {
+    lassign $argv mode path
+    switch -- $mode {
+        tones  { set figures [meas::dft_tones [meas::read_table $path]] }
+        hd3    { set figures [meas::dft_hd3 [meas::read_table $path]] }
+        offset { set figures [meas::dft_offset [meas::read_table $path]] }
+        default { meas::fail "unknown mode '$mode' (tones, hd3 or offset)" }
+    }
+    dict for {name value} $figures {
+        meas::figure $name $value
+    }
+}

@@ -1,0 +1,539 @@
+package require Tcl 8.6
+
+namespace eval meas {
+    variable fs 16e6
+    variable boltzmann 1.380649e-23
+    variable output {}
+}
+
+# errors and output
+
+proc meas::fail {message} {
+    return -code error -errorcode {MEAS FAIL} $message
+}
+
+proc meas::figure {name value} {
+    variable output
+    if {![string is double -strict $value] || [catch {expr {abs($value) < 1e300}} finite]
+            || !$finite} {
+        fail "$name is not a finite number ($value)"
+    }
+    lappend output [format "%s = %.6g" $name $value]
+}
+
+proc meas::note {text} {
+    variable output
+    lappend output "note: $text"
+}
+
+# figures are held back until the body has run, so a failure part way
+# through prints none of them
+proc meas::run {usage count body} {
+    variable output
+    set output {}
+    set script [file tail $::argv0]
+    if {[llength $::argv] != $count} {
+        puts stderr "usage: tclsh meas/$script $usage"
+        exit 2
+    }
+    if {[catch {uplevel #0 $body} message]} {
+        puts stderr "$script: $message"
+        exit 1
+    }
+    foreach line $output {
+        puts $line
+    }
+    exit 0
+}
+
+# numbers and tables
+
+proc meas::number {text {what "value"}} {
+    if {![regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $text]} {
+        fail "$what is not a number: '$text'"
+    }
+    scan $text %g value
+    if {abs($value) > 1e300} {
+        fail "$what is out of range: '$text'"
+    }
+    return $value
+}
+
+# wrdata table with a header line
+proc meas::read_table {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set lines {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields]} {
+            lappend lines $number $fields
+        }
+    }
+    if {![llength $lines]} {
+        fail "$path is empty"
+    }
+
+    set header [string tolower [lindex $lines 1]]
+    foreach name $header {
+        if {[regexp {^[-+.0-9]} $name]} {
+            fail "$path has no header line (first line '[lindex $lines 1]')"
+        }
+    }
+
+    set width [llength $header]
+    set rows {}
+    foreach {number fields} [lrange $lines 2 end] {
+        if {[llength $fields] != $width} {
+            fail "$path line $number has [llength $fields] fields, the header has $width"
+        }
+        set row {}
+        foreach field $fields {
+            lappend row [number $field "$path line $number"]
+        }
+        lappend rows $row
+    }
+    if {![llength $rows]} {
+        fail "$path has no data rows"
+    }
+    return [dict create path $path names $header rows $rows]
+}
+
+proc meas::row_count {table} {
+    return [llength [dict get $table rows]]
+}
+
+proc meas::first_rows {table count} {
+    set have [row_count $table]
+    if {$have < $count} {
+        fail "[dict get $table path] has $have rows, $count needed"
+    }
+    dict set table rows [lrange [dict get $table rows] 0 [expr {$count - 1}]]
+    return $table
+}
+
+# ngspice heads a node voltage v(name), so either form is accepted
+proc meas::column {table name} {
+    set names [dict get $table names]
+    set name [string tolower $name]
+    set found [concat [lsearch -all -exact $names $name] \
+                      [lsearch -all -exact $names "v($name)"]]
+    if {[llength $found] == 0} {
+        fail "[dict get $table path] has no column $name (columns: $names)"
+    }
+    if {[llength $found] > 1} {
+        fail "[dict get $table path] has column $name more than once"
+    }
+    set index [lindex $found 0]
+    return [lmap row [dict get $table rows] {lindex $row $index}]
+}
+
+proc meas::column_at {table index} {
+    return [lmap row [dict get $table rows] {lindex $row $index}]
+}
+
+proc meas::check_increasing {values what {strict 1}} {
+    set previous {}
+    foreach value $values {
+        if {$previous ne "" && ($value < $previous || ($strict && $value == $previous))} {
+            fail "$what does not increase ($previous then $value)"
+        }
+        set previous $value
+    }
+}
+
+# samples must sit one clock period apart, or the bins are not the tones
+proc meas::check_sampling {times} {
+    variable fs
+    set period [expr {1.0 / $fs}]
+    set previous {}
+    foreach time $times {
+        if {$previous ne ""} {
+            set step [expr {$time - $previous}]
+            if {abs($step - $period) > 0.01 * $period} {
+                fail "sample interval [format %.4g $step] s at [format %.6g $time] s, not 1/fs = [format %.4g $period] s"
+            }
+        }
+        set previous $time
+    }
+}
+
+proc meas::db {ratio} {
+    if {$ratio <= 0} {
+        fail "cannot take dB of $ratio"
+    }
+    return [expr {20.0 * log10($ratio)}]
+}
+
+# coherent DFT
+
+# X_k = sum x_n exp(-j 2 pi k n / N), with k n reduced mod N to keep the
+# angles small
+proc meas::dft_bin {values k} {
+    set count [llength $values]
+    set step [expr {2.0 * acos(-1.0) / $count}]
+    set real 0.0
+    set imaginary 0.0
+    set n 0
+    foreach x $values {
+        set angle [expr {$step * (($k * $n) % $count)}]
+        set real [expr {$real + $x * cos($angle)}]
+        set imaginary [expr {$imaginary - $x * sin($angle)}]
+        incr n
+    }
+    return [list $real $imaginary]
+}
+
+proc meas::amplitude {values k} {
+    lassign [dft_bin $values $k] real imaginary
+    return [expr {2.0 * hypot($real, $imaginary) / [llength $values]}]
+}
+
+# an input tone under 1 uV is taken as missing
+proc meas::gain_db {input output what} {
+    if {$input < 1e-6} {
+        fail "no $what input tone (amplitude [format %.3g $input] V)"
+    }
+    if {$output <= 0} {
+        fail "no $what output tone"
+    }
+    return [db [expr {$output / $input}]]
+}
+
+proc meas::dft_tones {table} {
+    set table [first_rows $table 256]
+    check_sampling [column $table time]
+    set vin [column $table vin]
+    set vout [column $table vout]
+    set gain_low [gain_db [amplitude $vin 3] [amplitude $vout 3] "bin 3"]
+    set gain_high [gain_db [amplitude $vin 16] [amplitude $vout 16] "bin 16"]
+    return [dict create gain_187k_db $gain_low \
+                        gain_1m_db [expr {$gain_high - $gain_low}]]
+}
+
+proc meas::dft_hd3 {table} {
+    set table [first_rows $table 256]
+    check_sampling [column $table time]
+    set vout [column $table vout]
+    set fundamental [amplitude $vout 3]
+    set third [amplitude $vout 9]
+    if {$fundamental < 1e-6} {
+        fail "no output tone at bin 3 (amplitude [format %.3g $fundamental] V)"
+    }
+    return [dict create hd3_dbc [db [expr {$third / $fundamental}]] \
+                        out_vppd [expr {2.0 * $fundamental}]]
+}
+
+proc meas::dft_offset {table} {
+    set table [first_rows $table 16]
+    check_sampling [column $table time]
+    set vout [column $table vout]
+    set sum 0.0
+    foreach value $vout {
+        set sum [expr {$sum + $value}]
+    }
+    return [dict create vos_mv [expr {1e3 * $sum / [llength $vout]}]]
+}
+
+# settling
+
+proc meas::settling {table} {
+    set names [column $table name]
+    set ends [column $table v_end]
+    set references [column $table v_ref]
+    set starts [column $table v_start]
+    set result {}
+    foreach name $names v_end $ends v_ref $references v_start $starts {
+        set name [format %g $name]
+        if {$name != 1 && $name != 2} {
+            fail "integrator name $name, expected 1 or 2"
+        }
+        set key err[expr {int($name)}]_pct
+        if {[dict exists $result $key]} {
+            fail "integrator $name appears twice"
+        }
+        set step [expr {abs($v_ref - $v_start)}]
+        if {$step < 1e-3} {
+            fail "integrator $name steps only [format %.3g [expr {1e3 * $step}]] mV, under 1 mV"
+        }
+        dict set result $key [expr {100.0 * abs($v_end - $v_ref) / $step}]
+    }
+    foreach key {err1_pct err2_pct} {
+        if {![dict exists $result $key]} {
+            fail "no row for integrator [string index $key 3]"
+        }
+    }
+    return [dict create err1_pct [dict get $result err1_pct] \
+                        err2_pct [dict get $result err2_pct]]
+}
+
+# bias start-up
+
+proc meas::crossing_time {times values i level} {
+    set t0 [lindex $times $i]
+    set t1 [lindex $times $i+1]
+    set v0 [lindex $values $i]
+    set v1 [lindex $values $i+1]
+    if {$v1 == $v0} {
+        return $t1
+    }
+    return [expr {$t0 + ($level - $v0) / ($v1 - $v0) * ($t1 - $t0)}]
+}
+
+proc meas::startup {table reference} {
+    set path [dict get $table path]
+    set times [column $table time]
+    set supply [column $table vdda]
+    set current [lmap value [column $table ibias] {expr {abs($value)}}]
+    if {[llength $times] < 2} {
+        fail "$path has a single row"
+    }
+    # ngspice can repeat a time point at a breakpoint
+    check_increasing $times "time in $path" 0
+    set reference [expr {abs($reference)}]
+    if {$reference <= 0} {
+        fail "reference current is zero"
+    }
+
+    # end of ramp
+    set last_supply [lindex $supply end]
+    if {$last_supply <= 0} {
+        fail "vdda in $path ends at $last_supply V"
+    }
+    set level [expr {0.999 * $last_supply}]
+    set index 0
+    foreach value $supply {
+        if {$value >= $level} {
+            break
+        }
+        incr index
+    }
+    if {$index == 0} {
+        set ramp_end [lindex $times 0]
+    } else {
+        set ramp_end [crossing_time $times $supply [expr {$index - 1}] $level]
+    }
+
+    # final current
+    set low [expr {0.95 * $reference}]
+    set high [expr {1.05 * $reference}]
+    set final [lindex $current end]
+    if {$final < $low || $final > $high} {
+        fail [format "bias current at the end of %s is %.4g uA, not within 5%% of %.4g uA" \
+                  $path [expr {1e6 * $final}] [expr {1e6 * $reference}]]
+    }
+
+    # last exit from the band
+    set outside -1
+    set i 0
+    foreach time $times value $current {
+        if {$time >= $ramp_end && ($value < $low || $value > $high)} {
+            set outside $i
+        }
+        incr i
+    }
+    if {$outside < 0} {
+        set start 0.0
+    } else {
+        set edge [expr {[lindex $current $outside] < $low ? $low : $high}]
+        set start [expr {[crossing_time $times $current $outside $edge] - $ramp_end}]
+    }
+    return [dict create t_start_us [expr {1e6 * $start}] i_final_ua [expr {1e6 * $final}]]
+}
+
+# phase margin
+
+# where |T| falls through 1 more than once, the lowest margin is kept
+proc meas::phase_margin {table} {
+    set path [dict get $table path]
+    if {[llength [dict get $table names]] != 3} {
+        fail "$path needs 3 columns (frequency, re, im), has [llength [dict get $table names]]"
+    }
+    set frequencies [column_at $table 0]
+    set reals [column_at $table 1]
+    set imaginaries [column_at $table 2]
+    if {[llength $frequencies] < 2} {
+        fail "$path has a single row"
+    }
+    if {[lindex $frequencies 0] <= 0} {
+        fail "frequency in $path starts at [lindex $frequencies 0] Hz"
+    }
+    check_increasing $frequencies "frequency in $path"
+
+    set magnitudes {}
+    set phases {}
+    set degrees [expr {180.0 / acos(-1.0)}]
+    foreach real $reals imaginary $imaginaries {
+        set magnitude [expr {hypot($real, $imaginary)}]
+        if {$magnitude == 0} {
+            fail "loop gain in $path is zero"
+        }
+        lappend magnitudes $magnitude
+        set angle [expr {$degrees * atan2($imaginary, $real)}]
+        if {[llength $phases]} {
+            set change [expr {$angle - $previous}]
+            set change [expr {$change - 360.0 * round($change / 360.0)}]
+            lappend phases [expr {[lindex $phases end] + $change}]
+        } else {
+            lappend phases $angle
+        }
+        set previous $angle
+    }
+
+    if {[lindex $reals 0] <= 0} {
+        fail [format "loop gain at %.4g Hz has phase %.1f deg, not positive (wrong sign or sweep starts too high)" \
+                  [lindex $frequencies 0] [lindex $phases 0]]
+    }
+    if {[lindex $magnitudes 0] <= 1} {
+        fail "loop gain starts below 1 ([format %.3g [lindex $magnitudes 0]])"
+    }
+    if {[lindex $magnitudes end] >= 1} {
+        fail "loop gain does not fall below 1 by [format %.4g [lindex $frequencies end]] Hz"
+    }
+
+    set margin {}
+    for {set i 0} {$i < [llength $magnitudes] - 1} {incr i} {
+        set m0 [lindex $magnitudes $i]
+        set m1 [lindex $magnitudes $i+1]
+        if {!($m0 >= 1 && $m1 < 1)} {
+            continue
+        }
+        set fraction [expr {log($m0) / (log($m0) - log($m1))}]
+        set f0 [lindex $frequencies $i]
+        set f1 [lindex $frequencies $i+1]
+        set frequency [expr {exp(log($f0) + $fraction * (log($f1) - log($f0)))}]
+        set p0 [lindex $phases $i]
+        set p1 [lindex $phases $i+1]
+        set phase [expr {$p0 + $fraction * ($p1 - $p0)}]
+        set candidate [expr {180.0 + $phase}]
+        if {$margin eq "" || $candidate < $margin} {
+            set margin $candidate
+            set crossing $frequency
+        }
+    }
+    return [dict create pm $margin ugf_mhz [expr {$crossing / 1e6}] \
+                        dc_db [db [lindex $magnitudes 0]]]
+}
+
+# noise estimate
+
+# 'key value' or 'key = value' lines, each key once
+proc meas::read_values {path keys} {
+    if {![file isfile $path] || ![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set values {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim [regsub {#.*} $line ""]]
+        if {$line eq ""} {
+            continue
+        }
+        if {![regexp {^(\S+)\s*(?:=\s*|\s+)(\S+)$} $line -> key value]} {
+            fail "$path line $number is not 'key value': '$line'"
+        }
+        set key [string tolower $key]
+        if {$key ni $keys} {
+            fail "$path line $number has unknown key $key"
+        }
+        if {[dict exists $values $key]} {
+            fail "$path gives $key twice"
+        }
+        dict set values $key [number $value "$key in $path"]
+    }
+    if {![dict size $values]} {
+        fail "$path is empty"
+    }
+    foreach key $keys {
+        if {![dict exists $values $key]} {
+            fail "$path has no $key"
+        }
+    }
+    return $values
+}
+
+# integrals of |H_e1|^2, |H_e2|^2 and |H_y|^2 by Simpson's rule
+proc meas::noise_gains {c3r c6r k4 low high {intervals 4000}} {
+    variable fs
+    set a [expr {-(2.0 - $c6r)}]
+    set b [expr {1.0 - $c6r + $k4 * $c3r}]
+    set step [expr {($high - $low) / $intervals}]
+    set sums {0.0 0.0}
+    for {set i 0} {$i <= $intervals} {incr i} {
+        set weight [expr {$i == 0 || $i == $intervals ? 1 : ($i % 2 ? 4 : 2)}]
+        set theta [expr {2.0 * acos(-1.0) * ($low + $i * $step) / $fs}]
+        # D(z) = z^2 + a z + b
+        set d_real [expr {cos(2.0 * $theta) + $a * cos($theta) + $b}]
+        set d_imaginary [expr {sin(2.0 * $theta) + $a * sin($theta)}]
+        set d_squared [expr {$d_real * $d_real + $d_imaginary * $d_imaginary}]
+        # |z - 1|^2 = 2 - 2 cos(theta)
+        set h1 [expr {$c3r * $c3r / $d_squared}]
+        set h2 [expr {(2.0 - 2.0 * cos($theta)) / $d_squared}]
+        lset sums 0 [expr {[lindex $sums 0] + $weight * $h1}]
+        lset sums 1 [expr {[lindex $sums 1] + $weight * $h2}]
+    }
+    set scale [expr {$step / 3.0}]
+    return [list [expr {$scale * [lindex $sums 0]}] \
+                 [expr {$scale * [lindex $sums 1]}] \
+                 [expr {$high - $low}]]
+}
+
+proc meas::noise_estimate {values} {
+    variable fs
+    variable boltzmann
+    dict with values {}
+    foreach key {ca c1 c4 cb c3 c6} {
+        if {[set $key] <= 0} {
+            fail "capacitor $key is [set $key] F"
+        }
+    }
+    foreach key {n1p1 n1p2 n2p1 n2p2} {
+        if {[set $key] < 0} {
+            fail "noise variance $key is negative ([set $key] V2)"
+        }
+    }
+    set kelvin [expr {$temp_c + 273.15}]
+    if {$kelvin <= 0} {
+        fail "temperature $temp_c C"
+    }
+    set kt [expr {$boltzmann * $kelvin}]
+    set k4 [expr {$c4 / $ca}]
+    set c3r [expr {$c3 / $cb}]
+    set c6r [expr {$c6 / $cb}]
+
+    # D(z) = z^2 + a z + b is stable when |b| < 1 and |a| < 1 + b
+    set a [expr {-(2.0 - $c6r)}]
+    set b [expr {1.0 - $c6r + $k4 * $c3r}]
+    if {!(abs($b) < 1.0 && abs($a) < 1.0 + $b)} {
+        fail "capacitor ratios give an unstable loop (c3/cb $c3r, c6/cb $c6r, c4/ca $k4)"
+    }
+
+    set ktc1 [expr {4.0 * $kt * ($c1 + $c4) / ($ca * $ca)}]
+    set ktc2 [expr {4.0 * $kt * ($c3 + $c6) / ($cb * $cb)}]
+    set e1 [expr {$ktc1 + $n1p2 + $k4 * $k4 * $n2p1}]
+    set e2 [expr {$ktc2 + $n2p2 + $c3r * $c3r * $n1p1 + $c6r * $c6r * $n2p1}]
+    set y $n2p1
+
+    lassign [noise_gains $c3r $c6r $k4 10e3 1e6] g1 g2 gy
+    set scale [expr {2.0 / $fs}]
+    set total [expr {$scale * ($e1 * $g1 + $e2 * $g2 + $y * $gy)}]
+    set ktc [expr {$scale * ($ktc1 * $g1 + $ktc2 * $g2)}]
+    if {$total <= 0} {
+        fail "noise estimate is zero"
+    }
+    set vn [expr {sqrt($total)}]
+    return [dict create vn_uv [expr {1e6 * $vn}] \
+                        dr_db [db [expr {0.4 / sqrt(2.0) / $vn}]] \
+                        vn_ktc_uv [expr {1e6 * sqrt($ktc)}]]
+}

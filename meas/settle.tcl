@@ -1,0 +1,16 @@
+source [file join [file dirname [info script]] measlib.tcl]
+
+# FILE holds a header line and one row for each integrator:
+#   name  v_end  v_ref  v_start
+#   1     ...
+#   2     ...
+# v_end is the output at the end of phase 2 with the normal clock, v_ref the
+# same instant with that phase stretched tenfold, and v_start the output at
+# the start of that phase 2 (all differential, volts). Rows may come in
+# either order.
+meas::run "FILE" 1 {
+    set figures [meas::settling [meas::read_table [lindex $argv 0]]]
+    dict for {name value} $figures {
+        meas::figure $name $value
+    }
+}
