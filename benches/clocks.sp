@@ -7,9 +7,10 @@ vrst rstsrc 0 pwl(0 0 110n 0 110.2n {vdd})
 rrst rstsrc rst_n 100
 vdd vdd 0 {vdd}
 
-* bq_bias stand-in: bench-only 10 uA into the vbclk diode, until xschem/bq_bias.sch netlists
-ibclk vdd vbclk 10u
-xbd vbclk vbclk 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+* vbclk from the bias cell, on its own supply
+vsb sb 0 {vdd}
+rsb sb vdda 1
+xbias vdda 0 vbp vbpc vbnc vbn vbclk vcm vcmi bq_bias
 
 * one generator per gap code, gap1 first
 vs00 s00 0 {vdd}
@@ -70,6 +71,7 @@ save clk rst_n s00
 + p1_01 p1b_01 p1w_01 p1n_01 p2_01 p2b_01 p2e_01 rst_01 rstb_01 i(vs01)
 + p1_10 p1b_10 p1w_10 p1n_10 p2_10 p2b_10 p2e_10 rst_10 rstb_10 i(vs10)
 + p1_11 p1b_11 p1w_11 p1n_11 p2_11 p2b_11 p2e_11 rst_11 rstb_11 i(vs11)
+option method=gear
 tran 20p 455n
 
 * the last full period runs from the clk rise near 380 ns to the one near 442.5 ns

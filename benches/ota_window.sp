@@ -5,11 +5,12 @@ vid vsd 0 0
 xbias vdda 0 vbp vbpc vbnc vbn vbclk vcm vcmi bq_bias
 xota vdda 0 inp inn outp outn cmc vbp vbpc vbnc vbn bq_ota
 
-* bench-only common-mode servo stands in for bq_cmfb at dc
+* bench-only common-mode servo in place of bq_cmfb, which needs clocks
 bcm cmc 0 v = v(vbn) + 100*((v(outp)+v(outn))/2 - v(vcm))
 
-* feedback capacitors with 1 gohm beside them set the dc point. Each source sits at
-* 2*vcmi - vcm so the resistive divider leaves both inputs at vcmi.
+* the 1 gohm resistors beside the capacitors are a bench-only dc path. Each source sits at
+* 2*vcmi - vcm so that the resistive divider leaves both inputs at vcmi. Gain is read from a
+* 1 hz ac run at each output level, where the capacitors are open.
 cfp outp inn 3.6p
 cfn outn inp 3.6p
 rfp outp inn 1g
@@ -56,14 +57,10 @@ while k < 11
     let gm_pair[0] = @m.xota.xminp.msky130_fd_pr__pfet_01v8[gm]
     let cmc_err_mv[0] = 1000*(v(cmc) - v(vbn))
     let ocm_err_mv[0] = 1000*((v(outp)+v(outn))/2 - v(vcm))
-    let tail_ma[0] = -1000*@m.xota.xmt.msky130_fd_pr__pfet_01v8[id]
-    let branch_ma[0] = -1000*@m.xota.xmpsp.msky130_fd_pr__pfet_01v8[id]
+    let tail_ma[0] = 1000*@m.xota.xmt.msky130_fd_pr__pfet_01v8[id]
+    let branch_ma[0] = 1000*@m.xota.xmpsp.msky130_fd_pr__pfet_01v8[id]
     let tail_vsd[0] = v(vdda) - v(xota.tail)
     print v(vbp) v(vbpc) v(vbnc) v(vbn) v(vcm) v(vcmi) v(xota.tail) v(xota.fp) v(xota.pp)
-    print dev
-    print @m.xota.xminp.msky130_fd_pr__pfet_01v8[gds] @m.xota.xmsp.msky130_fd_pr__nfet_01v8[gds] @m.xota.xmspc.msky130_fd_pr__nfet_01v8[gds] @m.xota.xmcp.msky130_fd_pr__nfet_01v8[gds] @m.xota.xmcp.msky130_fd_pr__nfet_01v8[gm] @m.xota.xmpcp.msky130_fd_pr__pfet_01v8_lvt[gds] @m.xota.xmpcp.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xota.xmpsp.msky130_fd_pr__pfet_01v8[gds]
-    print @m.xbias.xmb1.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmb6.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmb10.msky130_fd_pr__pfet_01v8[id] @m.xbias.xmv6.msky130_fd_pr__nfet_01v8[id] @m.xota.xmt.msky130_fd_pr__pfet_01v8[id] @m.xota.xmpsp.msky130_fd_pr__pfet_01v8[id] @m.xota.xmsp.msky130_fd_pr__nfet_01v8[id] i(vdd)
-    print @m.xota.xmpsp.msky130_fd_pr__pfet_01v8[vds] @m.xota.xmpsp.msky130_fd_pr__pfet_01v8[vdsat] @m.xota.xmpcp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xota.xmpcp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xota.xmsp.msky130_fd_pr__nfet_01v8[vdsat] @m.xota.xmcp.msky130_fd_pr__nfet_01v8[vdsat] @m.xota.xmcp.msky130_fd_pr__nfet_01v8[vgs] @m.xota.xmpcp.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.xota.xmpsp.msky130_fd_pr__pfet_01v8[vgs]
   end
   ac lin 1 1 1
   let gain[k] = db(mag((v(outp) - v(outn))/(v(inp) - v(inn))))
