@@ -1,6 +1,6 @@
 bluquad hd3: 187.5 kHz at full scale plus 0.25 dB
-.param trst=1u tconn=4n gap1=1 gap0=1
-.param amp=0.824 f1=187.5k tmax=0.25n
+.param trst=1u tconn=1n gap1=1 gap0=1
+.param amp=0.824 f1=187.5k tmax=1n
 .include benches/filter_levels.spice
 .include benches/filter_fixture.spice
 .include benches/filter_clocks.spice

@@ -1,5 +1,5 @@
 bluquad offset: inputs shorted at 0.9 V, one mismatch sample a run
-.param trst=1u tconn=4n gap1=1 gap0=1
+.param trst=1u tconn=1n gap1=1 gap0=1
 .include benches/filter_levels.spice
 .include benches/filter_fixture.spice
 .include benches/filter_clocks.spice
@@ -10,7 +10,7 @@ vshortn sign cmin 0
 .save v(inp) v(inn) v(outp) v(outn)
 
 * 16 samples at clk falling edges from 1.6 us after reset
-.tran 62.5n 3.6u 2.60385u 0.25n
+.tran 62.5n 3.6u 2.60385u 1n
 .control
 run
 linearize v(inp) v(inn) v(outp) v(outn)

@@ -1,5 +1,5 @@
 bluquad settle: full-scale input step, each integrator against a tenfold transfer phase
-.param trst=1u tconn=4n gap1=1 gap0=1
+.param trst=1u tconn=1n gap1=1 gap0=1
 .param tstep=3.04625u tstr=0 extra=0
 .include benches/filter_levels.spice
 .include benches/filter_fixture.spice
@@ -19,7 +19,10 @@ bpr pr 0 v = {vdd} * square(time, 43.5n, 20n)
 vsigp sigp 0 pwl(0 0.7 {tstep} 0.7 {tstep+1n} 1.1)
 vsign sign 0 pwl(0 1.1 {tstep} 1.1 {tstep+1n} 0.7)
 .save v(xdut.mid_p) v(xdut.mid_n) v(outp) v(outn) v(xdut.p2e)
+.save v(xdut.vcm) v(xdut.vbn) v(xdut.xint1.cmc) v(xdut.xint2.cmc)
 
+* settling is read to 1e-5 of the step, tighter than the default tolerance resolves
+.option reltol=1e-4
 .tran 0.1n 3.6u 0 0.25n
 .control
 let t1 = 3.104u
@@ -37,6 +40,24 @@ meas tran t2end when v(xdut.p2e)=$&half fall=1 td=$&t2
 meas tran v1end find vint1 at=$&t1end
 meas tran v2end find vint2 at=$&t2end
 set v1end = $&v1end
+
+* output common mode against vcm and cmc against vbn, settled before the step
+let cm1 = 0.5 * (v(xdut.mid_p) + v(xdut.mid_n)) - v(xdut.vcm)
+let cm2 = 0.5 * (v(outp) + v(outn)) - v(xdut.vcm)
+let cmc1 = v(xdut.xint1.cmc) - v(xdut.vbn)
+let cmc2 = v(xdut.xint2.cmc) - v(xdut.vbn)
+meas tran cm1_v find cm1 at=$&t1
+meas tran cm2_v find cm2 at=$&t1
+meas tran cmc1_v find cmc1 at=$&t1
+meas tran cmc2_v find cmc2 at=$&t1
+let outcm1_mv = 1000 * cm1_v
+let outcm2_mv = 1000 * cm2_v
+let cmc1_mv = 1000 * cmc1_v
+let cmc2_mv = 1000 * cmc2_v
+echo "outcm1_mv = $&outcm1_mv"
+echo "outcm2_mv = $&outcm2_mv"
+echo "cmc1_mv = $&cmc1_mv"
+echo "cmc2_mv = $&cmc2_mv"
 set v2end = $&v2end
 set v1start = $&v1start
 set v2start = $&v2start

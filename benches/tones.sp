@@ -1,5 +1,5 @@
 bluquad tones: 187.5 kHz and 1 MHz at half full scale each
-.param trst=1u tconn=4n gap1=1 gap0=1
+.param trst=1u tconn=1n gap1=1 gap0=1
 .param amp=0.4 f1=187.5k f2=1meg
 .include benches/filter_levels.spice
 .include benches/filter_fixture.spice
@@ -14,7 +14,7 @@ vtonen2 sign tonen sin(0 {-amp/4} {f2})
 .save v(inp) v(inn) v(outp) v(outn)
 
 * first sample at a clk falling edge 4 us after reset
-.tran 62.5n 21u 5.04135u 0.25n
+.tran 62.5n 21u 5.04135u 1n
 .control
 run
 linearize v(inp) v(inn) v(outp) v(outn)

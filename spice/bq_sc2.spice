@@ -2,11 +2,12 @@
 .subckt bq_sc2 vdda vss inp inn vgp vgn outp outn vcm vcmi p1 p1b p1w p1n p2 p2b p2e rst rstb a3p a6p
 
 * input sampling from the first integrator, C3 = 10 units of 0.2 pF a side
-* lvt pair so the gate still conducts at 0.9 V, 1.62 V and -40 C
-XMt3p inp p1 a3p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMt3pb inp p1b a3p vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMt3n inn p1 a3n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMt3nb inn p1b a3n vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt pair, sized for about 2 ns with its capacitor in the 6 kohm dead zone that a
+* transmission gate has near 0.9 V at 1.62 V and -40 C
+XMt3p inp p1 a3p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMt3pb inp p1b a3p vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMt3n inn p1 a3n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMt3nb inn p1b a3n vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XC3p_1 b3p a3p sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XC3p_2 b3p a3p sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XC3p_3 b3p a3p sky130_fd_pr__cap_mim_m3_1 W=10 L=10
@@ -29,17 +30,23 @@ XC3n_9 b3n a3n sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XC3n_10 b3n a3n sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 Xb3p b3p vcmi p1w p1n vss bq_swsplit
 Xb3n b3n vcmi p1w p1n vss bq_swsplit
-* plates shorted in phase 2 so no common-mode charge moves
-XMs3 a3p p2 a3n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMs3b a3p p2b a3n vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* plates shorted in phase 2 so no common-mode charge moves, in series with the transfer, so
+* twice the top-plate gate
+XMs3 a3p p2 a3n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMs3b a3p p2b a3n vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* the shorted plates also go to vcm, which holds the summing nodes' common mode at vcmi
+XMq3p a3p p2 vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMq3pb a3p p2b vcm vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMq3n a3n p2 vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMq3nb a3n p2b vcm vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMg3p b3p p2e vgp vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMg3n b3n p2e vgn vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * damping, C6 = 10 units sampling its own output
-XMt6p outp p1 a6p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMt6pb outp p1b a6p vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMt6n outn p1 a6n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMt6nb outn p1b a6n vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMt6p outp p1 a6p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMt6pb outp p1b a6p vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMt6n outn p1 a6n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMt6nb outn p1b a6n vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XC6p_1 b6p a6p sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XC6p_2 b6p a6p sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XC6p_3 b6p a6p sky130_fd_pr__cap_mim_m3_1 W=10 L=10
@@ -62,8 +69,13 @@ XC6n_9 b6n a6n sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XC6n_10 b6n a6n sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 Xb6p b6p vcmi p1w p1n vss bq_swsplit
 Xb6n b6n vcmi p1w p1n vss bq_swsplit
-XMs6 a6p p2 a6n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMs6b a6p p2b a6n vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMs6 a6p p2 a6n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMs6b a6p p2b a6n vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* the shorted plates also go to vcm, which holds the summing nodes' common mode at vcmi
+XMq6p a6p p2 vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMq6pb a6p p2b vcm vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMq6n a6n p2 vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMq6nb a6n p2b vcm vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMg6p b6p p2e vgp vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMg6n b6n p2e vgn vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
