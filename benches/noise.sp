@@ -2,7 +2,7 @@ bluquad noise: .noise of each integrator output in each held phase, for the samp
 .include benches/held_fixture.spice
 
 btemp tempc 0 v = temper
-.save v(tempc)
+.save v(tempc) onoise_spectrum inoise_spectrum onoise_total inoise_total
 
 .control
 let temp_c = v(tempc)
@@ -22,9 +22,9 @@ end
 
 * poly resistors must be noisy: the vcm divider against kT/C of its decoupling
 let cvcm = @c.xph1.xbias.xcc1.c1[capacitance] + @c.xph1.xbias.xcc2.c1[capacitance] + 30f
-set ktc_vcm = $&cvcm
+set cvcm = $&cvcm
 noise v(xph1.vcm) v.xph1.vsig dec 50 1k 10g
-let res_noise_ratio = onoise_total^2/(1.380649e-23*($temp_c + 273.15)/$ktc_vcm)
+let res_noise_ratio = onoise_total^2/(1.380649e-23*($temp_c + 273.15)/$cvcm)
 echo "res_noise_ratio = $&res_noise_ratio"
 if res_noise_ratio < 0.7
   echo "Error: the vcm divider makes less noise than kT/C, so the poly resistors are noiseless in .noise"
