@@ -28,38 +28,38 @@ x11 vddd11 0 clk rst_n vdd vdd vbclk p1_11 p1b_11 p1w_11 p1n_11 p2_11 p2b_11 p2e
 
 * switch gates and wiring, estimated
 cp1_00 p1_00 0 0.2p
-cp1b_00 p1b_00 0 0.5p
+cp1b_00 p1b_00 0 0.6p
 cp1w_00 p1w_00 0 0.1p
 cp1n_00 p1n_00 0 0.05p
 cp2_00 p2_00 0 0.1p
-cp2b_00 p2b_00 0 0.35p
+cp2b_00 p2b_00 0 0.55p
 cp2e_00 p2e_00 0 0.1p
 crst_00 rst_00 0 0.1p
 crstb_00 rstb_00 0 0.1p
 cp1_01 p1_01 0 0.2p
-cp1b_01 p1b_01 0 0.5p
+cp1b_01 p1b_01 0 0.6p
 cp1w_01 p1w_01 0 0.1p
 cp1n_01 p1n_01 0 0.05p
 cp2_01 p2_01 0 0.1p
-cp2b_01 p2b_01 0 0.35p
+cp2b_01 p2b_01 0 0.55p
 cp2e_01 p2e_01 0 0.1p
 crst_01 rst_01 0 0.1p
 crstb_01 rstb_01 0 0.1p
 cp1_10 p1_10 0 0.2p
-cp1b_10 p1b_10 0 0.5p
+cp1b_10 p1b_10 0 0.6p
 cp1w_10 p1w_10 0 0.1p
 cp1n_10 p1n_10 0 0.05p
 cp2_10 p2_10 0 0.1p
-cp2b_10 p2b_10 0 0.35p
+cp2b_10 p2b_10 0 0.55p
 cp2e_10 p2e_10 0 0.1p
 crst_10 rst_10 0 0.1p
 crstb_10 rstb_10 0 0.1p
 cp1_11 p1_11 0 0.2p
-cp1b_11 p1b_11 0 0.5p
+cp1b_11 p1b_11 0 0.6p
 cp1w_11 p1w_11 0 0.1p
 cp1n_11 p1n_11 0 0.05p
 cp2_11 p2_11 0 0.1p
-cp2b_11 p2b_11 0 0.35p
+cp2b_11 p2b_11 0 0.55p
 cp2e_11 p2e_11 0 0.1p
 crst_11 rst_11 0 0.1p
 crstb_11 rstb_11 0 0.1p

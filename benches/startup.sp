@@ -23,6 +23,9 @@ let ibias_op_ua = 1e6*@m.xbias.xmb1.msky130_fd_pr__nfet_01v8[id]
 let iclk_op_ua = 1e6*@m.xbias.xmv6.msky130_fd_pr__nfet_01v8[id]
 echo "ibias_op_ua = $&ibias_op_ua"
 let iref = @m.xbias.xmb1.msky130_fd_pr__nfet_01v8[id]
+if abs(iref) < 1u
+  echo "Error: the reference operating point is not the conducting one"
+end
 echo "$&iref" > startup_ref.txt
 echo "iclk_op_ua = $&iclk_op_ua"
 print v(vbp) v(vbpc) v(vbnc) v(vbn) v(vbclk) v(vcm) v(vcmi) @m.xbias.xms3.msky130_fd_pr__nfet_01v8[id] @m.xbias.xms6.msky130_fd_pr__nfet_01v8[id]

@@ -1,13 +1,14 @@
 * first integrator's switched-capacitor network
 .subckt bq_sc1 vdda vss inp inn fbp fbn vgp vgn outp outn vcm vcmi p1 p1b p1w p1n p2 p2b p2e rst rstb a1p a4p
 
-* input sampling, C1 = 5 units of 0.2 pF a side
+* input sampling, C1 = 5 units of 0.2 pF a side, twice the C4 gate because the input moves
+* while it tracks and a signal-dependent lag shows up as HD3
 * lvt pair, sized for about 2 ns with its capacitor in the 6 kohm dead zone that a
 * transmission gate has near 0.9 V at 1.62 V and -40 C
-XMt1p inp p1 a1p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMt1pb inp p1b a1p vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMt1n inn p1 a1n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMt1nb inn p1b a1n vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMt1p inp p1 a1p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMt1pb inp p1b a1p vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMt1n inn p1 a1n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMt1nb inn p1b a1n vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XC1p_1 b1p a1p sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XC1p_2 b1p a1p sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XC1p_3 b1p a1p sky130_fd_pr__cap_mim_m3_1 W=10 L=10
@@ -46,11 +47,12 @@ Xb4p b4p vcmi p1w p1n vss bq_swsplit
 Xb4n b4n vcmi p1w p1n vss bq_swsplit
 XMs4 a4p p2 a4n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMs4b a4p p2b a4n vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* the shorted plates also go to vcm, which holds the summing nodes' common mode at vcmi
-XMq4p a4p p2 vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMq4pb a4p p2b vcm vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMq4n a4n p2 vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMq4nb a4n p2b vcm vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the shorted plates also go to vcm, which holds the summing nodes' common mode at vcmi,
+* wide enough for the plates to reach vcm within phase 2 at ss_cold
+XMq4p a4p p2 vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMq4pb a4p p2b vcm vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMq4n a4n p2 vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMq4nb a4n p2b vcm vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMg4p b4p p2e vgp vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMg4n b4n p2e vgn vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

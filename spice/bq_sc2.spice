@@ -34,11 +34,12 @@ Xb3n b3n vcmi p1w p1n vss bq_swsplit
 * twice the top-plate gate
 XMs3 a3p p2 a3n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMs3b a3p p2b a3n vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* the shorted plates also go to vcm, which holds the summing nodes' common mode at vcmi
-XMq3p a3p p2 vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMq3pb a3p p2b vcm vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMq3n a3n p2 vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMq3nb a3n p2b vcm vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the shorted plates also go to vcm, which holds the summing nodes' common mode at vcmi,
+* wide enough for the plates to reach vcm within phase 2 at ss_cold
+XMq3p a3p p2 vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMq3pb a3p p2b vcm vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMq3n a3n p2 vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMq3nb a3n p2b vcm vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMg3p b3p p2e vgp vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMg3n b3n p2e vgn vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -71,11 +72,12 @@ Xb6p b6p vcmi p1w p1n vss bq_swsplit
 Xb6n b6n vcmi p1w p1n vss bq_swsplit
 XMs6 a6p p2 a6n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMs6b a6p p2b a6n vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* the shorted plates also go to vcm, which holds the summing nodes' common mode at vcmi
-XMq6p a6p p2 vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMq6pb a6p p2b vcm vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMq6n a6n p2 vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMq6nb a6n p2b vcm vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the shorted plates also go to vcm, which holds the summing nodes' common mode at vcmi,
+* wide enough for the plates to reach vcm within phase 2 at ss_cold
+XMq6p a6p p2 vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMq6pb a6p p2b vcm vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMq6n a6n p2 vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMq6nb a6n p2b vcm vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMg6p b6p p2e vgp vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMg6n b6n p2e vgn vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -31,7 +31,7 @@ inv d2 z1 z2 0.42 0.84 "delay for the p1 lag" 0.5
 inv d3 z2 z3 0.42 0.84 "delay for the p1 lag" 0.5
 inv d4 z3 z 0.42 0.84 "delay for the p1 lag" 0.5
 nand2 u1 p1nd z u1 1.5 2 "on with p1nd, off after z, light on p1nd"
-driver db u1 p1b 9 18 6 "0.5 pf load, the top-plate pmos gates"
+driver db u1 p1b 12 24 8 "0.6 pf load, the top-plate pmos gates"
 inv v2 u1 v2 1.5 3 "puts p1 after p1b"
 driver dp v2 p1 4 8 4 "0.2 pf load"
 inv f1 p1 f1 0.42 0.84 "non-overlap delay" 0.5
@@ -45,7 +45,7 @@ driver de n2b p2e 2 4 2 "0.1 pf load"
 inv e1 n2b w1 0.42 0.84 "delay for the p2 lag" 0.5
 inv e2 w1 w2 0.42 0.84 "delay for the p2 lag" 0.5
 nand2 u2 n2b w2 u2 3 4 "on with n2b, off after w2"
-driver dpb u2 p2b 9 18 6 "0.35 pf load, the shorting pmos gates"
+driver dpb u2 p2b 12 24 8 "0.55 pf load, the shorting and vcm pmos gates"
 inv v4 u2 v4 0.75 1.5 "puts p2 after p2b"
 driver dq v4 p2 2 4 2 "0.1 pf load"
 inv f3 p2 f3 0.42 0.84 "non-overlap delay" 0.5

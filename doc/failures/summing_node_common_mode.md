@@ -13,5 +13,7 @@ the tail out of saturation and the OTA lost most of its current.
 The shorted plates of C4, C3 and C6 now also go to vcm in phase 2. Their inputs sit at vcm, so the
 common-mode charge they carry is small, and each phase 2 pulls the summing nodes back to vcmi with a
 picofarad or more. C1 stays floating because the filter's input common mode may differ from vcm by
-0.1 V. The vcm divider was made five times stiffer (about 50 uA) so that the small common-mode
-current of the plates does not move it.
+0.1 V. The plates carry a small common-mode current into vcm, about 3.5 uA at ss_cold where the
+output common mode sits 22 mV above vcm. With the divider at 50 uA this raised vcm by 33 mV in the
+clocked filter, which the loop testbench's held copies, carrying no such current, did not show.
+The divider now draws about 250 uA, for a shift of a few millivolts.
