@@ -1,6 +1,6 @@
 bluquad hd3: 187.5 kHz at full scale plus 0.25 dB
 .param trst=1u tconn=1n gap1=1 gap0=1
-.param amp=0.824 f1=187.5k tmax=1n
+.param amp=0.824 f1=187.5k tmax=0.5n
 .include benches/filter_levels.spice
 .include benches/filter_fixture.spice
 .include benches/filter_clocks.spice
@@ -12,6 +12,7 @@ vtonen sign cmin sin(0 {-amp/4} {f1})
 .save v(inp) v(inn) v(outp) v(outn)
 
 * first sample at a clk falling edge 4 us after reset
+* tmax 0.5 ns: at 1 ns the figure at tt sat at -76 dBc, a numerical floor
 .tran 62.5n 21u 5.04135u {tmax}
 .control
 run
