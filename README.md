@@ -28,6 +28,14 @@ switched-capacitor network (spice/bq_sc1.spice, spice/bq_sc2.spice), one folded-
 0.2 pF cap_mim_m3_1 unit, so every ratio is a count of units: CA 24, C1 5, C4 5, CB 18, C3 10,
 C6 10. The ideal response is -0.03 dB at 187.5 kHz and -3.23 dB at 1 MHz relative to it.
 
+The OTA inputs sit at vcmi (0.05 vdda), low enough for the pfet_01v8 input pair's tail to stay
+saturated at ss_cold, and the outputs at vcm (0.47 vdda). The bottom-plate switches (bq_swsplit)
+are a 4 um and a 1.5 um nfet_01v8 on p1w and p1n. In phase 2 the input-side plates of each pair are
+shorted together, and those of C4, C3 and C6 are also tied to vcm, which holds the summing nodes'
+common mode. The gap between p1w and p1n falling is set by gap1 gap0 from 0.41 ns (00) to 1.44 ns
+(11) at tt, 0.59 to 2.44 ns at ss_cold. Every testbench runs at code 11, the shortest transfer
+phase.
+
 ## Pins and timing
 
 | pin | direction | function |
@@ -47,7 +55,47 @@ ss_cold, the worst corner) and must open by the clk falling edge. Every filter t
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from transistor-level simulation of the schematics (no layout is extracted
+yet), in the `signoff run signoff/bluquad.toml` that .ci/run made on a clean clone of commit
+e69096c on 2026-12-24, which ended in SIGNOFF OPEN. Each corner's figure is given; tt is 1.8 V and
+27 C, ss_cold 1.62 V and -40 C with high resistors and capacitors, ff_hot 1.98 V and 85 C with low
+ones. The noise figures are estimates.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| passband gain at 187.5 kHz (dB) | -0.5 to 0.5 | 0.083 | 0.001 | 0.096 | met |
+| gain at 1 MHz relative to 187.5 kHz (dB) | -3.8 to -2.4 | -3.241 | -3.246 | -3.238 | met, schematic only |
+| settling error, first integrator (%) | at most 0.1 | 0.0018 | below 0.001 | 0.0036 | met |
+| settling error, second integrator (%) | at most 0.1 | 0.0010 | 0.0075 | 0.0052 | met |
+| HD3 at full scale (dBc) | at most -60 | -92.4 | -60.08 | -80.9 | met, schematic only |
+| output fundamental in the HD3 run (Vppd) | at least 0.8 | 0.832 | 0.825 | 0.833 | met |
+| output offset, sigma of 30 mismatch samples (mV) | at most 4 | 2.27 | | | met |
+| integrated output noise, 10 kHz to 1 MHz, estimate (uV rms) | at most 200 | 425 | 379 | 492 | missed, pending |
+| power (mW) | at most 10 | 3.85 | | | met |
+| OTA1 phase margin, phase 1 / phase 2 (deg) | at least 60 | 86.8 / 76.8 | 80.9 / 85.8 | 83.0 / 73.9 | met |
+| OTA2 phase margin, phase 1 / phase 2 (deg) | at least 60 | 94.0 / 88.6 | 107.6 / 93.4 | 90.1 / 87.4 | met |
+| common-mode loop margin, OTA1 / OTA2, worst phase (deg) | at least 45 | 92.8 / 92.4 | 94.0 / 96.0 | 93.6 / 92.9 | met |
+| bias start-up, 1 us and 100 us ramps, -40 C and 85 C (us) | at most 5 | 0 | 0 | 0 | met |
+| model HD3 against transistors (dB) | at most 3 | | | | model not built, pending |
+| in-band SNDR at -1 dBFS, model (dB), stretch | at least 60 | | | | model not built |
+| dynamic range, estimate (dB), stretch | at least 66 | 56.5 | 57.5 | 55.2 | missed |
+
+The project's own rows from the design review hold at every corner: the clock generator's gap order
+(smallest step 0.21 ns), non-overlap (0.572 ns at ff_hot), p1 and p2 lags (0.65 and 0.46 ns),
+phase lengths (26.16 ns for phase 2 at ss_cold with code 11), the reset timing, the OTA output
+saturation margin over vcm +/- 0.25 V (39 mV at ff_hot), and the loop and noise testbenches' held
+operating points (within 12.3 mV of the clocked levels, OTA devices saturated by at least 98 mV).
+
+The settling figures are resolved to about 0.001% of the step. HD3 depends on the time step at tt:
+-75.9 dBc at a 1 ns maximum step, -92.4 dBc at 0.5 ns and -97.2 dBc at 0.25 ns, so below about
+-90 dBc the figure is a numerical floor. At ss_cold, where the row is decided, it is -59.89 dBc at
+1 ns and -60.08 dBc at 0.5 ns (runs of `signoff sim signoff/bluquad.toml hd3` outside CI, same
+circuit). The hd3 testbench therefore runs at 0.5 ns.
+
+The whole `signoff run` took 13.4 minutes on 8 cores and 99 CPU-minutes in that CI run. The
+longest single runs were the settle testbench at ss_cold (5.8 minutes) and the loop testbench at
+ss_cold (5.3 minutes). Both are within the plan's 8 minutes for one transient and 150 CPU-minutes
+for all CI simulations.
 
 ## Commands
 
