@@ -99,7 +99,8 @@ severity, the fix, and the bench, row or test that covers it now.
      - The ADC has only clk and no phase; if its sampler connects before p2e falls, a discharged
        1 pF disturbs the second integrator's transfer.
      - medium
-     - Phase 1 is while clk is high. The sampler may connect no earlier than the clk rising edge
-       plus the clocks bench's t_rise_p2off_ns and must open by the clk falling edge. The benches
-       drive their sampler at exactly those limits.
+     - Phase 1 is while clk is high. The sampler may connect no earlier than 1 ns after the clk
+       rising edge, later than the clocks bench's t_rise_p2off_ns at every corner (0.56 ns at
+       ss_cold), and must open by the clk falling edge. The benches drive their sampler at exactly
+       those limits.
      - clocks bench (t_rise_p2off_ns), filter benches' sampler timing
