@@ -10,10 +10,10 @@ BLOCK_BENCHES := clocks startup ota_window loop noise
 netlist: $(NETLISTS)
 
 # schematics typed out from device lists, committed beside their generators
-xschem/bq_ota.sch xschem/bq_bias.sch xschem/bq_cmfb.sch: xschem/%.sch: xschem/gen/%.txt xschem/gen/cells.tcl
+xschem/bq_ota.sch xschem/bq_bias.sch xschem/bq_cmfb.sch: xschem/%.sch: xschem/gen/%.txt xschem/gen/cells.tcl xschem/gen/fet.tcl
 	tclsh xschem/gen/cells.tcl $< $@
 
-xschem/bq_clkgen.sch: xschem/gen/bq_clkgen.tcl xschem/gen/clkgen.tcl
+xschem/bq_clkgen.sch: xschem/gen/bq_clkgen.tcl xschem/gen/clkgen.tcl xschem/gen/fet.tcl
 	tclsh xschem/gen/clkgen.tcl $< $@
 
 # xschem wants a writable ~/.xschem, so it gets its own home under build/

@@ -1,3 +1,4 @@
+.include benches/adc_sampler.spice
 * supplies through 1 ohm
 vsupa supa 0 {vdd}
 vsupd supd 0 {vdd}
@@ -25,22 +26,7 @@ xdut vdda vddd 0 inp inn outp outn clk rst_n gap1 gap0 bq_filter
 cwoutp outp 0 50f
 cwoutn outn 0 50f
 
-* output sampler as an ADC would present it: 1 pF of MIM a side behind a transmission gate
-* it tracks on ps and psb and is reset to 0.9 V on pr, all three driven by the deck
+* output sampler as an ADC would present it, tracking on ps and psb and reset to 0.9 V on pr,
+* all three driven by the deck
 vadcref adcref 0 0.9
-xmsp outp ps csp 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmspb outp psb csp supa sky130_fd_pr__pfet_01v8_lvt L=0.35 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmsn outn ps csn 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmsnb outn psb csn supa sky130_fd_pr__pfet_01v8_lvt L=0.35 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmrp csp pr adcref 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrn csn pr adcref 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcsp1 csp 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-xcsp2 csp 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-xcsp3 csp 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-xcsp4 csp 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-xcsp5 csp 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-xcsn1 csn 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-xcsn2 csn 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-xcsn3 csn 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-xcsn4 csn 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-xcsn5 csn 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+xadc outp outn ps psb pr adcref supa 0 bq_adcload

@@ -3,6 +3,7 @@
 .csparam vsupply = {vdd}
 .include spice/bq_sc1.spice
 .include spice/bq_sc2.spice
+.include benches/adc_sampler.spice
 
 * bq_filter with both integrators composed in place, a probe ahead of each ota input and cmc
 * probes: 0 V source from the network side to the ota side, current source into the ota side
@@ -72,24 +73,9 @@ cwmidn mid_n 0 20f
 cwoutp outp 0 50f
 cwoutn outn 0 50f
 
-* output sampler, 1 pF of MIM a side behind a transmission gate, reset to 0.9 V
+* output sampler as in the transient benches, reset to 0.9 V
 vadcref adcref 0 0.9
-xmsp outp ps csp 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmspb outp psb csp supa sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsn outn ps csn 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsnb outn psb csn supa sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmrp csp pr adcref 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrn csn pr adcref 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcsp1 csp 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-xcsp2 csp 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-xcsp3 csp 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-xcsp4 csp 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-xcsp5 csp 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-xcsn1 csn 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-xcsn2 csn 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-xcsn3 csn 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-xcsn4 csn 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-xcsn5 csn 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+xadc outp outn ps psb pr adcref supa 0 bq_adcload
 .ends bq_heldcopy
 
 * bench-only 1 Gohm paths from the nodes that only capacitors and off switches hold, to levels

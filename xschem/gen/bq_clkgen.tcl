@@ -23,7 +23,7 @@ cap base y vss 2 2 "sets the code 00 gap"
 inv pw yw p1wd 0.5 1 "predriver"
 driver dw p1wd p1w 2 4 2 "0.1 pf load"
 inv pn y p1nd 0.42 1.5 "skewed high, turns early on the slow ramp"
-driver dn p1nd p1n 1 2 1 "0.05 pf load"
+driver dn p1nd p1n 1 2 1 "0.07 pf load"
 
 # phase 1 top plate, late fall only
 inv d1 p1nd z1 0.42 0.84 "light load on p1nd, delay for the p1 lag" 0.3
@@ -47,7 +47,7 @@ inv e2 w1 w2 0.42 0.84 "delay for the p2 lag" 0.5
 nand2 u2 n2b w2 u2 3 4 "on with n2b, off after w2"
 driver dpb u2 p2b 12 24 8 "0.55 pf load, the shorting and vcm pmos gates"
 inv v4 u2 v4 0.75 1.5 "puts p2 after p2b"
-driver dq v4 p2 2 4 2 "0.1 pf load"
+driver dq v4 p2 2 4 2 "0.15 pf load"
 inv f3 p2 f3 0.42 0.84 "non-overlap delay" 0.5
 inv f4 f3 f4 0.42 0.84 "non-overlap delay" 0.5
 inv f7 f4 f7 0.42 0.84 "non-overlap delay"

@@ -1,5 +1,6 @@
 # tclsh xschem/gen/cells.tcl xschem/gen/CELL.txt xschem/CELL.sch
 # types out a schematic from a device list, one device a line with its reason
+source [file join [file dirname [info script]] fet.tcl]
 set in [open [lindex $argv 0]]; set lines [split [read $in] \n]; close $in
 set out [open [lindex $argv 1] w]
 puts $out "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}"
@@ -20,26 +21,13 @@ foreach line $lines {
     incr pinY 30
     continue
   }
-  set col [expr {$n % 1}]
   set idx [expr {[incr ::dev] - 1}]
   set x [expr {200 + ($idx % 6) * 300}]
   set y [expr {-1100 + ($idx / 6) * 220}]
   switch $kind {
     nmos - pmos {
       lassign $line - name model d g s b w l nf reason
-      puts $out "C {sky130_fd_pr/$model.sym} $x $y 0 0 {name=$name
-L=$l
-W=$w
-nf=$nf
-mult=1
-ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
-pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
-as=\"'int((nf+2)/2) * W/nf * 0.29'\"
-ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
-nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
-sa=0 sb=0 sd=0
-model=$model
-spiceprefix=X}"
+      puts $out [fet_symbol $model $name $x $y $w $l $nf]
       if {$kind eq "nmos"} {set dy -30; set sy 30} else {set dy 30; set sy -30}
       lab [expr {$x+20}] [expr {$y+$dy}] $d 0
       lab [expr {$x-20}] $y $g 0

@@ -1,6 +1,7 @@
 # tclsh xschem/gen/clkgen.tcl xschem/gen/bq_clkgen.tcl xschem/bq_clkgen.sch
 # types out the clock generator's schematic from its gate list
 lassign $argv source out
+source [file join [file dirname [info script]] fet.tcl]
 
 set body {}
 set col 0
@@ -26,10 +27,7 @@ proc fet {type name d g s w l nf} {
     } else {
         set sym pfet_01v8; set bulk vddd; set dy 30; set sy -30
     }
-    append body "C {sky130_fd_pr/$sym.sym} $x $y 0 0 {name=M$name\nL=$l\nW=$w\nnf=$nf\nmult=1\n"
-    append body "ad=\"'int((nf+1)/2) * W/nf * 0.29'\"\npd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\n"
-    append body "as=\"'int((nf+2)/2) * W/nf * 0.29'\"\nps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"\n"
-    append body "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"\nsa=0 sb=0 sd=0\nmodel=$sym\nspiceprefix=X}\n"
+    append body [fet_symbol $sym M$name $x $y $w $l $nf]\n
     set x2 [expr {$x + 20}]
     append body "C {lab_pin.sym} $x2 [expr {$y + $dy}] 0 1 {name=l${name}d lab=$d}\n"
     append body "C {lab_pin.sym} [expr {$x - 20}] $y 0 0 {name=l${name}g lab=$g}\n"
