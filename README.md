@@ -57,7 +57,7 @@ ss_cold, the worst corner) and must open by the clk falling edge. Every filter t
 
 All figures below come from transistor-level simulation of the schematics (no layout is extracted
 yet), in the `signoff run signoff/bluquad.toml` that .ci/run made on a clean clone of commit
-e69096c on 2026-12-24, which ended in SIGNOFF OPEN. Each corner's figure is given; tt is 1.8 V and
+f4aa4d2 on 2026-12-25, which ended in SIGNOFF OPEN. Each corner's figure is given; tt is 1.8 V and
 27 C, ss_cold 1.62 V and -40 C with high resistors and capacitors, ff_hot 1.98 V and 85 C with low
 ones. The noise figures are estimates.
 
@@ -70,19 +70,19 @@ ones. The noise figures are estimates.
 | HD3 at full scale (dBc) | at most -60 | -92.4 | -60.08 | -80.9 | met, schematic only |
 | output fundamental in the HD3 run (Vppd) | at least 0.8 | 0.832 | 0.825 | 0.833 | met |
 | output offset, sigma of 30 mismatch samples (mV) | at most 4 | 2.27 | | | met |
-| integrated output noise, 10 kHz to 1 MHz, estimate (uV rms) | at most 200 | 425 | 379 | 492 | missed, pending |
+| integrated output noise, 10 kHz to 1 MHz, estimate (uV rms) | at most 200 | 422 | 376 | 490 | missed, pending |
 | power (mW) | at most 10 | 3.85 | | | met |
-| OTA1 phase margin, phase 1 / phase 2 (deg) | at least 60 | 86.8 / 76.8 | 80.9 / 85.8 | 83.0 / 73.9 | met |
-| OTA2 phase margin, phase 1 / phase 2 (deg) | at least 60 | 94.0 / 88.6 | 107.6 / 93.4 | 90.1 / 87.4 | met |
-| common-mode loop margin, OTA1 / OTA2, worst phase (deg) | at least 45 | 92.8 / 92.4 | 94.0 / 96.0 | 93.6 / 92.9 | met |
+| OTA1 phase margin, phase 1 / phase 2 (deg) | at least 60 | 86.7 / 76.8 | 79.2 / 85.8 | 83.0 / 73.9 | met |
+| OTA2 phase margin, phase 1 / phase 2 (deg) | at least 60 | 90.0 / 88.6 | 105.9 / 93.4 | 87.1 / 87.4 | met |
+| common-mode loop margin, OTA1 / OTA2, worst phase (deg) | at least 45 | 92.8 / 91.7 | 94.1 / 92.9 | 93.6 / 92.5 | met |
 | bias start-up, 1 us and 100 us ramps, -40 C and 85 C (us) | at most 5 | 0 | 0 | 0 | met |
 | model HD3 against transistors (dB) | at most 3 | | | | model not built, pending |
 | in-band SNDR at -1 dBFS, model (dB), stretch | at least 60 | | | | model not built |
 | dynamic range, estimate (dB), stretch | at least 66 | 56.5 | 57.5 | 55.2 | missed |
 
 The project's own rows from the design review hold at every corner: the clock generator's gap order
-(smallest step 0.21 ns), non-overlap (0.572 ns at ff_hot), p1 and p2 lags (0.65 and 0.46 ns),
-phase lengths (26.16 ns for phase 2 at ss_cold with code 11), the reset timing, the OTA output
+(smallest step 0.21 ns), non-overlap (0.573 ns at ff_hot), p1 and p2 lags (0.61 and 0.46 ns),
+phase lengths (26.05 ns for phase 2 at ss_cold with code 11), the reset timing, the OTA output
 saturation margin over vcm +/- 0.25 V (39 mV at ff_hot), and the loop and noise testbenches' held
 operating points (within 12.3 mV of the clocked levels, OTA devices saturated by at least 98 mV).
 
@@ -92,10 +92,12 @@ The settling figures are resolved to about 0.001% of the step. HD3 depends on th
 1 ns and -60.08 dBc at 0.5 ns (runs of `signoff sim signoff/bluquad.toml hd3` outside CI, same
 circuit). The hd3 testbench therefore runs at 0.5 ns.
 
-The whole `signoff run` took 13.4 minutes on 8 cores and 99 CPU-minutes in that CI run. The
-longest single runs were the settle testbench at ss_cold (5.8 minutes) and the loop testbench at
-ss_cold (5.3 minutes). Both are within the plan's 8 minutes for one transient and 150 CPU-minutes
-for all CI simulations.
+In that run signoff reported 776 s for its testbenches on 8 cores; CPU time was not measured in
+it. The CPU figures come from the earlier clean-clone run of commit e69096c, whose circuit was the
+same and whose loop and noise testbenches had a smaller output sampler: the whole `signoff run`
+took 13.4 minutes and 99 CPU-minutes, and the longest single runs were the settle testbench at
+ss_cold (5.8 minutes) and the loop testbench at ss_cold (5.3 minutes). Both are within the plan's
+8 minutes for one transient and 150 CPU-minutes for all CI simulations.
 
 ## Commands
 
