@@ -3,24 +3,24 @@ inv ick clk ckb 1 2 "input buffer, sees the 100 ohm source"
 inv ickb ckb ck 1 2 "drives both nors and the latches"
 
 # non-overlap pair, fed back from the last phase to fall
-nor2 nor1 ckb fb2 n1 0.5 2 "phase 1 start, held off by p2"
+nor2 nor1 ckb fb2 n1 1 2 "phase 1 start, held off by p2"
 nor2 nor2 ck fb1 n2 0.5 2 "phase 2 start, held off by p1"
 
 # phase 1 early edges
-inv a1 n1 n1b 0.75 1.5 "fans out to both early paths"
-inv wst n1b yw 1 2 "plain copy of the starved stage"
+inv a1 n1 n1b 1.5 3 "fans out to both early paths"
+inv wst n1b yw 2 4 "plain copy of the starved stage"
 note [fet p stp y n1b vddd 2 0.15 1] "fast rise so p1n rises with p1w"
 fet n stn y n1b ys 1 0.15 1
 note [fet n sta ys vbclk vss 2 1 1] "two copies of the bias diode, 20 ua"
 fet n stb ys vbclk vss 2 1 1
 note [fet n sw0 g0s gap0 vss 1 0.15 1] "gap lsb switch"
-cap u0 y g0s 2.1 2.1 "gap lsb unit"
+cap u0 y g0s 1.9 1.9 "gap lsb unit, code 11 at most 2.5 ns cold"
 note [fet n sw1 g1s gap1 vss 2 0.15 1] "gap msb switch, two units"
-cap u1a y g1s 2.1 2.1 "msb unit a"
-cap u1b y g1s 2.1 2.1 "msb unit b"
+cap u1a y g1s 1.9 1.9 "msb unit a"
+cap u1b y g1s 1.9 1.9 "msb unit b"
 cap base y vss 2 2 "sets the code 00 gap"
 
-inv pw yw p1wd 0.5 1 "predriver"
+inv pw yw p1wd 1 2 "predriver"
 driver dw p1wd p1w 2 4 2 "0.1 pf load"
 inv pn y p1nd 0.42 1.5 "skewed high, turns early on the slow ramp"
 driver dn p1nd p1n 1 2 1 "0.07 pf load"
@@ -42,16 +42,15 @@ inv f6 f5 fb1 0.42 0.84 "non-overlap delay"
 # phase 2
 inv b1 n2 n2b 2 4 "predriver, also drives the p2b nand"
 driver de n2b p2e 2 4 2 "0.1 pf load"
-inv e1 n2b w1 0.42 0.84 "delay for the p2 lag" 0.5
+inv e1 n2b w1 0.42 0.84 "delay for the p2 lag" 1.2
 inv e2 w1 w2 0.42 0.84 "delay for the p2 lag" 0.5
 nand2 u2 n2b w2 u2 3 4 "on with n2b, off after w2"
 driver dpb u2 p2b 12 24 8 "0.55 pf load, the shorting and vcm pmos gates"
-inv v4 u2 v4 0.75 1.5 "puts p2 after p2b"
-driver dq v4 p2 2 4 2 "0.15 pf load"
-inv f3 p2 f3 0.42 0.84 "non-overlap delay" 0.5
+nor2 v4 n2 w1 v4 1 4 "p2 rises straight from n2, falls after w1"
+driver dq v4 p2 4 8 4 "0.15 pf load, rises with p2b"
+inv f3 p2b f3 0.42 0.84 "non-overlap delay, from the last phase-2 gate to open" 0.5
 inv f4 f3 f4 0.42 0.84 "non-overlap delay" 0.5
-inv f7 f4 f7 0.42 0.84 "non-overlap delay"
-inv f8 f7 fb2 0.42 0.84 "non-overlap delay"
+inv f7 f4 fb2 0.42 0.84 "non-overlap delay"
 
 # reset retiming, clear while rst_n is low
 inv r1 rst_n rnb 0.5 1 "input buffer"
