@@ -2,10 +2,11 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bq_bias bq_clkgen bq_ota bq_cmfb bq_swsplit bq_swsingle
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/bluquad.toml
+JOBS ?= 4
 FILTER_BENCHES := tones hd3 settle offset power
 BLOCK_BENCHES := clocks startup ota_window loop noise
 
-.PHONY: netlist typ corners mc test layout drc lvs pex compare model datasheet
+.PHONY: netlist typ corners mc crossings test layout drc lvs pex compare model datasheet
 
 netlist: $(NETLISTS)
 
@@ -31,8 +32,15 @@ corners: netlist
 	@for corner in tt ss_cold ff_hot; do for bench in $(FILTER_BENCHES) $(BLOCK_BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done
 
+# outside CI: the offset row's bench over 100 fixed seeds
 mc: netlist
-	signoff sim $(CONFIG) offset --corner tt --samples 30
+	signoff sim $(CONFIG) offset --corner tt --samples 100 -j $(JOBS) --out build/signoff/mc
+
+# outside CI: each block's shortest bench where the specification's ranges cross
+CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_rc_low,ff_hot_rc_high
+crossings: netlist
+	signoff sim signoff/crossings.toml startup clocks ota_window loop settle --corner $(CROSSINGS) \
+	  -j $(JOBS) --out build/signoff/crossings
 
 test: netlist
 	tclsh tests/all.tcl
