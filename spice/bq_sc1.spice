@@ -1,14 +1,14 @@
 * first integrator's switched-capacitor network
 .subckt bq_sc1 vdda vss inp inn fbp fbn vgp vgn outp outn vcm vcmi p1 p1b p1w p1n p2 p2b p2e rst rstb a1p a4p
 
-* input sampling, C1 = 5 units of 0.2 pF a side, twice the C4 gate because the input moves
+* input sampling, C1 = 5 units of 0.2 pF a side, twice the C4 nmos because the input moves
 * while it tracks and a signal-dependent lag shows up as HD3
-* lvt pair, sized for about 2 ns with its capacitor in the 6 kohm dead zone that a
-* transmission gate has near 0.9 V at 1.62 V and -40 C
+* the lvt pmos is six times the nmos: at 1.62 V and -40 C a 12/24 gate rises from 0.25 to 1 kohm
+* between 0.7 and 0.9 V, and 12/72 stays under 0.47 kohm over the input's 0.7 to 1.1 V
 XMt1p inp p1 a1p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMt1pb inp p1b a1p vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMt1pb inp p1b a1p vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=72 ad=20.88 as=20.88 pd=144.58 ps=144.58
 XMt1n inn p1 a1n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMt1nb inn p1b a1n vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMt1nb inn p1b a1n vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=72 ad=20.88 as=20.88 pd=144.58 ps=144.58
 XC1p_1 b1p a1p sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XC1p_2 b1p a1p sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XC1p_3 b1p a1p sky130_fd_pr__cap_mim_m3_1 W=10 L=10
@@ -28,11 +28,11 @@ XMs1b a1p p2b a1n vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 ad=4.64 as=4.64 p
 XMg1p b1p p2e vgp vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMg1n b1n p2e vgn vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* output feedback, C4 = 5 units, fed crossed from the filter
+* output feedback, C4 = 5 units, fed crossed from the filter, half the C3 and C6 gate
 XMt4p fbp p1 a4p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMt4pb fbp p1b a4p vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMt4pb fbp p1b a4p vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=36 ad=10.44 as=10.44 pd=72.58 ps=72.58
 XMt4n fbn p1 a4n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMt4nb fbn p1b a4n vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMt4nb fbn p1b a4n vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=36 ad=10.44 as=10.44 pd=72.58 ps=72.58
 XC4p_1 b4p a4p sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XC4p_2 b4p a4p sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XC4p_3 b4p a4p sky130_fd_pr__cap_mim_m3_1 W=10 L=10

@@ -2,12 +2,14 @@
 .subckt bq_sc2 vdda vss inp inn vgp vgn outp outn vcm vcmi p1 p1b p1w p1n p2 p2b p2e rst rstb a3p a6p
 
 * input sampling from the first integrator, C3 = 10 units of 0.2 pF a side
-* lvt pair, sized for about 2 ns with its capacitor in the 6 kohm dead zone that a
-* transmission gate has near 0.9 V at 1.62 V and -40 C
+* the lvt pmos is six times the nmos so that the gate's resistance stays between 0.2 and
+* 0.47 kohm over vcm +/- 0.2 V at 1.62 V and -40 C. With a 12/24 gate it ran from 0.15 to
+* 1 kohm, and the common-mode current still flowing at the end of phase 1 and the wide
+* switch's charge draining in the gap left a different error on each side, which was HD3.
 XMt3p inp p1 a3p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMt3pb inp p1b a3p vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMt3pb inp p1b a3p vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=72 ad=20.88 as=20.88 pd=144.58 ps=144.58
 XMt3n inn p1 a3n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMt3nb inn p1b a3n vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMt3nb inn p1b a3n vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=72 ad=20.88 as=20.88 pd=144.58 ps=144.58
 XC3p_1 b3p a3p sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XC3p_2 b3p a3p sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XC3p_3 b3p a3p sky130_fd_pr__cap_mim_m3_1 W=10 L=10
@@ -43,11 +45,11 @@ XMq3nb a3n p2b vcm vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 ad=4.64 as=4.64 
 XMg3p b3p p2e vgp vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMg3n b3n p2e vgn vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* damping, C6 = 10 units sampling its own output
+* damping, C6 = 10 units sampling its own output, gate as C3's
 XMt6p outp p1 a6p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMt6pb outp p1b a6p vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMt6pb outp p1b a6p vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=72 ad=20.88 as=20.88 pd=144.58 ps=144.58
 XMt6n outn p1 a6n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMt6nb outn p1b a6n vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMt6nb outn p1b a6n vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=72 ad=20.88 as=20.88 pd=144.58 ps=144.58
 XC6p_1 b6p a6p sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XC6p_2 b6p a6p sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XC6p_3 b6p a6p sky130_fd_pr__cap_mim_m3_1 W=10 L=10
