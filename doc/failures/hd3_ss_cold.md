@@ -1,0 +1,105 @@
+# HD3 at ss_cold from the top-plate gates near vcm
+
+The filter met the HD3 row at ss_cold with 0.08 dB to spare (-60.08 dBc, H5 at -73.7 dBc), while tt
+and ff_hot read -92.4 and -80.9 dBc. The first integrator's output already carried -62.3 dBc, so the
+distortion was made inside the loop and not at the output.
+
+## Cause
+
+The top-plate transmission gates of C3, C4 and C6 (12/24 um lvt) and of C1 had a resistance that
+changed by a factor of six over the signal at 1.62 V and -40 C. A DC sweep of the 12/24 gate at
+ss_cold gives 0.15 kohm at 0.57 V, 1.0 kohm at 0.85 V and 0.66 kohm at 0.97 V. The lvt nmos is off
+above about 0.8 V and the lvt pmos, with its body at vdda, is barely on below 1 V, so the dead zone
+sits just above vcm (0.77 V) and the two sides of a differential pair see very different
+resistances. Two currents still flow through these gates when phase 1 ends, and each leaves a
+different error on the two sides:
+
+- A common-mode current. Each phase 1 begins with a common-mode step on both OTAs (the sampling
+  plates return from phase 2 a few tens of millivolts away from the outputs, and the ADC sampler
+  comes back from its 0.9 V reset), and the common-mode loops settle it with a time constant of
+  7 to 8 ns at tt and at ss_cold. At the end of phase 1 at ss_cold the first integrator's output common
+  mode still rose by 0.12 mV/ns, which drives about 0.3 uA into each half of C3 (2.3 pF). Through
+  0.66 and 0.13 kohm this is a 0.22 mV and a 0.04 mV drop on the two plates of the largest sample.
+  The differential part depends on the resistance difference between vcm + v/2 and vcm - v/2,
+  which is an odd and strongly nonlinear function of the signal.
+- The wide bottom-plate switch's channel charge. When p1w falls, the charge that the wide switch
+  leaves on the plate drains through the narrow switch and, in series, through the top-plate gate.
+  With 0.67 kohm in the narrow switch and up to 1 kohm in the gate, the time constant on the high
+  side approaches the 2.9 ns gap at ss_cold, so what is left when p1n falls depends on the signal.
+
+The input gate of C1 has the same problem in a different form. It tracks a moving input at a
+0.9 V common mode, which lies at the peak of the dead zone, so its lag (about 1 ns at the peak)
+changes with the signal.
+
+The OTAs themselves were not the cause. The differential kick at each phase 1 (0.41 V to 0.24 V
+on the largest sample as C3 connects) recovers with a 2.4 ns time constant and the first
+integrator's output is within 1 uV of its final value 26 ns after C3 connects. The
+voltage across C3 lagged that output by 0.2 mV at the same instant, with a slow 7 ns tail that the
+plain RC of gate and capacitor (0.83 kohm and 2.35 pF, 2 ns) cannot explain. The common-mode
+currents, in the ratio of the two gates' resistances (5.9 against 5.3 from the sweep), account for
+it.
+
+## Measurements
+
+A copy of the hd3 testbench that saves the integrators' outputs, summing nodes, plates and bias
+lines was run at ss_cold with the schematic netlists, and the voltage across each sampling
+capacitor was taken 0.3 ns after p1n falls, once its bottom plate floats. The residual after a
+linear fit of that voltage against the node it samples shows where the third harmonic is made.
+
+| capacitor, ss_cold | residual HD3 before (dBc) | after (dBc) |
+|---|---|---|
+| C1 against the input | -69.2 | -71.9 |
+| C3 against int1's output | -67.7 | -78.5 |
+| C4 against the filter output | -64.0 | -74.5 |
+| C6 against the filter output | -63.1 | -73.8 |
+
+Each run below changes one thing against the committed circuit and is the hd3 testbench at
+ss_cold with a 0.5 ns maximum step. The first four rows are earlier runs of the same testbench.
+
+| change | HD3 (dBc) |
+|---|---|
+| none | -60.08 |
+| C1 gates doubled | -60.26 |
+| gap code 00 | -60.35 |
+| narrow switch 3 um | -59.85 |
+| C3, C4 and C6 gates doubled, nmos and pmos | -63.30 |
+| ADC sampler reset to vcm instead of 0.9 V (diagnostic only) | -62.21 |
+| C3, C4 and C6 pmos doubled | -64.94 |
+| C3, C4 and C6 pmos three times | -68.28 |
+| C3, C4 and C6 pmos three times, and C1 pmos three times | -74.26 |
+
+Doubling both devices halves the resistance but keeps the dead zone above vcm and the ratio
+between the two sides, so it gains only 3 dB. Widening the pmos alone moves the dead zone down
+onto vcm and flattens it, which removes most of the difference between the sides.
+
+## Fix
+
+The lvt pmos of every top-plate gate is now six times the nmos: 12/72 um for C1, C3 and C6 and
+6/36 um for C4. At ss_cold the gate stays between 0.18 and 0.47 kohm from 0.55 V to 1.0 V. The
+nmos devices, the bottom-plate switches, the gap and the bias are unchanged.
+
+The pmos gates on p1b grow from 154 fF to 463 fF (charge over a full swing at tt with the channels
+at 0.9 V), about 0.5 pF with the 40 fF wire estimate, which is within the 0.6 pF that the clocks
+testbench puts on p1b and that the p1b driver was sized for. p1 is unchanged.
+
+## Results
+
+Schematic netlists, `signoff sim signoff/bluquad.toml BENCH --corner CORNER`, one bench at a time.
+
+| row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| HD3 (dBc) | -84.57 | -74.31 | -89.94 |
+| output fundamental in the HD3 run (Vppd) | 0.829 | 0.825 | 0.830 |
+| settling error, int1 / int2 (%) | 0.0006 / 0.0021 | 0.0006 / 0.0085 | 0.0048 / 0.0210 |
+| passband gain at 187.5 kHz (dB) | 0.057 | 0.010 | 0.063 |
+| gain at 1 MHz relative to 187.5 kHz (dB) | -3.237 | -3.234 | -3.238 |
+| OTA1 phase margin, phase 1 / phase 2 (deg) | 84.8 / 77.0 | 86.7 / 85.6 | 81.6 / 74.1 |
+| OTA2 phase margin, phase 1 / phase 2 (deg) | 88.0 / 88.5 | 102.6 / 93.3 | 85.6 / 87.4 |
+| common-mode loop margin, OTA1 / OTA2 (deg) | 92.2 / 91.4 | 93.4 / 92.5 | 93.1 / 92.1 |
+| OTA output saturation margin (mV) | 136 | 95 | 39 |
+| power (mW) | 3.87 | | |
+
+The second integrator's settling error at ff_hot rose from 0.0052% to 0.021%, because the wider
+pmos adds junction and channel capacitance on the outputs, and is still a fifth of the limit. The
+clocks testbench loads p1b with its fixed 0.6 pF, so its rows are unchanged (phase 2 at ss_cold
+with code 11 is 26.047 ns).
