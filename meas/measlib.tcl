@@ -463,32 +463,60 @@ proc meas::read_values {path keys} {
     return $values
 }
 
-# integrals of |H_e1|^2, |H_e2|^2 and |H_y|^2 by Simpson's rule
-proc meas::noise_gains {c3r c6r k4 low high {intervals 4000}} {
+# Band integrals of the filter's gains from a white sample entering int1 (H1 = c3r/D, in units of
+# int1's output), int2 (H2 = (z - 1)/D) or the output (1), and the cross terms that correlated
+# samples need. gv1 and gv2 weight by 1/f the gains from a slow input-referred source of ota1
+# (c3r (z - 1 + k1 + k4)/D) and ota2 ((z - 1)(z - 1 + c3r + c6r)/D). Simpson's rule.
+proc meas::noise_gains {ratios low high {intervals 4000}} {
     variable fs
+    dict with ratios {}
     set a [expr {-(2.0 - $c6r)}]
     set b [expr {1.0 - $c6r + $k4 * $c3r}]
     set step [expr {($high - $low) / $intervals}]
-    set sums {0.0 0.0}
+    set names {g1 g2 gy g12 g1y g2y gv1 gv2}
+    set sums [lrepeat [llength $names] 0.0]
     for {set i 0} {$i <= $intervals} {incr i} {
         set weight [expr {$i == 0 || $i == $intervals ? 1 : ($i % 2 ? 4 : 2)}]
-        set theta [expr {2.0 * acos(-1.0) * ($low + $i * $step) / $fs}]
-        # D(z) = z^2 + a z + b
-        set d_real [expr {cos(2.0 * $theta) + $a * cos($theta) + $b}]
-        set d_imaginary [expr {sin(2.0 * $theta) + $a * sin($theta)}]
+        set frequency [expr {$low + $i * $step}]
+        set theta [expr {2.0 * acos(-1.0) * $frequency / $fs}]
+        set c [expr {cos($theta)}]
+        set s [expr {sin($theta)}]
+
+        # D(z) = z^2 + a z + b, and z - 1
+        set d_real [expr {cos(2.0 * $theta) + $a * $c + $b}]
+        set d_imaginary [expr {sin(2.0 * $theta) + $a * $s}]
         set d_squared [expr {$d_real * $d_real + $d_imaginary * $d_imaginary}]
-        # |z - 1|^2 = 2 - 2 cos(theta)
-        set h1 [expr {$c3r * $c3r / $d_squared}]
-        set h2 [expr {(2.0 - 2.0 * cos($theta)) / $d_squared}]
-        lset sums 0 [expr {[lindex $sums 0] + $weight * $h1}]
-        lset sums 1 [expr {[lindex $sums 1] + $weight * $h2}]
+        set u_real [expr {$c - 1.0}]
+        set u_squared [expr {$u_real * $u_real + $s * $s}]
+
+        set terms [list \
+            [expr {$c3r * $c3r / $d_squared}] \
+            [expr {$u_squared / $d_squared}] \
+            1.0 \
+            [expr {$c3r * $u_real / $d_squared}] \
+            [expr {$c3r * $d_real / $d_squared}] \
+            [expr {($u_real * $d_real + $s * $d_imaginary) / $d_squared}] \
+            [expr {$c3r * $c3r * (pow($u_real + $k1 + $k4, 2) + $s * $s) / $d_squared / $frequency}] \
+            [expr {$u_squared * (pow($u_real + $c3r + $c6r, 2) + $s * $s) / $d_squared / $frequency}]]
+        set k 0
+        foreach term $terms {
+            lset sums $k [expr {[lindex $sums $k] + $weight * $term}]
+            incr k
+        }
     }
-    set scale [expr {$step / 3.0}]
-    return [list [expr {$scale * [lindex $sums 0]}] \
-                 [expr {$scale * [lindex $sums 1]}] \
-                 [expr {$high - $low}]]
+    set gains {}
+    foreach name $names sum $sums {
+        dict set gains $name [expr {$step / 3.0 * $sum}]
+    }
+    return $gains
 }
 
+# Each held-phase .noise variance (V2, differential) is one white sample a clock period, entering
+# where its charge enters: nc1 through C1 into int1, nc3 through C3 into int2, nc4, nc6 and ny
+# from int2's output into int1, int2 and the output sampler (correlated, so the pair sums nc46,
+# nc4y and nc6y give their covariances), and q1, q2 the charge left on each integrator's
+# switched capacitors at the end of phase 2, already over its integrating capacitor. f1 and f2
+# are each ota's input-referred 1/f density times frequency (V2).
 proc meas::noise_estimate {values} {
     variable fs
     variable boltzmann
@@ -498,7 +526,7 @@ proc meas::noise_estimate {values} {
             fail "capacitor $key is [set $key] F"
         }
     }
-    foreach key {n1p1 n1p2 n2p1 n2p2} {
+    foreach key {nc1 nc3 nc4 nc6 ny nc46 nc4y nc6y q1 q2 f1 f2} {
         if {[set $key] < 0} {
             fail "noise variance $key is negative ([set $key] V2)"
         }
@@ -508,9 +536,9 @@ proc meas::noise_estimate {values} {
         fail "temperature $temp_c C"
     }
     set kt [expr {$boltzmann * $kelvin}]
-    set k4 [expr {$c4 / $ca}]
-    set c3r [expr {$c3 / $cb}]
-    set c6r [expr {$c6 / $cb}]
+    set ratios [dict create k1 [expr {$c1 / $ca}] k4 [expr {$c4 / $ca}] \
+                            c3r [expr {$c3 / $cb}] c6r [expr {$c6 / $cb}]]
+    dict with ratios {}
 
     # D(z) = z^2 + a z + b is stable when |b| < 1 and |a| < 1 + b
     set a [expr {-(2.0 - $c6r)}]
@@ -519,21 +547,45 @@ proc meas::noise_estimate {values} {
         fail "capacitor ratios give an unstable loop (c3/cb $c3r, c6/cb $c6r, c4/ca $k4)"
     }
 
-    set ktc1 [expr {4.0 * $kt * ($c1 + $c4) / ($ca * $ca)}]
-    set ktc2 [expr {4.0 * $kt * ($c3 + $c6) / ($cb * $cb)}]
-    set e1 [expr {$ktc1 + $n1p2 + $k4 * $k4 * $n2p1}]
-    set e2 [expr {$ktc2 + $n2p2 + $c3r * $c3r * $n1p1 + $c6r * $c6r * $n2p1}]
-    set y $n2p1
+    # covariances from the pair sums, each within the bound its two variances allow
+    foreach {pair x y} {46 nc4 nc6 4y nc4 ny 6y nc6 ny} {
+        set covariance [expr {([set nc$pair] - [set $x] - [set $y]) / 2.0}]
+        set bound [expr {sqrt([set $x] * [set $y])}]
+        if {abs($covariance) > 1.001 * $bound + 1e-30} {
+            fail "pair sum nc$pair ([set nc$pair] V2) is not possible with $x and $y"
+        }
+        set cov$pair $covariance
+    }
 
-    lassign [noise_gains $c3r $c6r $k4 10e3 1e6] g1 g2 gy
+    set gains [noise_gains $ratios 10e3 1e6]
+    dict with gains {}
     set scale [expr {2.0 / $fs}]
-    set total [expr {$scale * ($e1 * $g1 + $e2 * $g2 + $y * $gy)}]
-    set ktc [expr {$scale * ($ktc1 * $g1 + $ktc2 * $g2)}]
+    set parts [dict create \
+        c1 [expr {$scale * $k1 * $k1 * $nc1 * $g1}] \
+        c3 [expr {$scale * $c3r * $c3r * $nc3 * $g2}] \
+        out [expr {$scale * ($k4 * $k4 * $nc4 * $g1 + $c6r * $c6r * $nc6 * $g2 + $ny * $gy
+                             - 2.0 * $k4 * $c6r * $cov46 * $g12 + 2.0 * $k4 * $cov4y * $g1y
+                             - 2.0 * $c6r * $cov6y * $g2y)}] \
+        transfer1 [expr {$scale * $q1 * $g1}] \
+        transfer2 [expr {$scale * $q2 * $g2}] \
+        flicker [expr {$f1 * $gv1 + $f2 * $gv2}]]
+    set total 0.0
+    dict for {name variance} $parts {
+        if {$variance < 0} {
+            fail "noise part $name is negative ($variance V2)"
+        }
+        set total [expr {$total + $variance}]
+    }
     if {$total <= 0} {
         fail "noise estimate is zero"
     }
+    set ktc [expr {$scale * 4.0 * $kt * (($c1 + $c4) / ($ca * $ca) * $g1 + ($c3 + $c6) / ($cb * $cb) * $g2)}]
     set vn [expr {sqrt($total)}]
-    return [dict create vn_uv [expr {1e6 * $vn}] \
-                        dr_db [db [expr {0.4 / sqrt(2.0) / $vn}]] \
-                        vn_ktc_uv [expr {1e6 * sqrt($ktc)}]]
+    set result [dict create vn_uv [expr {1e6 * $vn}] \
+                            dr_db [db [expr {0.4 / sqrt(2.0) / $vn}]] \
+                            vn_ktc_uv [expr {1e6 * sqrt($ktc)}]]
+    dict for {name variance} $parts {
+        dict set result vn_${name}_uv [expr {1e6 * sqrt($variance)}]
+    }
+    return $result
 }
