@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed twice before circuit work, by reading it against the specification and the
 locked limits and by working concrete cases. Neither review simulated a circuit. The first review's
-findings are R1 to R9, the second review's cases are S1 to S4. Each row gives the failing case, its
+findings are R1 to R9, the second review's cases are S1 to S4. A third review read the
+transistor-level filter at commit 9325a00 and reran some of its testbenches outside the project;
+its findings are L1 to L4. Each row gives the failing case, its
 severity, the fix, and the bench, row or test that covers it now.
 
 .. list-table::
@@ -57,7 +59,8 @@ severity, the fix, and the bench, row or test that covers it now.
        and slows settling.
      - high
      - pfet_01v8 input pair of about 35 um2 a device, sized from the offset budget first.
-     - offset row, 30 mismatch samples (the pair became 200/0.35 um, 70 um2, for tail headroom)
+     - offset row, 30 mismatch samples (the pair became 200/0.35 um, 70 um2, for tail headroom, and
+       300/0.35 um when the OTA was widened for noise)
    * - R7
      - A bias that is within 5% before the slow ramp ends gives a negative start-up time, which
        signoff fails as a lone maximum met only by being negative.
@@ -104,3 +107,45 @@ severity, the fix, and the bench, row or test that covers it now.
        ss_cold), and must open by the clk falling edge. The benches drive their sampler at exactly
        those limits.
      - clocks bench (t_rise_p2off_ns), filter benches' sampler timing
+   * - L1
+     - The noise estimate took the integrated .noise of each held OTA's output as a white sample.
+       Most of that noise lies above 100 MHz and never reaches a capacitor behind its switch, and in
+       the transfer phase only the charge left on the switched capacitors stays on CA or CB. The
+       estimate read 422 uV at tt. Counted correctly the landed circuit was at 120 uV at tt but
+       141 uV at ff_hot, over the 140 uV that the stretch dynamic range needs, with the OTAs'
+       folding sinks the largest source (excess-noise factor about 5).
+     - high
+     - The noise testbench takes .noise of the differential voltage across each sampling capacitor
+       and the output sampler at the end of phase 1, and of each integrator's switched-capacitor
+       charge at the end of phase 2, with the covariance of the three readers of int2's output.
+       Flicker noise enters in band through each OTA's own gain. The OTA is 1.5 times wider at the
+       same bias, with 0.5 pF across its outputs.
+     - noise testbench at every corner (row noise), tests/noise.test (path gains against an
+       independent sum, kT/C, correlated output, flicker gains, malformed input)
+   * - L2
+     - HD3 at ss_cold was -60.08 dBc against -60 dBc. The top-plate transmission gates of C1, C3,
+       C4 and C6 had a dead zone just above vcm at 1.62 V and -40 C (0.15 to 1.0 kohm over the
+       signal), so the common-mode current and the wide switch's charge at the end of phase 1 left
+       signal-dependent errors on the two sides.
+     - high
+     - The lvt pmos of every top-plate gate is six times its nmos, which keeps the gate between 0.18
+       and 0.47 kohm from 0.55 V to 1.0 V at ss_cold.
+     - hd3 testbench at every corner (row hd3); the experiments are in the failure note on HD3 at
+       ss_cold
+   * - L3
+     - Phase 2 at ss_cold with code 11 kept 26.047 ns against 26 ns, and drawing adds wire to every
+       phase line.
+     - medium
+     - p2 rises straight from the phase-2 start, the non-overlap chain starts from p2b, the
+       phase-1 early path is faster and the gap units are smaller (code 11 is 1.32 ns at tt).
+       Phase 2 is now 26.72 ns at ss_cold.
+     - clocks testbench at every corner (rows clk_phase2, clk_nonoverlap, clk_p1_lag, clk_p2_lag,
+       clk_gap_order); the clocks testbench's line loads against the extracted first integrator
+   * - L4
+     - The hd3 figure at tt moved with the time step (-75.9, -92.4 and -97.2 dBc at 1, 0.5 and
+       0.25 ns), so it was a numerical floor, and the model's agreement needs a converged
+       transistor figure.
+     - medium
+     - A time-step study at every corner is recorded in the README, which says which figures are
+       floors.
+     - hd3 runs at 1, 0.5 and 0.25 ns outside CI, recorded in the README
