@@ -114,17 +114,4 @@ XMr2pb outp rstb vcm vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 ad=0.58 as=0.58
 XMr2n outn rst vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMr2nb outn rstb vcm vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* estimated wire loads: 2.5% bottom plate of each array plus routing
-Cw1p a1p vss 35f
-Cw1n a1n vss 35f
-Cw4p a4p vss 35f
-Cw4n a4n vss 35f
-Cwb1p b1p vss 10f
-Cwb1n b1n vss 10f
-Cwb4p b4p vss 10f
-Cwb4n b4n vss 10f
-Cwgp vgp vss 15f
-Cwgn vgn vss 15f
-Cwop outp vss 130f
-Cwon outn vss 130f
 .ends bq_sc1
