@@ -255,21 +255,22 @@ proc place_cap {name w l top bottom} {
 
 load bq_int1
 
-# OTA: tail, common-centroid input pair, cascodes, interdigitated sinks and loads
+# OTA: tail, interdigitated loads, cascodes and sinks, and the common-centroid input pair next to the
+# switched-capacitor network
 fet MT p MT tail vbp vdda vdda
 
-# the pair alternates by drain column, so the fingers run A BB AA .. BB A about the centre
-lassign $size(MIN) w l nf
+# loads: drains alternate pp pn by column
+lassign $size(MPS) w l nf
 set columns {}
-set gates {}
 for {set j 0} {$j <= 2 * $nf} {incr j} {
-    if {$j % 2} {lappend columns tail} else {lappend columns [expr {($j / 2) % 2 ? "fp" : "fn"}]}
+    if {$j % 2} {lappend columns vdda} else {lappend columns [expr {($j / 2) % 2 ? "pn" : "pp"}]}
 }
-for {set k 0} {$k < 2 * $nf} {incr k} {
-    set drain [lindex $columns [expr {$k % 2 ? $k + 1 : $k}]]
-    lappend gates [expr {$drain eq "fn" ? "vgp" : "vgn"}]
-}
-place_fet MIN p [expr {$w / double($nf)}] $l $columns $gates tail
+place_fet MPS p [expr {$w / double($nf)}] $l $columns [repeat vbp [expr {2 * $nf}]] vdda
+
+fet MPCP pl MPC outp vbpc pp pp
+fet MPCN pl MPC outn vbpc pn pn
+fet MCP n MC outp vbnc fp vss
+fet MCN n MC outn vbnc fn vss
 
 # sinks: drains alternate fp fn by column, and two fingers in every six sit on cmc
 lassign $size(MS) w l nf
@@ -285,35 +286,18 @@ for {set k 0} {$k < $total} {incr k} {
 }
 place_fet MS n [expr {$w / double($nf)}] $l $columns $gates vss
 
-fet MCP n MC outp vbnc fp vss
-fet MCN n MC outn vbnc fn vss
-fet MPCP pl MPC outp vbpc pp pp
-fet MPCN pl MPC outn vbpc pn pn
-
-# loads: drains alternate pp pn by column
-lassign $size(MPS) w l nf
+# the pair alternates by drain column, so the fingers run A BB AA .. BB A about the centre
+lassign $size(MIN) w l nf
 set columns {}
+set gates {}
 for {set j 0} {$j <= 2 * $nf} {incr j} {
-    if {$j % 2} {lappend columns vdda} else {lappend columns [expr {($j / 2) % 2 ? "pn" : "pp"}]}
+    if {$j % 2} {lappend columns tail} else {lappend columns [expr {($j / 2) % 2 ? "fp" : "fn"}]}
 }
-place_fet MPS p [expr {$w / double($nf)}] $l $columns [repeat vbp [expr {2 * $nf}]] vdda
-
-# common-mode loop
-fet MR nl MR cmc rst vbn vss
-foreach {i top other} {1 sp vcm 2 sq vbn 3 sn vcm 4 sm vbn} {
-    fet M${i}N nl MCMN $top p2 $other vss
-    fet M${i}P pl MCMP $top p2b $other vdda
+for {set k 0} {$k < 2 * $nf} {incr k} {
+    set drain [lindex $columns [expr {$k % 2 ? $k + 1 : $k}]]
+    lappend gates [expr {$drain eq "fn" ? "vgp" : "vgn"}]
 }
-foreach {i top other} {5 sp outp 6 sq cmc 7 sn outn 8 sm cmc} {
-    fet M${i}N nl MCMN $top p1 $other vss
-    fet M${i}P pl MCMP $top p1b $other vdda
-}
-lassign $size(CC) w l
-place_cap CCP $w $l outp cmc
-place_cap CCN $w $l outn cmc
-lassign $size(CS) w l
-place_cap CSP $w $l sp sq
-place_cap CSN $w $l sn sm
+place_fet MIN p [expr {$w / double($nf)}] $l $columns $gates tail
 
 # switched-capacitor network: reset, top-plate gates, then the split switches beside the array
 fet Mr1p n Mr1 vgp rst vcmi vss
@@ -438,17 +422,40 @@ for {set c 1} {$c < $ncol - 1} {incr c} {
 }
 set right_edge [expr {[ux [expr {$ncol - 1}]] + $contact + 2.0}]
 
-# channel: one metal4 track for every net, under the row and the array
-set nets $ports
+# common-mode loop, right of the array
+set cursor [expr {$right_edge + 1.0}]
+fet MR nl MR cmc rst vbn vss
+foreach {i top other} {1 sp vcm 2 sq vbn 3 sn vcm 4 sm vbn} {
+    fet M${i}N nl MCMN $top p2 $other vss
+    fet M${i}P pl MCMP $top p2b $other vdda
+}
+foreach {i top other} {5 sp outp 6 sq cmc 7 sn outn 8 sm cmc} {
+    fet M${i}N nl MCMN $top p1 $other vss
+    fet M${i}P pl MCMP $top p1b $other vdda
+}
+lassign $size(CC) w l
+place_cap CCP $w $l outp cmc
+place_cap CCN $w $l outn cmc
+lassign $size(CS) w l
+place_cap CSP $w $l sp sq
+place_cap CSN $w $l sn sm
+set right_edge [expr {$cursor + 1.0}]
+
+# channel: one metal4 track a net, as long as its risers reach; the summing nodes lie between
+# supply tracks, the clocks furthest from them
+set nets {vgp vss vgn vdda outp vcm outn vcmi}
 foreach item $risers {
     set net [lindex $item 0]
     if {[lsearch $nets $net] < 0} {lappend nets $net}
 }
-set track_pitch 1.2
+set track_pitch 1.5
 set i 0
 foreach net $nets {
     set track($net) [expr {-1.0 - $track_pitch * $i}]
-    rect m4 -2.0 [expr {$track($net) - 0.3}] $right_edge [expr {$track($net) + 0.3}]
+    set xs {}
+    foreach item $risers {if {[lindex $item 0] eq $net} {lappend xs [lindex $item 1]}}
+    set span($net) [list [expr {[tcl::mathfunc::min {*}$xs] - 0.5}] [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]]
+    rect m4 [lindex $span($net) 0] [expr {$track($net) - 0.3}] [lindex $span($net) 1] [expr {$track($net) + 0.3}]
     incr i
 }
 foreach item $risers {
@@ -465,10 +472,11 @@ foreach item $risers {
     }
 }
 
-# ports, labelled on their tracks in port order
+# ports, labelled at the left end of their tracks, in port order
 set index 1
 foreach net $ports {
-    box values -1.5um [g [expr {$track($net) - 0.3}]]um -0.5um [g [expr {$track($net) + 0.3}]]um
+    set x [lindex $span($net) 0]
+    box values [g $x]um [g [expr {$track($net) - 0.3}]]um [g [expr {$x + 0.4}]]um [g [expr {$track($net) + 0.3}]]um
     label $net c m4
     port make $index
     incr index
@@ -476,5 +484,5 @@ foreach net $ports {
 
 save bq_int1
 gds write bq_int1.gds
-puts "bq_int1: $device_count transistors placed, [llength $nets] tracks"
+puts "bq_int1: $device_count transistors, [llength $nets] tracks"
 quit -noprompt
