@@ -39,5 +39,31 @@ test: netlist
 	signoff lock
 	signoff run $(CONFIG)
 
-layout drc lvs pex compare model datasheet:
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+INT1 := signoff/bq_int1.toml
+
+# the script creates its cells afresh, so stale ones are removed first
+layout: build/layout/bq_int1.gds
+
+build/layout/bq_int1.gds: layout/bq_int1.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/bq_int1.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/bq_int1.tcl </dev/null >magic.log 2>&1
+	@tail -1 build/layout/magic.log
+	@test -s $@
+
+drc: layout
+	signoff run $(INT1) --only drc
+
+lvs: layout netlist
+	signoff run $(INT1) --only lvs
+
+pex: layout netlist
+	signoff run $(INT1) --only pex
+	signoff extract $(CONFIG) bq_int1
+
+doc/bq_int1_layout.png: build/layout/bq_int1.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
+
+compare model datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
