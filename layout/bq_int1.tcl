@@ -1,39 +1,44 @@
 # bq_int1 in Magic, from the kit's device generators
 # run from build/layout: magic -dnull -noconsole -rcfile sky130A.magicrc ../../layout/bq_int1.tcl
 
-# capacitor unit, the same for CA, C1 and C4
+# capacitor unit (W, L in um) and units a side, as in spice/bq_sc1.spice
 set cap_w 10
 set cap_l 10
 set units_ca 24
 set units_c1 5
 set units_c4 5
 
-# device sizes: total W, L, fingers, as in the schematics
-set size(MT)    {480 2 48}
-set size(MIN)   {200 0.35 20}
-set size(MS)    {168 2 12}
-set size(MSC)   {84 2 6}
-set size(MC)    {120 1.5 12}
-set size(MPC)   {320 1.5 32}
-set size(MPS)   {200 2 20}
-set size(CC)    {8.7 8.7}
-set size(CS)    {5 5}
-set size(MR)    {1 0.15 1}
-set size(MCMN)  {0.5 0.15 1}
-set size(MCMP)  {1 0.35 1}
-set size(Mt1)   {12 0.15 1}
-set size(Mt1b)  {24 0.35 2}
-set size(Ms)    {8 0.15 1}
-set size(Msb)   {16 0.35 2}
-set size(Mg)    {4 0.15 1}
-set size(Mt4)   {6 0.15 1}
-set size(Mt4b)  {12 0.35 1}
-set size(Mq4)   {4 0.15 1}
-set size(Mq4b)  {8 0.35 1}
-set size(Mr1)   {1 0.15 1}
-set size(Mr2)   {1 0.15 1}
-set size(Mr2b)  {2 0.35 1}
-set size(Mwide) {4 0.15 2}
+# device sizes as in the schematics: total W, L, and fingers as drawn. A device that the schematic
+# gives as one finger may be drawn as several, which LVS merges back into one.
+# bq_ota
+set size(MT)      {480 2 48}    ;# tail
+set size(MIN)     {200 0.35 20} ;# MINP, MINN
+set size(MS)      {168 2 12}    ;# MSP, MSN on vbn
+set size(MSC)     {84 2 6}      ;# MSPC, MSNC on cmc
+set size(MC)      {120 1.5 12}  ;# MCP, MCN
+set size(MPC)     {320 1.5 32}  ;# MPCP, MPCN
+set size(MPS)     {200 2 20}    ;# MPSP, MPSN
+# bq_cmfb
+set size(CC)      {8.7 8.7}     ;# CCP, CCN
+set size(CS)      {5 5}         ;# CSP, CSN
+set size(MR)      {1 0.15 1}
+set size(MCMN)    {0.5 0.15 1}  ;# M1N to M8N
+set size(MCMP)    {1 0.35 1}    ;# M1P to M8P
+# bq_sc1
+set size(Mt1)     {12 0.15 1}
+set size(Mt1b)    {24 0.35 2}   ;# one finger in the schematic, two keep the row low
+set size(Ms)      {8 0.15 1}    ;# Ms1, Ms4
+set size(Msb)     {16 0.35 2}   ;# Ms1b, Ms4b, one finger in the schematic
+set size(Mg)      {4 0.15 1}    ;# Mg1p, Mg1n, Mg4p, Mg4n
+set size(Mt4)     {6 0.15 1}
+set size(Mt4b)    {12 0.35 1}
+set size(Mq4)     {4 0.15 1}
+set size(Mq4b)    {8 0.35 1}
+set size(Mr1)     {1 0.15 1}
+set size(Mr2)     {1 0.15 1}
+set size(Mr2b)    {2 0.35 1}
+# bq_swsplit
+set size(Mwide)   {4 0.15 2}
 set size(Mnarrow) {1.5 0.15 1}
 
 set ports {vdda vss inp inn fbp fbn outp outn vbp vbpc vbnc vbn vcm vcmi p1 p1b p1w p1n p2 p2b p2e rst rstb}
@@ -353,6 +358,9 @@ set cap(C4p) {b4p a4p}
 set cap(C4n) {b4n a4n}
 set column_caps {CAp CAn C1p C4n CAp CAn CAn CAp C4p C1n CAn CAp}
 set rows [expr {$units_ca / 4}]
+if {$units_ca % 4 || $units_c1 > $rows || $units_c4 > $rows} {
+    error "CA must be four full columns and C1, C4 one column each: $units_ca $units_c1 $units_c4"
+}
 set dx [expr {$cap_w + 3.06}]
 set dy [expr {$cap_l + 1.6}]
 set gap 2.0
