@@ -23,18 +23,18 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-typ: netlist
+typ: netlist layout
 	@for bench in $(FILTER_BENCHES) $(BLOCK_BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
-corners: netlist
+corners: netlist layout
 	@for corner in tt ss_cold ff_hot; do for bench in $(FILTER_BENCHES) $(BLOCK_BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done
 
-mc: netlist
+mc: netlist layout
 	signoff sim $(CONFIG) offset --corner tt --samples 30
 
-test: netlist
+test: netlist layout
 	tclsh tests/all.tcl
 	signoff lock
 	signoff run $(CONFIG)
