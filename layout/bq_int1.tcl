@@ -450,21 +450,35 @@ place_cap CSN $w $l sn sm
 set right_edge [expr {$cursor + 1.0}]
 
 # channel: one metal4 track a net, as long as its risers reach; the summing nodes lie between
-# supply tracks, the clocks furthest from them
+# supply tracks
 set nets {vgp vss vgn vdda outp vcm outn vcmi}
 foreach item $risers {
     set net [lindex $item 0]
     if {[lsearch $nets $net] < 0} {lappend nets $net}
 }
 set track_pitch 1.5
-set i 0
+set rows_used {}
 foreach net $nets {
-    set track($net) [expr {-1.0 - $track_pitch * $i}]
     set xs {}
     foreach item $risers {if {[lindex $item 0] eq $net} {lappend xs [lindex $item 1]}}
     set span($net) [list [expr {[tcl::mathfunc::min {*}$xs] - 0.5}] [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]]
-    rect m4 [lindex $span($net) 0] [expr {$track($net) - 0.3}] [lindex $span($net) 1] [expr {$track($net) + 0.3}]
-    incr i
+    lassign $span($net) left right
+
+    # nets whose spans do not overlap share a track row, the first one with room
+    set row 0
+    foreach taken $rows_used {
+        set free 1
+        foreach other $taken {
+            lassign $span($other) l2 r2
+            if {$left < $r2 + 1.5 && $l2 < $right + 1.5} {set free 0; break}
+        }
+        if {$free} break
+        incr row
+    }
+    if {$row == [llength $rows_used]} {lappend rows_used {}}
+    lset rows_used $row [concat [lindex $rows_used $row] $net]
+    set track($net) [expr {-1.0 - $track_pitch * $row}]
+    rect m4 $left [expr {$track($net) - 0.3}] $right [expr {$track($net) + 0.3}]
 }
 foreach item $risers {
     lassign $item net x y layer
@@ -492,5 +506,5 @@ foreach net $ports {
 
 save bq_int1
 gds write bq_int1.gds
-puts "bq_int1: $device_count transistors, [llength $nets] tracks"
+puts "bq_int1: $device_count transistors, [llength $nets] nets on [llength $rows_used] track rows"
 quit -noprompt
