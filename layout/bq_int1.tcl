@@ -86,15 +86,25 @@ proc via3 {x y} {
     rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
 }
 
-# a riser is a metal3 (or metal2 from the array) drop from (x, y) to its net's track
+# a riser is a metal3 (or metal2 from the array) drop from (x, y) to its net's track in the
+# channel under its row
 set risers {}
 proc riser {net x y {layer m3}} {
-    global risers
-    lappend risers [list $net $x $y $layer]
+    global risers row_cell
+    lappend risers [list $net $x $y $layer $row_cell]
+}
+
+# each row is a cell of its own, drawn from x = 0 with its channel below y = 0
+proc begin_row {cell} {
+    global row_cell cursor row_top
+    set row_cell $cell
+    load $cell
+    set cursor 0.0
+    set row_top 0.0
 }
 
 proc device_cell {cell kind wf l nf} {
-    global model
+    global model row_cell
     load $cell
     box values 0 0 0 0
     set params [dict merge [sky130::$model($kind)_defaults] \
@@ -102,18 +112,17 @@ proc device_cell {cell kind wf l nf} {
     sky130::$model($kind)_draw $params
     set ring [property FIXED_BBOX]
     save $cell
-    load bq_int1
+    load $row_cell
     return [list [expr {[lindex $ring 2] / 200.0}] [expr {[lindex $ring 3] / 200.0}]]
 }
 
 # one transistor, or an interdigitated group sharing one diffusion:
 # columns holds the net of every source/drain column, gates the net of every finger
-set cursor 0.0
 set row_base 2.0
 set device_count 0
 
 proc place_fet {name kind wf l columns gates body} {
-    global cursor row_base device_count
+    global cursor row_base row_top device_count
     set nf [llength $gates]
     lassign [device_cell bq_int1_$name $kind $wf $l $nf] hw hh
     set pitch [expr {$l + 0.29}]
@@ -137,6 +146,7 @@ proc place_fet {name kind wf l columns gates body} {
     }
     set xo [expr {$cursor + $edge + 0.8 + 1.0 * ([llength $left] - 1) + 0.4}]
     set yo [expr {$row_base + $hh + 0.1}]
+    set row_top [expr {max($row_top, $yo + $edge - $hw + $hh)}]
     box values [g $xo]um [g $yo]um [g $xo]um [g $yo]um
     getcell bq_int1_$name child 0 0
 
@@ -235,15 +245,16 @@ proc fet {name kind sizekey d g s b} {
 
 # a MIM capacitor in the device row, both plates brought down in metal4 then metal3
 proc place_cap {name w l top bottom} {
-    global cursor row_base
+    global cursor row_base row_top row_cell
     load bq_int1_$name
     box values 0 0 0 0
     sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
         [list w $w l $l]]
     save bq_int1_$name
-    load bq_int1
+    load $row_cell
     set xo [expr {$cursor + $w / 2.0 + 0.2 + 0.73 + 0.5}]
     set yo [expr {$row_base + $l / 2.0 + 2.2}]
+    set row_top [expr {max($row_top, $yo + $l / 2.0 + 0.2)}]
     box values [g $xo]um [g $yo]um [g $xo]um [g $yo]um
     getcell bq_int1_$name child 0 0
     set xm [expr {$xo - 0.73}]
@@ -258,7 +269,7 @@ proc place_cap {name w l top bottom} {
     set cursor [expr {$xm + $w / 2.0 + 1.66 + 1.6}]
 }
 
-load bq_int1
+begin_row bq_int1_ota
 
 # OTA: tail, interdigitated loads, cascodes and sinks, and the common-centroid input pair next to the
 # switched-capacitor network
@@ -304,6 +315,27 @@ for {set k 0} {$k < 2 * $nf} {incr k} {
 }
 place_fet MIN p [expr {$w / double($nf)}] $l $columns $gates tail
 
+set ota_width $cursor
+
+# second row: common-mode loop and switched-capacitor network, the array right of both rows
+begin_row bq_int1_sc
+# common-mode loop
+fet MR nl MR cmc rst vbn vss
+foreach {i top other} {1 sp vcm 2 sq vbn 3 sn vcm 4 sm vbn} {
+    fet M${i}N nl MCMN $top p2 $other vss
+    fet M${i}P pl MCMP $top p2b $other vdda
+}
+foreach {i top other} {5 sp outp 6 sq cmc 7 sn outn 8 sm cmc} {
+    fet M${i}N nl MCMN $top p1 $other vss
+    fet M${i}P pl MCMP $top p1b $other vdda
+}
+lassign $size(CC) w l
+place_cap CCP $w $l outp cmc
+place_cap CCN $w $l outn cmc
+lassign $size(CS) w l
+place_cap CSP $w $l sp sq
+place_cap CSN $w $l sn sm
+
 # switched-capacitor network: reset, top-plate gates, then the split switches beside the array
 fet Mr1p n Mr1 vgp rst vcmi vss
 fet Mr1n n Mr1 vgn rst vcmi vss
@@ -348,7 +380,7 @@ box values 0 0 0 0
 sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
     [list w $cap_w l $cap_l]]
 save bq_int1_mim
-load bq_int1
+load $row_cell
 
 set cap(CAp) {vgp outn}
 set cap(CAn) {vgn outp}
@@ -366,7 +398,8 @@ set dy [expr {$cap_l + 1.6}]
 set gap 2.0
 set ncol [expr {[llength $column_caps] + 2}]
 set nrow [expr {$rows + 2}]
-set xa [expr {$cursor + 4.0 + $cap_w / 2.0 + 0.2}]
+set sc_top $row_top
+set xa [expr {max($cursor, $ota_width) + 4.0 + $cap_w / 2.0 + 0.2}]
 set ya [expr {$row_base + 2.0 + $cap_l / 2.0 + 0.2 + 2.0}]
 proc ux {c} {global xa dx; return [expr {$xa + $c * $dx}]}
 proc uy {r} {global ya dy gap; return [expr {$ya + $r * $dy + ($r > 0 ? $gap : 0)}]}
@@ -428,77 +461,101 @@ for {set c 1} {$c < $ncol - 1} {incr c} {
         riser $net $xd $ypad m2
     }
 }
-set right_edge [expr {[ux [expr {$ncol - 1}]] + $contact + 2.0}]
 
-# common-mode loop, right of the array
-set cursor [expr {$right_edge + 1.0}]
-fet MR nl MR cmc rst vbn vss
-foreach {i top other} {1 sp vcm 2 sq vbn 3 sn vcm 4 sm vbn} {
-    fet M${i}N nl MCMN $top p2 $other vss
-    fet M${i}P pl MCMP $top p2b $other vdda
-}
-foreach {i top other} {5 sp outp 6 sq cmc 7 sn outn 8 sm cmc} {
-    fet M${i}N nl MCMN $top p1 $other vss
-    fet M${i}P pl MCMP $top p1b $other vdda
-}
-lassign $size(CC) w l
-place_cap CCP $w $l outp cmc
-place_cap CCN $w $l outn cmc
-lassign $size(CS) w l
-place_cap CSP $w $l sp sq
-place_cap CSN $w $l sn sm
-set right_edge [expr {$cursor + 1.0}]
 
-# channel: one metal4 track a net, as long as its risers reach; the summing nodes lie between
-# supply tracks
-set nets {vgp vss vgn vdda outp vcm outn vcmi}
+# channels: one metal4 track a net, as long as its risers reach; the summing nodes lie between
+# supply tracks. A net in both rows is joined left of the rows, so its tracks run to that end.
+set order {vgp vss vgn vdda outp vcm outn vcmi}
 foreach item $risers {
-    set net [lindex $item 0]
-    if {[lsearch $nets $net] < 0} {lappend nets $net}
+    lassign $item net x y layer cell
+    if {[lsearch $order $net] < 0} {lappend order $net}
+    if {![info exists in($net)] || [lsearch $in($net) $cell] < 0} {lappend in($net) $cell}
+}
+set k 0
+foreach net $order {
+    if {[llength $in($net)] > 1} {
+        set join($net) [expr {-2.0 - 1.0 * $k}]
+        incr k
+    }
 }
 set track_pitch 1.5
-set rows_used {}
-foreach net $nets {
-    set xs {}
-    foreach item $risers {if {[lindex $item 0] eq $net} {lappend xs [lindex $item 1]}}
-    set span($net) [list [expr {[tcl::mathfunc::min {*}$xs] - 0.5}] [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]]
-    lassign $span($net) left right
 
-    # nets whose spans do not overlap share a track row, the first one with room
-    set row 0
-    foreach taken $rows_used {
-        set free 1
-        foreach other $taken {
-            lassign $span($other) l2 r2
-            if {$left < $r2 + 1.5 && $l2 < $right + 1.5} {set free 0; break}
+proc draw_channel {cell} {
+    global risers order in join track span track_pitch
+    load $cell
+    set rows_used {}
+    foreach net $order {
+        if {[lsearch $in($net) $cell] < 0} continue
+        set xs {}
+        foreach item $risers {
+            if {[lindex $item 0] eq $net && [lindex $item 4] eq $cell} {lappend xs [lindex $item 1]}
         }
-        if {$free} break
-        incr row
+        if {[info exists join($net)]} {lappend xs $join($net)}
+        set left [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
+        set right [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
+        set span($cell,$net) [list $left $right]
+
+        # nets whose spans do not overlap share a track row, the first one with room
+        set row 0
+        foreach taken $rows_used {
+            set free 1
+            foreach other $taken {
+                lassign $span($cell,$other) l2 r2
+                if {$left < $r2 + 1.5 && $l2 < $right + 1.5} {set free 0; break}
+            }
+            if {$free} break
+            incr row
+        }
+        if {$row == [llength $rows_used]} {lappend rows_used {}}
+        lset rows_used $row [concat [lindex $rows_used $row] $net]
+        set track($cell,$net) [expr {-1.0 - $track_pitch * $row}]
+        rect m4 $left [expr {$track($cell,$net) - 0.3}] $right [expr {$track($cell,$net) + 0.3}]
     }
-    if {$row == [llength $rows_used]} {lappend rows_used {}}
-    lset rows_used $row [concat [lindex $rows_used $row] $net]
-    set track($net) [expr {-1.0 - $track_pitch * $row}]
-    rect m4 $left [expr {$track($net) - 0.3}] $right [expr {$track($net) + 0.3}]
+    foreach item $risers {
+        lassign $item net x y layer owner
+        if {$owner ne $cell} continue
+        set yt $track($cell,$net)
+        if {$layer eq "m3"} {
+            rect m3 [expr {$x - 0.19}] [expr {$yt - 0.16}] [expr {$x + 0.19}] $y
+            via3 $x $yt
+        } else {
+            rect m2 [expr {$x - 0.14}] [expr {$yt - 0.19}] [expr {$x + 0.14}] $y
+            via2 $x $yt
+            via3 $x $yt
+            landing $x $yt
+        }
+    }
+    save $cell
+    return [llength $rows_used]
 }
-foreach item $risers {
-    lassign $item net x y layer
-    set yt $track($net)
-    if {$layer eq "m3"} {
-        rect m3 [expr {$x - 0.19}] [expr {$yt - 0.16}] [expr {$x + 0.19}] $y
-        via3 $x $yt
-    } else {
-        rect m2 [expr {$x - 0.14}] [expr {$yt - 0.19}] [expr {$x + 0.14}] $y
-        via2 $x $yt
-        via3 $x $yt
-        landing $x $yt
-    }
+set rows_sc [draw_channel bq_int1_sc]
+set rows_ota [draw_channel bq_int1_ota]
+
+# top cell: the switched-capacitor row at the origin, the OTA row above it over its own channel
+load bq_int1
+box values 0um 0um 0um 0um
+getcell bq_int1_sc child 0 0
+set offset(bq_int1_sc) 0.0
+set offset(bq_int1_ota) [expr {$sc_top + 2.0 + 1.3 + $track_pitch * ($rows_ota - 1)}]
+box values 0um [g $offset(bq_int1_ota)]um 0um [g $offset(bq_int1_ota)]um
+getcell bq_int1_ota child 0 0
+
+foreach net [array names join] {
+    set x $join($net)
+    set y1 $track(bq_int1_sc,$net)
+    set y2 [expr {$track(bq_int1_ota,$net) + $offset(bq_int1_ota)}]
+    rect m3 [expr {$x - 0.19}] [expr {$y1 - 0.16}] [expr {$x + 0.19}] [expr {$y2 + 0.16}]
+    via3 $x $y1
+    via3 $x $y2
 }
 
 # ports, labelled at the left end of their tracks, in port order
 set index 1
 foreach net $ports {
-    set x [lindex $span($net) 0]
-    box values [g $x]um [g [expr {$track($net) - 0.3}]]um [g [expr {$x + 0.4}]]um [g [expr {$track($net) + 0.3}]]um
+    set cell [lindex $in($net) 0]
+    set x [lindex $span($cell,$net) 0]
+    set y [expr {$track($cell,$net) + $offset($cell)}]
+    rect m4 $x [expr {$y - 0.3}] [expr {$x + 0.4}] [expr {$y + 0.3}]
     label $net c m4
     port make $index
     incr index
@@ -506,5 +563,5 @@ foreach net $ports {
 
 save bq_int1
 gds write bq_int1.gds
-puts "bq_int1: $device_count transistors, [llength $nets] nets on [llength $rows_used] track rows"
+puts "bq_int1: $device_count transistors, [llength $order] nets, $rows_ota and $rows_sc track rows"
 quit -noprompt
