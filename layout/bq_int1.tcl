@@ -399,7 +399,20 @@ set gap 2.0
 set ncol [expr {[llength $column_caps] + 2}]
 set nrow [expr {$rows + 2}]
 set sc_top $row_top
-set xa [expr {max($cursor, $ota_width) + 4.0 + $cap_w / 2.0 + 0.2}]
+
+# nets in both rows are joined between the rows' ends and the array, so the summing nodes stay short
+set join_x [expr {max($cursor, $ota_width) + 1.0}]
+foreach item $risers {
+    lassign $item net x y layer cell
+    lappend rows_of($net) $cell
+}
+foreach net [lsort [array names rows_of]] {
+    if {[llength [lsort -unique $rows_of($net)]] > 1} {
+        set join($net) $join_x
+        set join_x [expr {$join_x + 1.0}]
+    }
+}
+set xa [expr {$join_x + 3.0 + $cap_w / 2.0 + 0.2}]
 set ya [expr {$row_base + 2.0 + $cap_l / 2.0 + 0.2 + 2.0}]
 proc ux {c} {global xa dx; return [expr {$xa + $c * $dx}]}
 proc uy {r} {global ya dy gap; return [expr {$ya + $r * $dy + ($r > 0 ? $gap : 0)}]}
@@ -464,19 +477,12 @@ for {set c 1} {$c < $ncol - 1} {incr c} {
 
 
 # channels: one metal4 track a net, as long as its risers reach; the summing nodes lie between
-# supply tracks. A net in both rows is joined left of the rows, so its tracks run to that end.
+# supply tracks
 set order {vgp vss vgn vdda outp vcm outn vcmi}
 foreach item $risers {
     lassign $item net x y layer cell
     if {[lsearch $order $net] < 0} {lappend order $net}
     if {![info exists in($net)] || [lsearch $in($net) $cell] < 0} {lappend in($net) $cell}
-}
-set k 0
-foreach net $order {
-    if {[llength $in($net)] > 1} {
-        set join($net) [expr {-2.0 - 1.0 * $k}]
-        incr k
-    }
 }
 set track_pitch 1.5
 
