@@ -125,6 +125,7 @@ proc place_fet {name kind wf l columns gates body} {
     global cursor row_base row_top device_count
     set nf [llength $gates]
     lassign [device_cell bq_int1_$name $kind $wf $l $nf] hw hh
+    # finger pitch, gate contact row and guard ring edge as the generator draws them
     set pitch [expr {$l + 0.29}]
     set gate_row [expr {$wf / 2.0 + ([string index $kind 0] eq "p" ? 0.32 : 0.275)}]
     set edge [expr {$hw + 0.085 + ([string index $kind 0] eq "p" ? 0.18 : 0.0)}]
