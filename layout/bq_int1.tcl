@@ -486,12 +486,17 @@ foreach item $risers {
     if {![info exists in($net)] || [lsearch $in($net) $cell] < 0} {lappend in($net) $cell}
 }
 set track_pitch 1.5
+set clocks {p1 p1b p1w p1n p2 p2b p2e rst rstb}
 
 proc draw_channel {cell} {
-    global risers order in join track span track_pitch
+    global risers order in join track span track_pitch clocks
     load $cell
     set rows_used {}
-    foreach net $order {
+    set floor 0
+    set nets {}
+    foreach net $order {if {[lsearch $clocks $net] < 0} {lappend nets $net}}
+    foreach net $order {if {[lsearch $clocks $net] >= 0} {lappend nets $net}}
+    foreach net $nets {
         if {[lsearch $in($net) $cell] < 0} continue
         set xs {}
         foreach item $risers {
@@ -502,9 +507,16 @@ proc draw_channel {cell} {
         set right [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
         set span($cell,$net) [list $left $right]
 
+        # the clocks take rows of their own below the signals, one empty row apart, because a
+        # clock edge coupled into a floating switched-capacitor node pumps charge every cycle
+        if {[lsearch $clocks $net] >= 0 && $floor == 0} {
+            lappend rows_used {}
+            set floor [llength $rows_used]
+        }
+
         # nets whose spans do not overlap share a track row, the first one with room
-        set row 0
-        foreach taken $rows_used {
+        set row $floor
+        foreach taken [lrange $rows_used $floor end] {
             set free 1
             foreach other $taken {
                 lassign $span($cell,$other) l2 r2
