@@ -503,16 +503,14 @@ proc draw_channel {cell} {
             if {[lindex $item 0] eq $net && [lindex $item 4] eq $cell} {lappend xs [lindex $item 1]}
         }
         if {[info exists join($net)]} {lappend xs $join($net)}
+        if {$net eq "vss"} {lappend xs -2.0}
         set left [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
         set right [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
         set span($cell,$net) [list $left $right]
 
-        # the clocks take rows of their own below the signals, one empty row apart, because a
-        # clock edge coupled into a floating switched-capacitor node pumps charge every cycle
-        if {[lsearch $clocks $net] >= 0 && $floor == 0} {
-            lappend rows_used {}
-            set floor [llength $rows_used]
-        }
+        # the clocks take rows of their own below the signals, because a clock edge coupled into
+        # a floating switched-capacitor node pumps charge every cycle
+        if {[lsearch $clocks $net] >= 0 && $floor == 0} {set floor [llength $rows_used]}
 
         # nets whose spans do not overlap share a track row, the first one with room
         set row $floor
@@ -527,9 +525,21 @@ proc draw_channel {cell} {
         }
         if {$row == [llength $rows_used]} {lappend rows_used {}}
         lset rows_used $row [concat [lindex $rows_used $row] $net]
-        set track($cell,$net) [expr {-1.0 - $track_pitch * $row}]
+        set track($cell,$net) [expr {-1.0 - 2 * $track_pitch * $row}]
         rect m4 $left [expr {$track($cell,$net) - 0.3}] $right [expr {$track($cell,$net) + 0.3}]
     }
+
+    # a vss shield between every two track rows, joined to the vss track at the left end, since
+    # coupling between neighbouring tracks moved the passband gain by 0.1 dB
+    set right_end [tcl::mathfunc::max {*}[lmap key [array names span $cell,*] {lindex $span($key) 1}]]
+    set ys [list $track($cell,vss)]
+    for {set row 0} {$row < [llength $rows_used] - 1} {incr row} {
+        set y [expr {-1.0 - $track_pitch * (2 * $row + 1)}]
+        rect m4 -2.5 [expr {$y - 0.3}] $right_end [expr {$y + 0.3}]
+        lappend ys $y
+    }
+    rect m3 -2.19 [expr {[tcl::mathfunc::min {*}$ys] - 0.16}] -1.81 [expr {[tcl::mathfunc::max {*}$ys] + 0.16}]
+    foreach y $ys {via3 -2.0 $y}
     foreach item $risers {
         lassign $item net x y layer owner
         if {$owner ne $cell} continue
@@ -545,7 +555,7 @@ proc draw_channel {cell} {
         }
     }
     save $cell
-    return [llength $rows_used]
+    return [expr {2 * [llength $rows_used] - 1}]
 }
 set rows_sc [draw_channel bq_int1_sc]
 set rows_ota [draw_channel bq_int1_ota]
@@ -582,5 +592,5 @@ foreach net $ports {
 
 save bq_int1
 gds write bq_int1.gds
-puts "bq_int1: $device_count transistors, [llength $order] nets, $rows_ota and $rows_sc track rows"
+puts "bq_int1: $device_count transistors, [llength $order] nets, $rows_ota and $rows_sc track and shield rows"
 quit -noprompt
