@@ -16,7 +16,8 @@ The OTA row (cell bq_int1_ota) sits above the row of the common-mode loop and th
 switched-capacitor network (bq_int1_sc), and the capacitor array is placed right of both. Each row
 has its own channel of metal4 tracks below it. A device's source, drain and gate bars are metal2, a
 metal3 riser takes each to its net's track, and nets whose tracks do not overlap share a track
-row. The clocks take track rows of their own below the signals, one empty row apart. Nets that both rows use are joined by metal3 between the rows' right ends and the array, which
+row. The clocks take track rows of their own below the signals, and a vss shield lies between every
+two track rows (doc/failures/bq_int1_channel_coupling.md). Nets that both rows use are joined by metal3 between the rows' right ends and the array, which
 keeps the summing nodes vgp and vgn short. Ports are labelled on metal4 at the left end of their
 tracks, in the top cell.
 
@@ -48,11 +49,11 @@ tests/faults/crossed_c1_switches.patch must still apply to the script.
 
 | check | result | run time |
 |---|---|---|
-| make layout | 63 transistor cells, 43 nets on 9 and 24 track rows | 2 s |
+| make layout | 63 transistor cells, 43 nets, 17 and 45 track and shield rows | 2 s |
 | drc (KLayout deck and Magic's full rules) | no errors | 11 to 28 s |
 | lvs (Magic extraction, netgen) | match | 5 to 13 s |
-| pex, capacitance only | 3976 fF of wiring | 4 to 12 s |
-| area | 95877 um2 | |
+| pex, capacitance only | 5114 fF of wiring | 4 to 12 s |
+| area | 118582 um2 | |
 
 The wiring figure contains 9.5 fF per capacitor unit that Magic extracts between a MIM unit's
 plates on top of the device itself (a lone unit drawn by the generator gives the same 9.49 fF). The
