@@ -17,8 +17,8 @@ switched-capacitor network (bq_int1_sc), and the capacitor array is placed right
 has its own channel of metal4 tracks below it. A device's source, drain and gate bars are metal2, a
 metal3 riser takes each to its net's track, and nets whose tracks do not overlap share a track
 row. The clocks take track rows of their own below the signals, and a vss shield lies between every
-two track rows (doc/failures/bq_int1_channel_coupling.md). Nets that both rows use are joined by metal3 between the rows' right ends and the array, which
-keeps the summing nodes vgp and vgn short. Ports are labelled on metal4 at the left end of their
+two track rows (doc/failures/bq_int1_channel_coupling.md). Nets that both rows use are joined by
+metal3 between the rows' right ends and the array, which keeps the summing nodes vgp and vgn short. Ports are labelled on metal4 at the left end of their
 tracks, in the top cell.
 
 | group | arrangement |
