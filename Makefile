@@ -42,9 +42,9 @@ test: netlist layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 INT1 := signoff/bq_int1.toml
 
-# the script creates its cells afresh, so stale ones are removed first
 layout: build/layout/bq_int1.gds
 
+# the script creates its cells afresh, so stale ones are removed first
 build/layout/bq_int1.gds: layout/bq_int1.tcl
 	@mkdir -p build/layout
 	rm -f build/layout/*.mag build/layout/bq_int1.gds
