@@ -24,28 +24,55 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-typ: netlist
+typ: netlist layout
 	@for bench in $(FILTER_BENCHES) $(BLOCK_BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
-corners: netlist
+corners: netlist layout
 	@for corner in tt ss_cold ff_hot; do for bench in $(FILTER_BENCHES) $(BLOCK_BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done
 
 # outside CI: the offset row's bench over 100 fixed seeds
-mc: netlist
+mc: netlist layout
 	signoff sim $(CONFIG) offset --corner tt --samples 100 -j $(JOBS) --out build/signoff/mc
 
 # outside CI: each block's shortest bench where the specification's ranges cross
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_rc_low,ff_hot_rc_high
-crossings: netlist
+crossings: netlist layout
 	signoff sim signoff/crossings.toml startup clocks ota_window loop settle --corner $(CROSSINGS) \
 	  -j $(JOBS) --out build/signoff/crossings
 
-test: netlist
+test: netlist layout
 	tclsh tests/all.tcl
 	signoff lock
+	signoff run $(INT1)
 	signoff run $(CONFIG)
 
-layout drc lvs pex compare model datasheet:
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+INT1 := signoff/bq_int1.toml
+
+layout: build/layout/bq_int1.gds
+
+# the script creates its cells afresh, so stale ones are removed first
+build/layout/bq_int1.gds: layout/bq_int1.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/bq_int1.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/bq_int1.tcl </dev/null >magic.log 2>&1
+	@tail -1 build/layout/magic.log
+	@test -s $@
+
+drc: layout
+	signoff run $(INT1) --only drc
+
+lvs: layout netlist
+	signoff run $(INT1) --only lvs
+
+pex: layout netlist
+	signoff run $(INT1) --only pex
+	signoff extract $(CONFIG) bq_int1
+
+doc/bq_int1_layout.png: build/layout/bq_int1.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
+
+compare model datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
