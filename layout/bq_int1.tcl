@@ -11,13 +11,14 @@ set units_c4 5
 # device sizes as in the schematics: total W, L, and fingers as drawn. A device that the schematic
 # gives as one finger may be drawn as several, which LVS merges back into one.
 # bq_ota
-set size(MT)      {480 2 48}    ;# tail
-set size(MIN)     {200 0.35 20} ;# MINP, MINN
-set size(MS)      {168 2 12}    ;# MSP, MSN on vbn
-set size(MSC)     {84 2 6}      ;# MSPC, MSNC on cmc
-set size(MC)      {120 1.5 12}  ;# MCP, MCN
-set size(MPC)     {320 1.5 32}  ;# MPCP, MPCN
-set size(MPS)     {200 2 20}    ;# MPSP, MPSN
+set size(MT)      {720 2 72}    ;# tail
+set size(MIN)     {300 0.35 30} ;# MINP, MINN
+set size(MS)      {252 2 18}    ;# MSP, MSN on vbn
+set size(MSC)     {126 2 9}     ;# MSPC, MSNC on cmc
+set size(MC)      {180 1.5 18}  ;# MCP, MCN
+set size(MPC)     {480 1.5 48}  ;# MPCP, MPCN
+set size(MPS)     {300 2 30}    ;# MPSP, MPSN
+set size(CL)      {11 11}       ;# CLP, CLN across the outputs
 # bq_cmfb
 set size(CC)      {8.7 8.7}     ;# CCP, CCN
 set size(CS)      {5 5}         ;# CSP, CSN
@@ -26,12 +27,12 @@ set size(MCMN)    {0.5 0.15 1}  ;# M1N to M8N
 set size(MCMP)    {1 0.35 1}    ;# M1P to M8P
 # bq_sc1
 set size(Mt1)     {12 0.15 1}
-set size(Mt1b)    {24 0.35 2}   ;# one finger in the schematic, two keep the row low
+set size(Mt1b)    {72 0.35 6}   ;# one finger in the schematic, six keep the row low
 set size(Ms)      {8 0.15 1}    ;# Ms1, Ms4
 set size(Msb)     {16 0.35 2}   ;# Ms1b, Ms4b, one finger in the schematic
 set size(Mg)      {4 0.15 1}    ;# Mg1p, Mg1n, Mg4p, Mg4n
 set size(Mt4)     {6 0.15 1}
-set size(Mt4b)    {12 0.35 1}
+set size(Mt4b)    {36 0.35 3}   ;# one finger in the schematic
 set size(Mq4)     {4 0.15 1}
 set size(Mq4b)    {8 0.35 1}
 set size(Mr1)     {1 0.15 1}
@@ -315,6 +316,11 @@ for {set k 0} {$k < 2 * $nf} {incr k} {
     lappend gates [expr {$drain eq "fn" ? "vgp" : "vgn"}]
 }
 place_fet MIN p [expr {$w / double($nf)}] $l $columns $gates tail
+
+# output load, each output on one top plate and one bottom plate
+lassign $size(CL) w l
+place_cap CLP $w $l outp outn
+place_cap CLN $w $l outn outp
 
 set ota_width $cursor
 
