@@ -26,44 +26,46 @@ vs11 s11 0 {vdd}
 rs11 s11 vddd11 1
 x11 vddd11 0 clk rst_n vdd vdd vbclk p1_11 p1b_11 p1w_11 p1n_11 p2_11 p2b_11 p2e_11 rst_11 rstb_11 bq_clkgen
 
-* switch gates and wiring, estimated: each at least the gate load that bq_int1, bq_int2 and both
-* bq_cmfb put on the line plus the wire estimate of bq_filter. A charge integral over each
-* line's full swing at tt gave p1 77, p1b 161, p1w 39, p1n 15, p2 88, p2b 140, p2e 39, rst 10
-* and rstb 7 fF of gates, with 40 fF of wire on each phase line and 20 fF on each reset line.
-cp1_00 p1_00 0 0.2p
-cp1b_00 p1b_00 0 0.6p
-cp1w_00 p1w_00 0 0.1p
-cp1n_00 p1n_00 0 0.07p
-cp2_00 p2_00 0 0.15p
+* switch gates and wiring: each at least the gate load that bq_int1, bq_int2 and both bq_cmfb
+* put on the line, plus the drawn first integrator's extracted wiring, plus the wire estimate of
+* bq_filter. A charge integral over each line's full swing at tt gave p1 77, p1b 463, p1w 39,
+* p1n 15, p2 88, p2b 140, p2e 39, rst 10 and rstb 7 fF of gates. The extraction of bq_int1 adds
+* p1 114, p1b 131, p1w 86, p1n 49, p2 119, p2b 125, p2e 41, rst 67 and rstb 24 fF, and bq_filter
+* 40 fF on each phase line and 20 fF on each reset line.
+cp1_00 p1_00 0 0.25p
+cp1b_00 p1b_00 0 0.65p
+cp1w_00 p1w_00 0 0.17p
+cp1n_00 p1n_00 0 0.11p
+cp2_00 p2_00 0 0.25p
 cp2b_00 p2b_00 0 0.55p
-cp2e_00 p2e_00 0 0.1p
+cp2e_00 p2e_00 0 0.12p
 crst_00 rst_00 0 0.1p
 crstb_00 rstb_00 0 0.1p
-cp1_01 p1_01 0 0.2p
-cp1b_01 p1b_01 0 0.6p
-cp1w_01 p1w_01 0 0.1p
-cp1n_01 p1n_01 0 0.07p
-cp2_01 p2_01 0 0.15p
+cp1_01 p1_01 0 0.25p
+cp1b_01 p1b_01 0 0.65p
+cp1w_01 p1w_01 0 0.17p
+cp1n_01 p1n_01 0 0.11p
+cp2_01 p2_01 0 0.25p
 cp2b_01 p2b_01 0 0.55p
-cp2e_01 p2e_01 0 0.1p
+cp2e_01 p2e_01 0 0.12p
 crst_01 rst_01 0 0.1p
 crstb_01 rstb_01 0 0.1p
-cp1_10 p1_10 0 0.2p
-cp1b_10 p1b_10 0 0.6p
-cp1w_10 p1w_10 0 0.1p
-cp1n_10 p1n_10 0 0.07p
-cp2_10 p2_10 0 0.15p
+cp1_10 p1_10 0 0.25p
+cp1b_10 p1b_10 0 0.65p
+cp1w_10 p1w_10 0 0.17p
+cp1n_10 p1n_10 0 0.11p
+cp2_10 p2_10 0 0.25p
 cp2b_10 p2b_10 0 0.55p
-cp2e_10 p2e_10 0 0.1p
+cp2e_10 p2e_10 0 0.12p
 crst_10 rst_10 0 0.1p
 crstb_10 rstb_10 0 0.1p
-cp1_11 p1_11 0 0.2p
-cp1b_11 p1b_11 0 0.6p
-cp1w_11 p1w_11 0 0.1p
-cp1n_11 p1n_11 0 0.07p
-cp2_11 p2_11 0 0.15p
+cp1_11 p1_11 0 0.25p
+cp1b_11 p1b_11 0 0.65p
+cp1w_11 p1w_11 0 0.17p
+cp1n_11 p1n_11 0 0.11p
+cp2_11 p2_11 0 0.25p
 cp2b_11 p2b_11 0 0.55p
-cp2e_11 p2e_11 0 0.1p
+cp2e_11 p2e_11 0 0.12p
 crst_11 rst_11 0 0.1p
 crstb_11 rstb_11 0 0.1p
 

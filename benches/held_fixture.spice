@@ -38,7 +38,14 @@ xota1 vdda 0 og1p og1n mid_p mid_n oc1 vbp vbpc vbnc vbn bq_ota
 vcp1 cmc1 oc1 0 ac 0
 icp1 0 oc1 0 ac 0
 xcmfb1 vdda 0 mid_p mid_n cmc1 vcm vbn p1 p1b p2 p2b rst bq_cmfb
-cwcmc1 cmc1 0 10f
+
+* the drawn first integrator's capacitance on the nets this copy reaches, each net's total from
+* build/extracted/bq_int1.spice lumped to ground; its inner nets (plates, OTA nodes) get none here
+cxvgp1 vgp1 0 420f
+cxvgn1 vgn1 0 446f
+cxoutp1 mid_p 0 703f
+cxoutn1 mid_n 0 701f
+cxcmc1 cmc1 0 279f
 
 * second integrator
 xsc2 vdda 0 mid_p mid_n vgp2 vgn2 outp outn vcm vcmi p1 p1b p1w p1n p2 p2b p2e rst rstb a3p a6p bq_sc2
