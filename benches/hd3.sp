@@ -12,7 +12,8 @@ vtonen sign cmin sin(0 {-amp/4} {f1})
 .save v(inp) v(inn) v(outp) v(outn)
 
 * first sample at a clk falling edge 4 us after reset
-* tmax 0.5 ns: at 1 ns the figure at tt sat at -76 dBc, a numerical floor
+* tmax 0.5 ns converges at ss_cold, where the row is decided. At tt and ff_hot the figure is a
+* numerical floor that moves by several dB with the step, and only reltol=1e-4 resolves it.
 .tran 62.5n 21u 5.04135u {tmax}
 .control
 run

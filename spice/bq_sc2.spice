@@ -2,8 +2,8 @@
 .subckt bq_sc2 vdda vss inp inn vgp vgn outp outn vcm vcmi p1 p1b p1w p1n p2 p2b p2e rst rstb a3p a6p
 
 * input sampling from the first integrator, C3 = 10 units of 0.2 pF a side
-* the lvt pmos is six times the nmos so that the gate's resistance stays between 0.2 and
-* 0.47 kohm over vcm +/- 0.2 V at 1.62 V and -40 C. With a 12/24 gate it ran from 0.15 to
+* the lvt pmos is six times the nmos so that the gate's resistance stays between 0.13 and
+* 0.47 kohm over vcm +/- 0.2 V at 1.62 V and -40 C. With a 12/24 gate it ran from 0.13 to
 * 1 kohm, and the common-mode current still flowing at the end of phase 1 and the wide
 * switch's charge draining in the gap left a different error on each side, which was HD3.
 XMt3p inp p1 a3p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58

@@ -8,7 +8,7 @@ distortion was made inside the loop and not at the output.
 
 The top-plate transmission gates of C3, C4 and C6 (12/24 um lvt) and of C1 had a resistance that
 changed by a factor of six over the signal at 1.62 V and -40 C. A DC sweep of the 12/24 gate at
-ss_cold gives 0.15 kohm at 0.57 V, 1.0 kohm at 0.85 V and 0.66 kohm at 0.97 V. The lvt nmos is off
+ss_cold gives 0.13 kohm at 0.57 V, 1.0 kohm at 0.85 V and 0.66 kohm at 0.97 V. The lvt nmos is off
 above about 0.8 V and the lvt pmos, with its body at vdda, is barely on below 1 V, so the dead zone
 sits just above vcm (0.77 V) and the two sides of a differential pair see very different
 resistances. Two currents still flow through these gates when phase 1 ends, and each leaves a
@@ -17,9 +17,10 @@ different error on the two sides:
 - A common-mode current. Each phase 1 begins with a common-mode step on both OTAs (the sampling
   plates return from phase 2 a few tens of millivolts away from the outputs, and the ADC sampler
   comes back from its 0.9 V reset), and the common-mode loops settle it with a time constant of
-  7 to 8 ns at tt and at ss_cold. At the end of phase 1 at ss_cold the first integrator's output common
-  mode still rose by 0.12 mV/ns, which drives about 0.3 uA into each half of C3 (2.3 pF). Through
-  0.66 and 0.13 kohm this is a 0.22 mV and a 0.04 mV drop on the two plates of the largest sample.
+  7 to 8 ns at tt and at ss_cold. At the end of phase 1 at ss_cold the first integrator's
+  output common mode still rose by 0.12 mV/ns, which drives about 0.3 uA into each half of C3
+  (2.3 pF). Through 0.66 and 0.13 kohm this is a 0.22 mV and a 0.04 mV drop on the two plates of
+  the largest sample.
   The differential part depends on the resistance difference between vcm + v/2 and vcm - v/2,
   which is an odd and strongly nonlinear function of the signal.
 - The wide bottom-plate switch's channel charge. When p1w falls, the charge that the wide switch
@@ -75,8 +76,8 @@ onto vcm and flattens it, which removes most of the difference between the sides
 ## Fix
 
 The lvt pmos of every top-plate gate is now six times the nmos: 12/72 um for C1, C3 and C6 and
-6/36 um for C4. At ss_cold the gate stays between 0.18 and 0.47 kohm from 0.55 V to 1.0 V. The
-nmos devices, the bottom-plate switches, the gap and the bias are unchanged.
+6/36 um for C4. At ss_cold the gate stays between 0.13 and 0.47 kohm over vcm +/- 0.2 V (0.57
+to 0.97 V). The nmos devices, the bottom-plate switches, the gap and the bias are unchanged.
 
 The pmos gates on p1b grow from 154 fF to 463 fF (charge over a full swing at tt with the channels
 at 0.9 V), about 0.5 pF with the 40 fF wire estimate, which is within the 0.6 pF that the clocks
@@ -88,7 +89,8 @@ Schematic netlists, `signoff sim signoff/bluquad.toml BENCH --corner CORNER`, on
 
 | row | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| HD3 (dBc) | -84.57 | -74.31 | -89.94 |
+| HD3 (dBc), testbench as committed | -84.57 | -74.31 | -89.94 |
+| HD3 (dBc), converged, reltol=1e-4 | -78.77 | -74.08 | -80.88 |
 | output fundamental in the HD3 run (Vppd) | 0.829 | 0.825 | 0.830 |
 | settling error, int1 / int2 (%) | 0.0006 / 0.0021 | 0.0006 / 0.0085 | 0.0048 / 0.0210 |
 | passband gain at 187.5 kHz (dB) | 0.057 | 0.010 | 0.063 |
@@ -103,3 +105,30 @@ The second integrator's settling error at ff_hot rose from 0.0052% to 0.021%, be
 pmos adds junction and channel capacitance on the outputs, and is still a fifth of the limit. The
 clocks testbench loads p1b with its fixed 0.6 pF, so its rows are unchanged (phase 2 at ss_cold
 with code 11 is 26.047 ns).
+
+## Time step
+
+The hd3 testbench was run on the final circuit at three maximum steps with the default reltol
+(1e-3), and at two steps with reltol=1e-4 added to a copy of the deck. All runs are schematic and
+outside CI. The times are seconds of one single-threaded ngspice run on a shared machine: CPU
+time for the runs at reltol=1e-4 and wall-clock time for the others, which differed from the CPU
+time by at most 8% where both were measured.
+
+| tmax, reltol | tt (dBc) | ss_cold (dBc) | ff_hot (dBc) | time, tt / ss_cold / ff_hot (s) |
+|---|---|---|---|---|
+| 1 ns, 1e-3 | -73.36 | -73.79 | -82.28 | 147 / 159 / 158 |
+| 0.5 ns, 1e-3 (the testbench) | -84.57 | -74.31 | -89.94 | 184 / 180 / 221 |
+| 0.25 ns, 1e-3 | -76.61 | -73.65 | -85.25 | 253 / 236 / 246 |
+| 0.125 ns, 1e-3 | -78.58 | | -86.76 | 387 / - / 402 |
+| 0.5 ns, 1e-4 | -78.77 | -74.08 | -80.88 | 420 / 380 / 351 |
+| 0.25 ns, 1e-4 | -78.77 | | -81.03 | 418 / - / 413 |
+
+At ss_cold, where the row is decided, every setting lies within 0.7 dB of -74.0 dBc, so the
+testbench's figure is converged. At tt and ff_hot the figures at the default reltol move by up to
+11 dB from one step to the next and not in one direction: they are numerical floors, and the
+0.5 ns figures (-84.6 and -89.9 dBc) overstate the margin. With reltol=1e-4 the figures are
+-78.8 dBc at tt and -80.9 and -81.0 dBc at ff_hot at 0.5 and 0.25 ns, within 0.2 dB, and -74.1 dBc
+at ss_cold. These are the converged transistor figures, and the model comparison at tt needs the
+reltol=1e-4 run, at about 7 CPU-minutes. Every corner is at least 4 dB under the -70 dBc design
+target. The testbench keeps its 0.5 ns step and default reltol, since the row is decided at
+ss_cold.
