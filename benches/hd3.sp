@@ -11,10 +11,14 @@ vtonep sigp cmin sin(0 {amp/4} {f1})
 vtonen sign cmin sin(0 {-amp/4} {f1})
 .save v(inp) v(inn) v(outp) v(outn)
 
-* first sample at a clk falling edge 4 us after reset
-* tmax 0.5 ns converges at ss_cold, where the row is decided. At tt and ff_hot the figure is a
-* numerical floor that moves by several dB with the step, and only reltol=1e-4 resolves it.
-.tran 62.5n 21u 5.04135u {tmax}
+* first sample 4 us after reset, 0.2 ns before the clk falling edge begins
+* the sample is taken while the output is still held, because the ADC sampler opens during the
+* clk edge and a sample in the middle of that edge moved by up to 20 dB with the time step
+* a corner at the first sample makes the simulator compute a point there, since linearize took
+* a wrong first row when the sample fell between two computed points
+vmark mark 0 pwl(0 0 5.04105u 0 5.04115u 1)
+rmark mark 0 1k
+.tran 62.5n 21u 5.04105u {tmax}
 .control
 run
 linearize v(inp) v(inn) v(outp) v(outn)
