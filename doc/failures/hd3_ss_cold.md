@@ -20,9 +20,8 @@ different error on the two sides:
   7 to 8 ns at tt and at ss_cold. At the end of phase 1 at ss_cold the first integrator's
   output common mode still rose by 0.12 mV/ns, which drives about 0.3 uA into each half of C3
   (2.3 pF). Through 0.66 and 0.13 kohm this is a 0.22 mV and a 0.04 mV drop on the two plates of
-  the largest sample.
-  The differential part depends on the resistance difference between vcm + v/2 and vcm - v/2,
-  which is an odd and strongly nonlinear function of the signal.
+  the largest sample. The differential part depends on the resistance difference between
+  vcm + v/2 and vcm - v/2, which is an odd and strongly nonlinear function of the signal.
 - The wide bottom-plate switch's channel charge. When p1w falls, the charge that the wide switch
   leaves on the plate drains through the narrow switch and, in series, through the top-plate gate.
   With 0.67 kohm in the narrow switch and up to 1 kohm in the gate, the time constant on the high
@@ -33,12 +32,12 @@ The input gate of C1 has the same problem in a different form. It tracks a movin
 changes with the signal.
 
 The OTAs themselves were not the cause. The differential kick at each phase 1 (0.41 V to 0.24 V
-on the largest sample as C3 connects) recovers with a 2.4 ns time constant and the first
-integrator's output is within 1 uV of its final value 26 ns after C3 connects. The
-voltage across C3 lagged that output by 0.2 mV at the same instant, with a slow 7 ns tail that the
-plain RC of gate and capacitor (0.83 kohm and 2.35 pF, 2 ns) cannot explain. The common-mode
-currents, in the ratio of the two gates' resistances (5.9 against 5.3 from the sweep), account for
-it.
+on the largest sample as C3 connects) recovers with a 2.4 ns time constant, and the first
+integrator's output is within 1 uV of its final value 26 ns after C3 connects. The voltage
+across C3 lagged that output by 0.2 mV at the same instant, with a slow 7 ns tail that the
+plain RC of gate and capacitor (0.83 kohm and 2.35 pF, 2 ns) cannot explain. The drops across
+the two gates stood in the ratio 5.9, against 5.3 for their resistances in the sweep, which marks
+a common-mode current through both and accounts for the tail.
 
 ## Measurements
 
@@ -54,20 +53,23 @@ linear fit of that voltage against the node it samples shows where the third har
 | C4 against the filter output | -64.0 | -74.5 |
 | C6 against the filter output | -63.1 | -73.8 |
 
-Each run below changes one thing against the committed circuit and is the hd3 testbench at
-ss_cold with a 0.5 ns maximum step. The first four rows are earlier runs of the same testbench.
+Each run below changes one thing against the circuit before the fix and is the hd3 testbench at
+ss_cold with a 0.5 ns maximum step, read at the instant the testbench then used (the middle of
+the clk falling edge) and, from the saved waveforms, 0.3 ns before it (see Time step). The rows
+marked earlier come from runs of the same testbench
+made before this study and were not repeated.
 
-| change | HD3 (dBc) |
-|---|---|
-| none | -60.08 |
-| C1 gates doubled | -60.26 |
-| gap code 00 | -60.35 |
-| narrow switch 3 um | -59.85 |
-| C3, C4 and C6 gates doubled, nmos and pmos | -63.30 |
-| ADC sampler reset to vcm instead of 0.9 V (diagnostic only) | -62.21 |
-| C3, C4 and C6 pmos doubled | -64.94 |
-| C3, C4 and C6 pmos three times | -68.28 |
-| C3, C4 and C6 pmos three times, and C1 pmos three times | -74.26 |
+| change | HD3 at the clk edge (dBc) | HD3 0.3 ns before it (dBc) |
+|---|---|---|
+| none | -60.08 | -63.69 |
+| C1 gates doubled (earlier) | -60.26 | |
+| gap code 00 (earlier) | -60.35 | |
+| narrow switch 3 um (earlier) | -59.85 | |
+| C3, C4 and C6 gates doubled, nmos and pmos (earlier) | -63.30 | |
+| ADC sampler reset to 0.77 V (vcm) instead of 0.9 V, diagnostic only | -62.21 | -62.89 |
+| C3, C4 and C6 pmos doubled | -64.94 | -66.82 |
+| C3, C4 and C6 pmos three times | -68.28 | -68.27 |
+| C3, C4 and C6 pmos three times, and C1 pmos three times | -74.26 | -72.16 |
 
 Doubling both devices halves the resistance but keeps the dead zone above vcm and the ratio
 between the two sides, so it gains only 3 dB. Widening the pmos alone moves the dead zone down
@@ -89,9 +91,10 @@ Schematic netlists, `signoff sim signoff/bluquad.toml BENCH --corner CORNER`, on
 
 | row | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| HD3 (dBc), testbench as committed | -84.57 | -74.31 | -89.94 |
-| HD3 (dBc), converged, reltol=1e-4 | -78.77 | -74.08 | -80.88 |
-| output fundamental in the HD3 run (Vppd) | 0.829 | 0.825 | 0.830 |
+| HD3, held sample, testbench as committed (dBc) | -92.18 | -72.26 | -89.35 |
+| output fundamental, held sample (Vppd) | 0.820 | 0.821 | 0.819 |
+| HD3, sample at the clk edge as before (dBc) | -84.57 | -74.31 | -89.94 |
+| output fundamental, sample at the clk edge (Vppd) | 0.829 | 0.825 | 0.830 |
 | settling error, int1 / int2 (%) | 0.0006 / 0.0021 | 0.0006 / 0.0085 | 0.0048 / 0.0210 |
 | passband gain at 187.5 kHz (dB) | 0.057 | 0.010 | 0.063 |
 | gain at 1 MHz relative to 187.5 kHz (dB) | -3.237 | -3.234 | -3.238 |
@@ -108,7 +111,7 @@ with code 11 is 26.047 ns).
 
 ## Time step
 
-The hd3 testbench was run on the final circuit at three maximum steps with the default reltol
+The hd3 testbench was run on the fixed circuit at three maximum steps with the default reltol
 (1e-3), and at two steps with reltol=1e-4 added to a copy of the deck. All runs are schematic and
 outside CI. The times are seconds of one single-threaded ngspice run on a shared machine: CPU
 time for the runs at reltol=1e-4 and wall-clock time for the others, which differed from the CPU
@@ -117,18 +120,52 @@ time by at most 8% where both were measured.
 | tmax, reltol | tt (dBc) | ss_cold (dBc) | ff_hot (dBc) | time, tt / ss_cold / ff_hot (s) |
 |---|---|---|---|---|
 | 1 ns, 1e-3 | -73.36 | -73.79 | -82.28 | 147 / 159 / 158 |
-| 0.5 ns, 1e-3 (the testbench) | -84.57 | -74.31 | -89.94 | 184 / 180 / 221 |
+| 0.5 ns, 1e-3 (the testbench as it was) | -84.57 | -74.31 | -89.94 | 184 / 180 / 221 |
 | 0.25 ns, 1e-3 | -76.61 | -73.65 | -85.25 | 253 / 236 / 246 |
 | 0.125 ns, 1e-3 | -78.58 | | -86.76 | 387 / - / 402 |
 | 0.5 ns, 1e-4 | -78.77 | -74.08 | -80.88 | 420 / 380 / 351 |
 | 0.25 ns, 1e-4 | -78.77 | | -81.03 | 418 / - / 413 |
 
-At ss_cold, where the row is decided, every setting lies within 0.7 dB of -74.0 dBc, so the
-testbench's figure is converged. At tt and ff_hot the figures at the default reltol move by up to
-11 dB from one step to the next and not in one direction: they are numerical floors, and the
-0.5 ns figures (-84.6 and -89.9 dBc) overstate the margin. With reltol=1e-4 the figures are
--78.8 dBc at tt and -80.9 and -81.0 dBc at ff_hot at 0.5 and 0.25 ns, within 0.2 dB, and -74.1 dBc
-at ss_cold. These are the converged transistor figures, and the model comparison at tt needs the
-reltol=1e-4 run, at about 7 CPU-minutes. Every corner is at least 4 dB under the -70 dBc design
-target. The testbench keeps its 0.5 ns step and default reltol, since the row is decided at
-ss_cold.
+At ss_cold the figure stayed within 0.7 dB of -74 dBc, but at tt and ff_hot it moved by up to 11 dB
+from one step to the next and not in one direction. The circuit before the fix behaved the same
+way at tt (-75.9, -92.4 and -97.2 dBc at 1, 0.5 and 0.25 ns), and at 0.5 ns with reltol=1e-4 it
+gave -94.9 dBc at tt, which seemed to say that the fix cost 16 dB there.
+
+The cause is the sampling instant, not the step. The testbench read the output at the middle of
+the clk falling edge, which is also the middle of the ADC sampler's opening edge (ps and psb swing
+from 41.25 to 41.45 ns of each period). The output carries the sampler's switching glitch at that
+instant, and the value that interpolation returns there depends on where the simulator's points
+fall. Reading the saved waveforms of the runs above at other instants shows a flat output before
+the edge and a figure that swings from -74 to -98 dBc within 0.3 ns after its start:
+
+| run (0.5 ns) | 0.3 ns before the edge (dBc) | at the middle of the edge (dBc) |
+|---|---|---|
+| ss_cold, before the fix | -63.69 | -60.07 |
+| ss_cold, after | -72.16 | -74.26 |
+| tt, before, reltol=1e-4 | -84.63 | -97.52 |
+| tt, after, reltol=1e-4 | -87.54 | -78.91 |
+| tt, before, default reltol | -84.31 | -92.64 |
+
+Before the edge the figure is the same within 0.3 dB at either reltol and within 0.2 dB from 2 ns
+to 0.1 ns before the edge (the first of the 256 samples in these readings stays at the edge,
+because the saved waveforms begin there, which costs the tt readings about 5 dB against the
+corrected testbench). The testbench now takes its first sample at 5.04105 us, 0.2 ns before the
+clk falling edge begins, while the output is held. A bench-only PWL corner at
+that instant makes the simulator compute a point there: without it linearize returned a first row
+16 mV off and the figure at tt read -71.3 dBc. The ADC sampler and its timing are unchanged.
+
+| tmax, held sample | tt (dBc) | ss_cold (dBc) | ff_hot (dBc) | time, tt / ss_cold / ff_hot (s) |
+|---|---|---|---|---|
+| 1 ns | -102.89 | -72.53 | -90.32 | 153 / 157 / 150 |
+| 0.5 ns (the testbench) | -92.18 | -72.26 | -89.35 | 179 / 180 / 182 |
+| 0.25 ns | -96.82 | -71.64 | -85.97 | 251 / 247 / 237 |
+
+At ss_cold, where the row is decided, each halving of the step moves the held figure by at most
+0.6 dB, so the testbench's -72.3 dBc is converged, 2 dB under the -70 dBc design target. At tt
+and ff_hot the figures lie below -85 dBc and still move by 1 to 11 dB when the step is halved: they
+are numerical floors and say only that the distortion there is below about -85 dBc. A converged
+figure at tt for the model comparison needs a finer step or a tighter reltol than the testbench
+uses, which at 0.25 ns already costs about 4 CPU-minutes a run. The 0.5 ns step stays, at about
+3 CPU-minutes a corner. Taken before the edge, the fix gains about 8.5 dB at ss_cold (-63.7 dBc
+before, from the saved waveforms, and -72.3 dBc after). The circuit before the fix was not run
+with the corrected testbench at tt or ff_hot.
