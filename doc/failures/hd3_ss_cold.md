@@ -104,8 +104,9 @@ Schematic netlists, `signoff sim signoff/bluquad.toml BENCH --corner CORNER`, on
 | OTA output saturation margin (mV) | 136 | 95 | 39 |
 | power (mW) | 3.87 | | |
 
-The second integrator's settling error at ff_hot rose from 0.0052% to 0.021%, most likely because the wider
-pmos adds junction and channel capacitance on the outputs, and is still a fifth of the limit. The
+The second integrator's settling error at ff_hot rose from 0.0052% to 0.021%, most likely
+because the wider pmos adds junction and channel capacitance on the outputs, and is still a fifth
+of the limit. The
 clocks testbench loads p1b with its fixed 0.6 pF, so its rows are unchanged (phase 2 at ss_cold
 with code 11 is 26.047 ns).
 
