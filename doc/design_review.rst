@@ -130,8 +130,8 @@ severity, the fix, and the bench, row or test that covers it now.
      - high
      - The lvt pmos of every top-plate gate is six times its nmos, which keeps the gate between 0.18
        and 0.47 kohm from 0.55 V to 1.0 V at ss_cold.
-     - hd3 testbench at every corner (row hd3); the experiments are in the failure note on HD3 at
-       ss_cold
+     - hd3 testbench at every corner (row hd3), with the first integrator extracted; the
+       experiments are in the failure note on HD3 at ss_cold
    * - L3
      - Phase 2 at ss_cold with code 11 kept 26.047 ns against 26 ns, and drawing adds wire to every
        phase line.
@@ -146,6 +146,9 @@ severity, the fix, and the bench, row or test that covers it now.
        0.25 ns), so it was a numerical floor, and the model's agreement needs a converged
        transistor figure.
      - medium
-     - A time-step study at every corner is recorded in the README, which says which figures are
-       floors.
+     - The cause was the sampling instant, not the step. The testbench read the output in the
+       middle of the clk falling edge, where the ADC sampler opens and the output carries its
+       glitch. It now samples 0.2 ns before that edge, while the output is held. The time-step
+       study at every corner is recorded in the README and in the failure note on HD3 at ss_cold,
+       and the README says which figures are floors.
      - hd3 runs at 1, 0.5 and 0.25 ns outside CI, recorded in the README

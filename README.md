@@ -29,12 +29,19 @@ switched-capacitor network (spice/bq_sc1.spice, spice/bq_sc2.spice), one folded-
 C6 10. The ideal response is -0.03 dB at 187.5 kHz and -3.23 dB at 1 MHz relative to it.
 
 The OTA inputs sit at vcmi (0.05 vdda), low enough for the pfet_01v8 input pair's tail to stay
-saturated at ss_cold, and the outputs at vcm (0.47 vdda). The bottom-plate switches (bq_swsplit)
-are a 4 um and a 1.5 um nfet_01v8 on p1w and p1n. In phase 2 the input-side plates of each pair are
-shorted together, and those of C4, C3 and C6 are also tied to vcm, which holds the summing nodes'
-common mode. The gap between p1w and p1n falling is set by gap1 gap0 from 0.41 ns (00) to 1.44 ns
-(11) at tt, 0.59 to 2.44 ns at ss_cold. Every testbench runs at code 11, the shortest transfer
-phase.
+saturated at ss_cold, and the outputs at vcm (0.47 vdda). Each OTA draws 1.37 mA at tt and carries
+0.5 pF across its outputs, which lowers the broadband noise that the switched capacitors sample.
+The bottom-plate switches (bq_swsplit) are a 4 um and a 1.5 um nfet_01v8 on p1w and p1n. The
+top-plate transmission gates are lvt devices whose pmos is six times as wide as the nmos, which
+keeps their resistance flat near vcm at 1.62 V and -40 C. In phase 2 the input-side plates of each
+pair are shorted together, and those of C4, C3 and C6 are also tied to vcm, which holds the summing
+nodes' common mode. The gap between p1w and p1n falling is set by gap1 gap0 from 0.51 ns (00) to
+1.33 ns (11) at tt, 0.72 to 2.23 ns at ss_cold. Every testbench runs at code 11, the shortest
+transfer phase.
+
+The first integrator is drawn (layout/bq_int1.tcl, described in layout/README.md), and every
+filter testbench simulates its extracted netlist. The second integrator, the bias and the clock
+generator are still schematics with estimated wire loads.
 
 ## Pins and timing
 
@@ -49,7 +56,7 @@ phase.
 | gap1, gap0 | in | static gap code for the narrow switch, 00 shortest, 11 longest |
 
 The output is valid during phase 1 and is read at its end. An ADC sampler may connect no earlier
-than 1 ns after the clk rising edge (the second integrator's switches are open 0.56 ns after it at
+than 1 ns after the clk rising edge (the second integrator's switches are open 0.65 ns after it at
 ss_cold, the worst corner) and must open by the clk falling edge. Every filter testbench drives its
 1 pF sampler at exactly those limits.
 
@@ -103,19 +110,22 @@ ss_cold (5.8 minutes) and the loop testbench at ss_cold (5.3 minutes). Both are 
 
 | command | what it does |
 |---|---|
-| `make typ` | netlists the schematics and runs every testbench at the typical corner |
-| `make test` | runs the tcltest files, `signoff lock` and `signoff run signoff/bluquad.toml` |
+| `make typ` | netlists the schematics, draws bq_int1 and runs every testbench at the typical corner |
+| `make test` | runs the tcltest files, `signoff lock`, `signoff run signoff/bq_int1.toml` and `signoff run signoff/bluquad.toml` |
 | `make corners` | every testbench at tt, ss_cold and ff_hot |
-| `make mc` | the offset testbench over 30 fixed-seed mismatch samples |
+| `make mc` | the offset testbench over 100 fixed-seed mismatch samples, outside CI |
+| `make crossings` | each block's shortest testbench at the four crossed corners of signoff/crossings.toml, outside CI |
+| `make layout` | draws bq_int1 in Magic (build/layout/bq_int1.gds) |
+| `make drc`, `make lvs`, `make pex` | the first integrator's checks through `signoff run signoff/bq_int1.toml --only`; pex also writes build/extracted/bq_int1.spice |
 | `make netlist` | writes build/xschem/*.spice from the schematics |
 
-`make layout`, `drc`, `lvs`, `pex`, `compare`, `model` and `datasheet` are not built yet and fail
-with a message. signoff/pending lists them.
+`make compare`, `model` and `datasheet` are not built yet and fail with a message. signoff/pending
+lists them.
 
 ## Tools
 
-The project needs ngspice 45, xschem, tclsh 8.6 with tcllib, GNU make, the sky130A PDK under
-$PDK_ROOT, and `signoff`, the sign-off command installed on the project's machines (`signoff help`).
+The project needs ngspice 45, xschem, Magic, netgen, KLayout, tclsh 8.6 with tcllib, GNU make,
+the sky130A PDK under $PDK_ROOT, and `signoff`, the sign-off command installed on the project's machines (`signoff help`).
 `signoff run` prints a verdict as its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in signoff/pending. .ci/run installs the Debian
 packages it uses, checks the other tools, prints signoff/pending and calls `make test`.
@@ -126,8 +136,9 @@ packages it uses, checks the other tools, prints signoff/pending and calls `make
 |---|---|
 | xschem/ | leaf schematics; bq_bias, bq_ota, bq_cmfb and bq_clkgen are typed out by the generators in xschem/gen/ from the device and gate lists there |
 | spice/ | switched-capacitor networks, integrators and the filter, hand-written |
+| layout/ | the Magic script that draws bq_int1, its plot script and its notes |
 | benches/ | ngspice testbenches and their shared fixtures |
 | meas/ | Tcl measurement scripts (DFT, settling, start-up, phase margin, noise estimate) |
-| tests/ | tcltest files, run by tests/all.tcl, and their inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failure notes |
+| tests/ | tcltest files, run by tests/all.tcl, their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations (bluquad.toml, bq_int1.toml, crossings.toml), the locked limits and the pending list |
+| doc/ | design review, design failure notes, the layout plot |

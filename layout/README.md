@@ -23,9 +23,10 @@ tracks, in the top cell.
 
 | group | arrangement |
 |---|---|
-| input pair MINP, MINN | one diffusion of 40 fingers, drains alternating fn, fp by column, so the fingers run A BB AA .. BB A and both halves share the centre |
-| sinks MSP, MSPC, MSN, MSNC | one diffusion of 36 fingers, drains alternating fp, fn, two fingers in every six on cmc, mirror-symmetric |
-| loads MPSP, MPSN | one diffusion of 40 fingers, drains alternating pp, pn |
+| input pair MINP, MINN | one diffusion of 60 fingers, drains alternating fn, fp by column, so the fingers run A BB AA .. BB A and both halves share the centre |
+| sinks MSP, MSPC, MSN, MSNC | one diffusion of 54 fingers, drains alternating fp, fn, two fingers in every six on cmc, mirror-symmetric |
+| loads MPSP, MPSN | one diffusion of 60 fingers, drains alternating pp, pn |
+| output load CLP, CLN | two 11 um MIM squares after the pair, each output on one top plate and one bottom plate |
 | tail, cascodes | one generator cell each (MPCP and MPCN have their own n-wells on pp and pn) |
 | split switches | the wide device as two single fingers, beside the narrow one, at the array end of the row |
 
@@ -47,14 +48,21 @@ tests/faults/crossed_c1_switches.patch must still apply to the script.
 
 ## Results
 
+These come from `make layout`, `make drc`, `make lvs` and `make pex` at the sizes of the wider OTA
+and the wider top-plate pmos gates.
+
 | check | result | run time |
 |---|---|---|
 | make layout | 63 transistor cells, 43 nets, 17 and 45 track and shield rows | 2 s |
-| drc (KLayout deck and Magic's full rules) | no errors | 11 to 28 s |
-| lvs (Magic extraction, netgen) | match | 5 to 13 s |
-| pex, capacitance only | 5114 fF of wiring | 4 to 12 s |
-| area | 118582 um2 | |
+| drc (KLayout deck and Magic's full rules) | no errors | 12 s |
+| lvs (Magic extraction, netgen) | match | 7 s |
+| pex, capacitance only | 6581 fF of wiring | 6 s |
+| area | 162550 um2 | |
 
 The wiring figure contains 9.5 fF per capacitor unit that Magic extracts between a MIM unit's
 plates on top of the device itself (a lone unit drawn by the generator gives the same 9.49 fF). The
 extracted CA, C1 and C4 are therefore each about 4.6% larger than drawn, and their ratios are kept.
+The floorplan is a single strip about four times as long as it is high, so the summing nodes carry
+about 0.43 pF and each output about 0.7 pF of extracted capacitance, including the 0.23 pF of
+plate-to-plate extraction across CA. A squarer floorplan with the OTA beside the array would
+shorten both.
