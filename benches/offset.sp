@@ -9,8 +9,11 @@ vshortp sigp cmin 0
 vshortn sign cmin 0
 .save v(inp) v(inn) v(outp) v(outn)
 
-* 16 samples at clk falling edges from 1.6 us after reset
-.tran 62.5n 3.6u 2.60385u 1n
+* 16 samples from 1.6 us after reset, each 0.2 ns before a clk falling edge begins, as in the
+* hd3 testbench; the bench-only corner makes the simulator compute the first point
+vmark mark 0 pwl(0 0 2.60355u 0 2.60365u 1)
+rmark mark 0 1k
+.tran 62.5n 3.6u 2.60355u 1n
 .control
 run
 linearize v(inp) v(inn) v(outp) v(outn)

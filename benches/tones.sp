@@ -13,8 +13,11 @@ vtonen1 tonen cmin sin(0 {-amp/4} {f1})
 vtonen2 sign tonen sin(0 {-amp/4} {f2})
 .save v(inp) v(inn) v(outp) v(outn)
 
-* first sample at a clk falling edge 4 us after reset
-.tran 62.5n 21u 5.04135u 1n
+* first sample 4 us after reset, 0.2 ns before the clk falling edge begins, while the output is
+* held, as in the hd3 testbench; the bench-only corner makes the simulator compute that point
+vmark mark 0 pwl(0 0 5.04105u 0 5.04115u 1)
+rmark mark 0 1k
+.tran 62.5n 21u 5.04105u 1n
 .control
 run
 linearize v(inp) v(inn) v(outp) v(outn)
