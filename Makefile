@@ -6,7 +6,7 @@ JOBS ?= 4
 FILTER_BENCHES := tones hd3 settle offset power
 BLOCK_BENCHES := clocks startup ota_window loop noise
 
-.PHONY: netlist typ corners mc crossings test layout drc lvs pex compare model datasheet
+.PHONY: netlist typ corners mc crossings test layout extracted drc lvs pex compare model datasheet
 
 netlist: $(NETLISTS)
 
@@ -24,25 +24,25 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-typ: netlist layout
+typ: netlist layout extracted
 	@for bench in $(FILTER_BENCHES) $(BLOCK_BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
-corners: netlist layout
+corners: netlist layout extracted
 	@for corner in tt ss_cold ff_hot; do for bench in $(FILTER_BENCHES) $(BLOCK_BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done
 
 # outside CI: the offset row's bench over 100 fixed seeds
-mc: netlist layout
+mc: netlist layout extracted
 	signoff sim $(CONFIG) offset --corner tt --samples 100 -j $(JOBS) --out build/signoff/mc
 
 # outside CI: each block's shortest bench where the specification's ranges cross
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_rc_low,ff_hot_rc_high
-crossings: netlist layout
+crossings: netlist layout extracted
 	signoff sim signoff/crossings.toml startup clocks ota_window loop settle --corner $(CROSSINGS) \
 	  -j $(JOBS) --out build/signoff/crossings
 
-test: netlist layout
+test: netlist layout extracted
 	tclsh tests/all.tcl
 	signoff lock
 	signoff run $(INT1)
@@ -70,6 +70,14 @@ lvs: layout netlist
 pex: layout netlist
 	signoff run $(INT1) --only pex
 	signoff extract $(CONFIG) bq_int1
+	tclsh layout/merge_fingers.tcl build/extracted/bq_int1.spice build/extracted/bq_int1_merged.spice
+
+# the benches simulate Magic's extraction with each transistor's fingers merged into one device
+extracted: build/extracted/bq_int1_merged.spice
+
+build/extracted/bq_int1_merged.spice: build/layout/bq_int1.gds layout/merge_fingers.tcl $(NETLISTS)
+	signoff extract $(CONFIG) bq_int1
+	tclsh layout/merge_fingers.tcl build/extracted/bq_int1.spice $@
 
 doc/bq_int1_layout.png: build/layout/bq_int1.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@

@@ -66,3 +66,13 @@ The floorplan is a single strip about four times as long as it is high, so the s
 about 0.43 pF and each output about 0.7 pF of extracted capacitance, including the 0.23 pF of
 plate-to-plate extraction across CA. A squarer floorplan with the OTA beside the array would
 shorten both.
+
+## Simulation netlist
+
+Magic extracts every finger as a transistor of its own, 449 for this cell, which made the filter
+testbenches about four times slower than on the schematic. layout/merge_fingers.tcl merges the
+parallel fingers of one size (same gate, body, source/drain pair, model, width and length) into one
+transistor with nf fingers and summed junctions, and keeps every capacitor. `make extracted` writes
+build/extracted/bq_int1_merged.spice, which the `extracted` key of bq_int1 names in both sign-off
+configurations, so signoff checks it against the schematic and simulates it. An offset sample takes
+28 s of CPU on it at tt, as on the schematic.
