@@ -1,12 +1,10 @@
 # HD3 at ss_cold with the first integrator extracted
 
-With bq_int1 extracted from the layout at commit 2e497ec, the hd3 testbench gives -56.87 dBc at
-ss_cold against the -60 dBc limit (output 0.8255 Vppd), and -86.25 dBc at tt. The same ss_cold run
-on the schematic, which no longer carries the estimated wire loads of int1, gives -60.05 dBc. The
-drawn integrator therefore costs 3.2 dB at the corner where the row had no margin already.
-
-Two runs at ss_cold on edited copies of the extracted netlist (a configuration under build/ that
-points bq_int1 at the edited file) looked for the load responsible:
+The first extraction (layout of commit 2e497ec, narrow top-plate pmos, first OTA) gave -56.87 dBc at
+ss_cold against -60.05 dBc on the schematic without wire loads. Those runs read the output in the
+middle of the ADC sampler's opening edge, which the failure note on HD3 at ss_cold shows to be
+unreliable by up to 20 dB, so their difference is not used. Two edited copies of that extracted
+netlist were also run at the same instant:
 
 | edit of the extracted netlist | hd3_dbc |
 |---|---|
@@ -14,7 +12,21 @@ points bq_int1 at the edited file) looked for the load responsible:
 | outp and outn without their 424 fF to vss | -57.53 |
 | vgp and vgn without their 64 parasitic capacitors, the CA plate coupling kept | -54.11 |
 
-Neither the output load nor the summing-node load explains the loss, and removing the summing-node
-parasitics makes HD3 worse, so the figure is not set by one capacitance alone. Not fixed: the row stays missed with the extracted integrator at ss_cold.
-Runs: build/runs/hd3_ss_cold, hd3_ss_cold_schematic, hd3_ss_cold_expA and hd3_ss_cold_expB, made
-with `signoff sim` (the last two with the edited configurations).
+With the wider OTA, the wider top-plate pmos gates, the held-output sample and the merged
+extraction, the hd3 testbench at ss_cold reads:
+
+| netlist of bq_int1 | 0.5 ns step (dBc) | 0.25 ns step (dBc) |
+|---|---|---|
+| schematic, no wire loads | -71.26 | |
+| extracted | -63.29 | -62.99 |
+
+The row is met with 3.3 dB of margin, and the figure is converged in time step, but the drawn
+integrator costs about 8 dB at ss_cold against the schematic, and the -70 dBc design target is missed
+there. At tt and ff_hot the extracted filter reads -95.7 and -83.1 dBc. The load that causes the
+loss has not been found. The strip floorplan puts 0.43 pF on each summing node and 0.7 pF on each
+output, and the p and n nets are not drawn as mirror images, so their parasitics differ. Both are
+candidates, since the distortion at ss_cold comes from common-mode currents that a difference
+between the two sides turns into a differential error.
+
+Runs: `signoff sim signoff/bluquad.toml hd3 --corner ss_cold` with and without `--schematic`, and
+with `--at tmax=0.25n`, on the merged extraction of the layout at commit a890fd5.
