@@ -69,14 +69,14 @@ lvs: layout netlist
 
 pex: layout netlist
 	signoff run $(INT1) --only pex
-	signoff extract $(CONFIG) bq_int1
+	signoff extract signoff/bq_int1_magic.toml bq_int1
 	tclsh layout/merge_fingers.tcl build/extracted/bq_int1.spice build/extracted/bq_int1_merged.spice
 
 # the benches simulate Magic's extraction with each transistor's fingers merged into one device
 extracted: build/extracted/bq_int1_merged.spice
 
 build/extracted/bq_int1_merged.spice: build/layout/bq_int1.gds layout/merge_fingers.tcl $(NETLISTS)
-	signoff extract $(CONFIG) bq_int1
+	signoff extract signoff/bq_int1_magic.toml bq_int1
 	tclsh layout/merge_fingers.tcl build/extracted/bq_int1.spice $@
 
 doc/bq_int1_layout.png: build/layout/bq_int1.gds layout/plot.py
