@@ -62,49 +62,100 @@ ss_cold, the worst corner) and must open by the clk falling edge. Every filter t
 
 ## Results
 
-All figures below come from transistor-level simulation of the schematics (no layout is extracted
-yet), in the `signoff run signoff/bluquad.toml` that .ci/run made on a clean clone of commit
-f4aa4d2 on 2026-12-25, which ended in SIGNOFF OPEN. Each corner's figure is given; tt is 1.8 V and
-27 C, ss_cold 1.62 V and -40 C with high resistors and capacitors, ff_hot 1.98 V and 85 C with low
-ones. The noise figures are estimates.
+The figures below come from the `signoff run` of both configurations that .ci/run made on a clean
+clone of commit fcfb6e7 on 2026-12-25. Both ended in SIGNOFF OPEN. tt is 1.8 V and 27 C, ss_cold
+1.62 V and -40 C with high resistors and capacitors, ff_hot 1.98 V and 85 C with low ones. The
+filter testbenches (tones, hd3, settle, offset, power) simulate the first integrator extracted from
+its layout, with its fingers merged (layout/README.md), and the rest of the filter as schematics.
+The loop and noise testbenches build both integrators from schematics, with the first
+integrator's extracted capacitance on its summing nodes, outputs and cmc lumped to ground. The noise
+figures are estimates.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| passband gain at 187.5 kHz (dB) | -0.5 to 0.5 | 0.083 | 0.001 | 0.096 | met |
-| gain at 1 MHz relative to 187.5 kHz (dB) | -3.8 to -2.4 | -3.241 | -3.246 | -3.238 | met, schematic only |
-| settling error, first integrator (%) | at most 0.1 | 0.0018 | below 0.001 | 0.0036 | met |
-| settling error, second integrator (%) | at most 0.1 | 0.0010 | 0.0075 | 0.0052 | met |
-| HD3 at full scale (dBc) | at most -60 | -92.4 | -60.08 | -80.9 | met, schematic only |
-| output fundamental in the HD3 run (Vppd) | at least 0.8 | 0.832 | 0.825 | 0.833 | met |
-| output offset, sigma of 30 mismatch samples (mV) | at most 4 | 2.27 | | | met |
-| integrated output noise, 10 kHz to 1 MHz, estimate (uV rms) | at most 200 | 422 | 376 | 490 | missed, pending |
-| power (mW) | at most 10 | 3.85 | | | met |
-| OTA1 phase margin, phase 1 / phase 2 (deg) | at least 60 | 86.7 / 76.8 | 79.2 / 85.8 | 83.0 / 73.9 | met |
-| OTA2 phase margin, phase 1 / phase 2 (deg) | at least 60 | 90.0 / 88.6 | 105.9 / 93.4 | 87.1 / 87.4 | met |
-| common-mode loop margin, OTA1 / OTA2, worst phase (deg) | at least 45 | 92.8 / 91.7 | 94.1 / 92.9 | 93.6 / 92.5 | met |
+| passband gain at 187.5 kHz (dB) | -0.5 to 0.5 | -0.047 | -0.022 | -0.050 | met, int1 extracted |
+| gain at 1 MHz relative to 187.5 kHz (dB) | -3.8 to -2.4 | -3.238 | -3.246 | -3.240 | met, int1 extracted |
+| settling error, first integrator (%) | at most 0.1 | below 0.001 | 0.0012 | 0.0054 | met, int1 extracted |
+| settling error, second integrator (%) | at most 0.1 | 0.0011 | 0.0011 | 0.0137 | met, int1 extracted |
+| HD3 at full scale (dBc) | at most -60 | -95.7 | -63.3 | -83.1 | met, int1 extracted |
+| output fundamental in the HD3 run (Vppd) | at least 0.8 | 0.820 | 0.821 | 0.819 | met |
+| output offset, sigma of 30 mismatch samples (mV) | at most 4 | 1.95 | | | met, int1 extracted |
+| integrated output noise, 10 kHz to 1 MHz, estimate (uV rms) | at most 200 | 99.8 | 78.2 | 116.0 | met |
+| power (mW) | at most 10 | 5.54 | | | met |
+| OTA1 phase margin, phase 1 / phase 2 (deg) | at least 60 | 80.1 / 77.0 | 83.4 / 82.2 | 78.1 / 75.2 | met |
+| OTA2 phase margin, phase 1 / phase 2 (deg) | at least 60 | 84.9 / 86.4 | 95.4 / 90.6 | 82.4 / 85.1 | met |
+| common-mode loop margin, OTA1 / OTA2, worst phase (deg) | at least 45 | 94.9 / 94.8 | 96.0 / 96.3 | 96.0 / 95.9 | met |
 | bias start-up, 1 us and 100 us ramps, -40 C and 85 C (us) | at most 5 | 0 | 0 | 0 | met |
+| first integrator alone, settling error (%), bq_int1.toml | at most 0.1 | below 0.001 | 0.0012 | 0.0054 | met, open in signoff/pending because the rest of the filter is not drawn |
+| first integrator area (um2), stretch | reported | 162554 | | | |
 | model HD3 against transistors (dB) | at most 3 | | | | model not built, pending |
 | in-band SNDR at -1 dBFS, model (dB), stretch | at least 60 | | | | model not built |
-| dynamic range, estimate (dB), stretch | at least 66 | 56.5 | 57.5 | 55.2 | missed |
+| dynamic range, estimate (dB), stretch | at least 66 | 69.0 | 71.2 | 67.7 | met |
 
 The project's own rows from the design review hold at every corner: the clock generator's gap order
-(smallest step 0.21 ns), non-overlap (0.573 ns at ff_hot), p1 and p2 lags (0.61 and 0.46 ns),
-phase lengths (26.05 ns for phase 2 at ss_cold with code 11), the reset timing, the OTA output
-saturation margin over vcm +/- 0.25 V (39 mV at ff_hot), and the loop and noise testbenches' held
-operating points (within 12.3 mV of the clocked levels, OTA devices saturated by at least 98 mV).
+(smallest step 0.17 ns), non-overlap (0.642 ns at ff_hot), p1 and p2 lags (0.552 and 0.434 ns at
+ff_hot), phase lengths (26.62 ns for phase 2 at ss_cold with code 11), the reset timing, the OTA
+output saturation margin over vcm +/- 0.25 V (39 mV at ff_hot), and the loop and noise testbenches'
+held operating points (within 9.3 mV of the clocked levels, OTA devices saturated by at least 98 mV).
+The clocks testbench loads each line with the gates of both integrators, the extracted wiring of the
+first and the estimated wiring of the filter.
 
-The settling figures are resolved to about 0.001% of the step. HD3 depends on the time step at tt:
--75.9 dBc at a 1 ns maximum step, -92.4 dBc at 0.5 ns and -97.2 dBc at 0.25 ns, so below about
--90 dBc the figure is a numerical floor. At ss_cold, where the row is decided, it is -59.89 dBc at
-1 ns and -60.08 dBc at 0.5 ns (runs of `signoff sim signoff/bluquad.toml hd3` outside CI, same
-circuit). The hd3 testbench therefore runs at 0.5 ns.
+Drawing the first integrator cost about 8 dB of HD3 at ss_cold: the same testbench reads -71.3 dBc
+with the schematic. The cause is not found yet (doc/failures/bq_int1_hd3_ss_cold.md). The settling
+figures are resolved to about 0.001% of the step.
 
-In that run signoff reported 776 s for its testbenches on 8 cores; CPU time was not measured in
-it. The CPU figures come from the earlier clean-clone run of commit e69096c, whose circuit was the
-same and whose loop and noise testbenches had a smaller output sampler: the whole `signoff run`
-took 13.4 minutes and 99 CPU-minutes, and the longest single runs were the settle testbench at
-ss_cold (5.8 minutes) and the loop testbench at ss_cold (5.3 minutes). Both are within the plan's
-8 minutes for one transient and 150 CPU-minutes for all CI simulations.
+### Time step of the hd3 testbench
+
+The hd3 testbench samples the output 0.2 ns before each clk falling edge, while it is held. An
+earlier version sampled in the middle of that edge, where the ADC sampler opens, and its figure moved
+by up to 20 dB with the time step (doc/failures/hd3_ss_cold.md). On the final circuit, with the
+first integrator extracted, `signoff sim signoff/bluquad.toml hd3 --at tmax=...` on commit fcfb6e7
+outside CI gives the following (the 0.5 ns row is the CI run):
+
+| maximum step | tt (dBc) | ss_cold (dBc) | ff_hot (dBc) |
+|---|---|---|---|
+| 1 ns | -98.5 | -63.2 | -86.1 |
+| 0.5 ns, the testbench | -95.7 | -63.3 | -83.1 |
+| 0.25 ns | -91.5 | -63.0 | -84.5 |
+
+At ss_cold, where the row is decided, the figure is converged within 0.3 dB. At tt and ff_hot it
+moves by several dB from one step to the next, so those figures are numerical floors that only show
+the distortion to be below about -80 dBc.
+
+### Mismatch
+
+`make mc` runs the offset testbench over 100 fixed seeds at tt, outside CI, with the first integrator
+extracted. On commit fcfb6e7 it gave a sigma of 1.99 mV, with samples from -5.34 to 5.60 mV (CI's 30
+samples: 1.95 mV). It took 10.3 minutes on 6 cores and 57 CPU-minutes. By hand, each 300/0.35 um
+input device has a threshold sigma of about 0.58 mV (5.9 mV um over the square root of 105 um2),
+so the pair alone gives 0.8 mV at OTA1's input and 1.6 mV at the output, which sees twice OTA1's
+offset. The rest comes from the folding sinks and the switches, which were not separated.
+
+### Crossed corners
+
+`make crossings` runs each block's shortest testbench at the crossings of the specification's ranges
+(signoff/crossings.toml): startup for bq_bias, clocks for bq_clkgen, ota_window for bq_ota, loop for
+the integrators and their common-mode loops, and settle for the whole filter with the first
+integrator extracted. Run on commit 50073b3 (the circuit of the CI run above):
+
+| crossing | process, temperature, supply, resistors and capacitors | startup (us) | clocks, tightest row | OTA saturation margin (mV) | loop: worst phase margin, differential / common mode (deg); held level (mV) | settling int1 / int2 (%) |
+|---|---|---|---|---|---|---|
+| ss_cold_hv | ss, -40 C, 1.98 V, high | 0 | p1 lag 0.616 ns | 100.9 | 76.6 / 93.1; 2.2 | 0.0024 / below 0.001 |
+| ff_hot_lv | ff, 85 C, 1.62 V, low | 0 | gap step 0.160 ns | -119.3, missed | 77.6 / 100.4; 9.6 | 0.031 / 0.262, missed |
+| ss_cold_rc_low | ss, -40 C, 1.62 V, low | 0 | gap step 0.196 ns | 118.1 | 78.4 / 96.0; 18.5 | 0.0090 / 0.0172 |
+| ff_hot_rc_high | ff, 85 C, 1.98 V, high | 0 | p1 lag 0.5004 ns | 113.8 | 77.7 / 93.7; 7.7 | 0.0030 / 0.0032 |
+
+At ff_hot_lv the OTA's PMOS output devices leave saturation at the high end of the output window,
+and the second integrator misses its settling limit. The case is listed in signoff/pending
+(doc/failures/ota_headroom_ff_hot_lv.md). At ff_hot_rc_high the p1 lag meets its 0.5 ns limit with
+0.4 ps to spare, and at ss_cold_rc_low the loop testbench's held level is 18.5 mV from the clocked
+one against 20 mV.
+
+### Run time
+
+The CI run above took 18.5 minutes on 8 cores and 102 CPU-minutes (user time of .ci/run), within
+the plan's 30 minutes and 150 CPU-minutes. The longest single testbench was loop at ff_hot, 7.8
+minutes while sharing the machine with the other runs, against the plan's 8 minutes.
 
 ## Commands
 
