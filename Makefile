@@ -67,15 +67,14 @@ drc: layout
 lvs: layout netlist
 	signoff run $(INT1) --only lvs
 
-pex: layout netlist
+pex: layout netlist extracted
 	signoff run $(INT1) --only pex
-	signoff extract signoff/bq_int1_magic.toml bq_int1
-	tclsh layout/merge_fingers.tcl build/extracted/bq_int1.spice build/extracted/bq_int1_merged.spice
 
 # the benches simulate Magic's extraction with each transistor's fingers merged into one device
 extracted: build/extracted/bq_int1_merged.spice
 
-build/extracted/bq_int1_merged.spice: build/layout/bq_int1.gds layout/merge_fingers.tcl $(NETLISTS)
+build/extracted/bq_int1_merged.spice: build/layout/bq_int1.gds layout/merge_fingers.tcl $(NETLISTS) \
+  spice/bq_int1.spice spice/bq_sc1.spice
 	signoff extract signoff/bq_int1_magic.toml bq_int1
 	tclsh layout/merge_fingers.tcl build/extracted/bq_int1.spice $@
 

@@ -39,12 +39,15 @@ vcp1 cmc1 oc1 0 ac 0
 icp1 0 oc1 0 ac 0
 xcmfb1 vdda 0 mid_p mid_n cmc1 vcm vbn p1 p1b p2 p2b rst bq_cmfb
 
-* the drawn first integrator's capacitance on the nets this copy reaches, each net's total from
-* build/extracted/bq_int1.spice lumped to ground; its inner nets (plates, OTA nodes) get none here
-cxvgp1 vgp1 0 420f
-cxvgn1 vgn1 0 446f
-cxoutp1 mid_p 0 703f
-cxoutn1 mid_n 0 701f
+* the drawn first integrator's extracted capacitance on the nets this copy reaches, from
+* build/extracted/bq_int1.spice: what lies across CA stays across it,
+* and the rest of each net's total goes to ground; its inner nets (plates, OTA nodes) get none here
+cxcap vgp1 mid_n 234f
+cxcan vgn1 mid_p 237f
+cxvgp1 vgp1 0 186f
+cxvgn1 vgn1 0 209f
+cxoutp1 mid_p 0 466f
+cxoutn1 mid_n 0 467f
 cxcmc1 cmc1 0 279f
 
 * second integrator
