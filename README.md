@@ -63,12 +63,13 @@ ss_cold, the worst corner) and must open by the clk falling edge. Every filter t
 ## Results
 
 The figures below come from the `signoff run` of both configurations that .ci/run made on a clean
-clone of commit fcfb6e7 on 2026-12-25. Both ended in SIGNOFF OPEN. tt is 1.8 V and 27 C, ss_cold
+clone of commit e40ca1d on 2026-12-25. Both ended in SIGNOFF OPEN. tt is 1.8 V and 27 C, ss_cold
 1.62 V and -40 C with high resistors and capacitors, ff_hot 1.98 V and 85 C with low ones. The
 filter testbenches (tones, hd3, settle, offset, power) simulate the first integrator extracted from
 its layout, with its fingers merged (layout/README.md), and the rest of the filter as schematics.
 The loop and noise testbenches build both integrators from schematics, with the first
-integrator's extracted capacitance on its summing nodes, outputs and cmc lumped to ground. The noise
+integrator's extracted capacitance on its summing nodes, outputs and cmc added as lumped capacitors
+(the part across CA stays across it, the rest goes to ground). The noise
 figures are estimates.
 
 | row | limit | tt | ss_cold | ff_hot | status |
@@ -80,23 +81,23 @@ figures are estimates.
 | HD3 at full scale (dBc) | at most -60 | -95.7 | -63.3 | -83.1 | met, int1 extracted |
 | output fundamental in the HD3 run (Vppd) | at least 0.8 | 0.820 | 0.821 | 0.819 | met |
 | output offset, sigma of 30 mismatch samples (mV) | at most 4 | 1.95 | | | met, int1 extracted |
-| integrated output noise, 10 kHz to 1 MHz, estimate (uV rms) | at most 200 | 99.8 | 78.2 | 116.0 | met |
+| integrated output noise, 10 kHz to 1 MHz, estimate (uV rms) | at most 200 | 101.9 | 79.2 | 118.7 | met |
 | power (mW) | at most 10 | 5.54 | | | met |
-| OTA1 phase margin, phase 1 / phase 2 (deg) | at least 60 | 80.1 / 77.0 | 83.4 / 82.2 | 78.1 / 75.2 | met |
-| OTA2 phase margin, phase 1 / phase 2 (deg) | at least 60 | 84.9 / 86.4 | 95.4 / 90.6 | 82.4 / 85.1 | met |
-| common-mode loop margin, OTA1 / OTA2, worst phase (deg) | at least 45 | 94.9 / 94.8 | 96.0 / 96.3 | 96.0 / 95.9 | met |
+| OTA1 phase margin, phase 1 / phase 2 (deg) | at least 60 | 79.2 / 75.9 | 81.4 / 81.5 | 76.9 / 73.6 | met |
+| OTA2 phase margin, phase 1 / phase 2 (deg) | at least 60 | 84.9 / 86.4 | 95.7 / 90.6 | 82.4 / 85.1 | met |
+| common-mode loop margin, OTA1 / OTA2, worst phase (deg) | at least 45 | 95.5 / 94.7 | 96.7 / 96.3 | 96.7 / 95.8 | met |
 | bias start-up, 1 us and 100 us ramps, -40 C and 85 C (us) | at most 5 | 0 | 0 | 0 | met |
 | first integrator alone, settling error (%), bq_int1.toml | at most 0.1 | below 0.001 | 0.0012 | 0.0054 | met, open in signoff/pending because the rest of the filter is not drawn |
 | first integrator area (um2), stretch | reported | 162554 | | | |
 | model HD3 against transistors (dB) | at most 3 | | | | model not built, pending |
 | in-band SNDR at -1 dBFS, model (dB), stretch | at least 60 | | | | model not built |
-| dynamic range, estimate (dB), stretch | at least 66 | 69.0 | 71.2 | 67.7 | met |
+| dynamic range, estimate (dB), stretch | at least 66 | 68.9 | 71.1 | 67.5 | met |
 
 The project's own rows from the design review hold at every corner: the clock generator's gap order
 (smallest step 0.17 ns), non-overlap (0.642 ns at ff_hot), p1 and p2 lags (0.552 and 0.434 ns at
 ff_hot), phase lengths (26.62 ns for phase 2 at ss_cold with code 11), the reset timing, the OTA
 output saturation margin over vcm +/- 0.25 V (39 mV at ff_hot), and the loop and noise testbenches'
-held operating points (within 9.3 mV of the clocked levels, OTA devices saturated by at least 98 mV).
+held operating points (within 9.4 mV of the clocked levels, OTA devices saturated by at least 98 mV).
 The clocks testbench loads each line with the gates of both integrators, the extracted wiring of the
 first and the estimated wiring of the filter.
 
@@ -136,7 +137,8 @@ offset. The rest comes from the folding sinks and the switches, which were not s
 `make crossings` runs each block's shortest testbench at the crossings of the specification's ranges
 (signoff/crossings.toml): startup for bq_bias, clocks for bq_clkgen, ota_window for bq_ota, loop for
 the integrators and their common-mode loops, and settle for the whole filter with the first
-integrator extracted. Run on commit 50073b3 (the circuit of the CI run above):
+integrator extracted. Run on commit 50073b3, whose circuit is that of the CI run above; its loop
+testbench still put all of the first integrator's extracted capacitance to ground:
 
 | crossing | process, temperature, supply, resistors and capacitors | startup (us) | clocks, tightest row | OTA saturation margin (mV) | loop: worst phase margin, differential / common mode (deg); held level (mV) | settling int1 / int2 (%) |
 |---|---|---|---|---|---|---|
@@ -153,9 +155,10 @@ one against 20 mV.
 
 ### Run time
 
-The CI run above took 18.5 minutes on 8 cores and 102 CPU-minutes (user time of .ci/run), within
-the plan's 30 minutes and 150 CPU-minutes. The longest single testbench was loop at ff_hot, 7.8
-minutes while sharing the machine with the other runs, against the plan's 8 minutes.
+The CI run above took 18.8 minutes on 8 cores and 92 CPU-minutes (user time of .ci/run), within
+the plan's 30 minutes and 150 CPU-minutes. The longest single testbench is loop at ff_hot: 8.9
+minutes while sharing the machine in CI, and 7.7 CPU-minutes when run alone on commit e40ca1d,
+against the plan's 8 minutes for one transient.
 
 ## Commands
 
