@@ -1,0 +1,83 @@
+package require Tcl 8.6
+
+namespace eval spice {}
+
+# a deck in DIR: the corner's header, the cells, then BODY; ngspice runs there with the
+# settings that signoff gives its own runs, one thread
+proc spice::run {dir name body} {
+    set header $::env(SIGNOFF_HEADER)
+    set netlist $::env(SIGNOFF_NETLIST)
+    file mkdir $dir
+    set root [pwd]
+
+    set channel [open [file join $dir .spiceinit] w]
+    puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
+    puts $channel "set ngbehavior=hsa\nsetcs sourcepath = ( \$sourcepath '$root' )"
+    close $channel
+
+    set deck [file join $dir $name.sp]
+    set channel [open $deck w]
+    puts $channel "bluquad model fit: $name"
+    puts $channel ".include $header\n.include $netlist"
+    puts $channel $body
+    puts $channel ".end"
+    close $channel
+
+    set log [file join $dir $name.log]
+    set status [catch {exec sh -c "cd [list $dir] && ngspice -b $name.sp" >$log 2>@1} message]
+    set text [read_file $log]
+    if {$status} {
+        error "ngspice failed on $deck (see $log): [lindex [split $message \n] 0]"
+    }
+    foreach pattern {{^Error} {error:} {[Ff]atal} {[Tt]imestep too small} {no such vector}} {
+        if {[regexp -line -- $pattern $text line]} {
+            error "ngspice reported '[string trim $line]' in $log"
+        }
+    }
+    return $text
+}
+
+proc spice::read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# every "name = number" that the deck printed, as a dict; a name asked for and missing is an error
+proc spice::figures {text names} {
+    set result {}
+    foreach {line name value} [regexp -all -inline -line \
+            {^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$} $text] {
+        dict set result $name $value
+    }
+    foreach name $names {
+        if {![dict exists $result $name] || ![string is double -strict [dict get $result $name]]} {
+            error "the deck printed no number for $name"
+        }
+    }
+    return $result
+}
+
+# columns of a wrdata table with a header line, as a dict of lists
+proc spice::table {path} {
+    set lines [split [string trim [read_file $path]] \n]
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set columns {}
+    foreach name $names {
+        dict set columns $name {}
+    }
+    foreach line [lrange $lines 1 end] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $names]} {
+            error "$path: a row has [llength $fields] fields, the header [llength $names]"
+        }
+        foreach name $names value $fields {
+            if {![string is double -strict $value]} {
+                error "$path: '$value' is not a number"
+            }
+            dict lappend columns $name $value
+        }
+    }
+    return $columns
+}
