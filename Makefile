@@ -6,7 +6,7 @@ JOBS ?= 4
 FILTER_BENCHES := tones hd3 settle offset power
 BLOCK_BENCHES := clocks startup ota_window loop noise
 
-.PHONY: netlist typ corners mc crossings test layout extracted drc lvs pex compare model datasheet
+.PHONY: netlist typ corners mc crossings test layout extracted drc lvs pex compare model model-binary datasheet
 
 netlist: $(NETLISTS)
 
@@ -42,7 +42,7 @@ crossings: netlist layout extracted
 	signoff sim signoff/crossings.toml startup clocks ota_window loop settle --corner $(CROSSINGS) \
 	  -j $(JOBS) --out build/signoff/crossings
 
-test: netlist layout extracted
+test: netlist layout extracted model-binary
 	tclsh tests/all.tcl
 	signoff lock
 	signoff run $(INT1)
@@ -81,5 +81,22 @@ build/extracted/bq_int1_merged.spice: build/layout/bq_int1.gds layout/merge_fing
 doc/bq_int1_layout.png: build/layout/bq_int1.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
 
-compare model datasheet:
+# the behavioural model, in Verilator
+model-binary: build/model/obj/bq_model
+
+build/model/obj/bq_model: model/bq_model.sv model/main.cpp
+	@mkdir -p build/model
+	cd build/model && verilator --cc --exe --build -O2 -Wall --top-module bq_model -Mdir obj \
+	  -o bq_model ../../model/bq_model.sv ../../model/main.cpp >verilator.log 2>&1 \
+	  || { tail -20 verilator.log; exit 1; }
+
+# fit and model at the three corners, recorded in doc/runs/ for the README and the datasheet
+MODEL_RUN := build/signoff/model
+model: netlist layout extracted model-binary
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3 --out $(MODEL_RUN)
+	tclsh model/record.tcl $(MODEL_RUN) doc/runs/model.csv "$$(git rev-parse --short HEAD)"
+	tclsh model/response.tcl $(MODEL_RUN)/spec/model/tt/model_hd3.params doc/runs/model_response.csv \
+	  "the make model run at tt, commit $$(git rev-parse --short HEAD)"
+
+compare datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1

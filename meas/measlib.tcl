@@ -231,6 +231,35 @@ proc meas::dft_hd3 {table} {
                         out_vppd [expr {2.0 * $fundamental}]]
 }
 
+# in-band SNDR over a 4096-sample record: the tone at bin 47 against every
+# other bin from 10 kHz (bin 3) to 1 MHz (bin 256)
+proc meas::dft_sndr {table} {
+    set table [first_rows $table 4096]
+    check_sampling [column $table time]
+    set vout [column $table vout]
+    set signal 0.0
+    set rest 0.0
+    for {set k 3} {$k <= 256} {incr k} {
+        lassign [dft_bin $vout $k] real imaginary
+        set power [expr {$real * $real + $imaginary * $imaginary}]
+        if {$k == 47} {
+            set signal $power
+        } else {
+            set rest [expr {$rest + $power}]
+        }
+    }
+    set amplitude [expr {2.0 * sqrt($signal) / 4096}]
+    if {$amplitude < 1e-6} {
+        fail "no output tone at bin 47 (amplitude [format %.3g $amplitude] V)"
+    }
+    # a record cleaner than 150 dB holds only rounding, so it cannot have come from a run
+    if {$rest <= 1e-15 * $signal} {
+        fail "no noise or distortion in band above rounding, the record cannot be a run"
+    }
+    return [dict create sndr_db [expr {10.0 * log10($signal / $rest)}] \
+        sndr_out_vppd [expr {2.0 * $amplitude}]]
+}
+
 proc meas::dft_offset {table} {
     set table [first_rows $table 16]
     check_sampling [column $table time]

@@ -81,3 +81,50 @@ proc spice::table {path} {
     }
     return $columns
 }
+
+# subcircuits that the cells netlist defines
+proc spice::defined {path} {
+    set names {}
+    foreach {line name} [regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)} [read_file $path]] {
+        lappend names [string tolower $name]
+    }
+    return $names
+}
+
+# a project deck as a body for spice::run: its title line dropped, its .include lines replaced
+# by the files' text, and every subcircuit that the netlist already defines left out, as
+# signoff does with a deck of its own
+proc spice::body {path {drop {}}} {
+    if {![llength $drop]} {
+        set drop [defined $::env(SIGNOFF_NETLIST)]
+    }
+    set lines [lrange [split [read_file $path] \n] 1 end]
+    return [join [expand $lines $drop] \n]
+}
+
+proc spice::expand {lines drop} {
+    set result {}
+    set skipping 0
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> file]} {
+            set text [read_file $file]
+            set inner [split $text \n]
+            if {[regexp -nocase {^\s*\.end\s*$} [lindex $inner end-1]]} {
+                set inner [lrange $inner 0 end-2]
+            }
+            lappend result {*}[expand $inner $drop]
+            continue
+        }
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]
+                && [string tolower $name] in $drop} {
+            set skipping 1
+        }
+        if {!$skipping && ![regexp -nocase {^\s*\.end\s*$} $line]} {
+            lappend result $line
+        }
+        if {$skipping && [regexp -nocase {^\s*\.ends} $line]} {
+            set skipping 0
+        }
+    }
+    return $result
+}

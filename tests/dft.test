@@ -69,6 +69,31 @@ test dft-3.2 {offset fails on 15 rows} -body {
     support::failure {meas::dft_offset [meas::read_table $path]}
 } -match glob -result {*has 15 rows, 16 needed}
 
+test dft-5.1 {a tone 60 dB over in-band distortion and 60 dB over out-of-band spurs reads 60 dB} -body {
+    set out [support::tones 4096 0.01 {0.4 47 0.2  0.0004 141 1.0  0.4 300 0.0  0.4 2 0.3} 4096]
+    set path [support::write_table sndr.txt {time vin vout} [support::sample_rows $out $out]]
+    set result [meas::dft_sndr [meas::read_table $path]]
+    list [format %.4f [dict get $result sndr_db]] [format %.4f [dict get $result sndr_out_vppd]]
+} -result {60.0000 0.8000}
+
+test dft-5.2 {two in-band spurs add as power} -body {
+    set out [support::tones 4096 0.0 {0.4 47 0.2  0.0004 141 1.0  0.0004 235 2.0} 4096]
+    set path [support::write_table sndr.txt {time vin vout} [support::sample_rows $out $out]]
+    format %.4f [dict get [meas::dft_sndr [meas::read_table $path]] sndr_db]
+} -result 56.9897
+
+test dft-5.3 {a record short of 4096 samples fails} -body {
+    set out [support::tones 4095 0.0 {0.4 47 0.2  0.0004 141 1.0} 4096]
+    set path [support::write_table sndr.txt {time vin vout} [support::sample_rows $out $out]]
+    support::failure {meas::dft_sndr [meas::read_table $path]}
+} -match glob -result {*has 4095 rows, 4096 needed}
+
+test dft-5.4 {a record with nothing in band but the tone fails} -body {
+    set out [support::tones 4096 0.0 {0.4 47 0.2} 4096]
+    set path [support::write_table sndr.txt {time vin vout} [support::sample_rows $out $out]]
+    support::failure {meas::dft_sndr [meas::read_table $path]}
+} -match glob -result {no noise or distortion*}
+
 test dft-4.1 {255 rows fail} -body {
     set path [support::write_table short.txt {time vin vout} \
                   [lrange [support::sample_rows $vin $vout] 0 254]]
@@ -122,6 +147,6 @@ test dft-5.4 {unknown mode and wrong argument count fail} -body {
     lassign [support::run_script dft.tcl thd $tones_file] code1 output1 message1
     lassign [support::run_script dft.tcl $tones_file] code2 output2 message2
     list $code1 $output1 $message1 [expr {$code2 != 0}] $output2 [string match usage:* $message2]
-} -result {1 {} {dft.tcl: unknown mode 'thd' (tones, hd3 or offset)} 1 {} 1}
+} -result {1 {} {dft.tcl: unknown mode 'thd' (tones, hd3, offset or sndr)} 1 {} 1}
 
 cleanupTests

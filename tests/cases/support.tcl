@@ -43,14 +43,14 @@ proc support::write_table {name header rows} {
     return [write_file $name $text]
 }
 
-# sum of {amplitude bin phase} tones plus a DC level, n samples of N
-proc support::tones {count dc components} {
+# sum of {amplitude bin phase} tones plus a DC level, count samples of a record of length
+proc support::tones {count dc components {length 256}} {
     set pi [expr {acos(-1.0)}]
     set values {}
     for {set n 0} {$n < $count} {incr n} {
         set value $dc
         foreach {amplitude bin phase} $components {
-            set value [expr {$value + $amplitude * cos(2.0 * $pi * $bin * $n / 256 + $phase)}]
+            set value [expr {$value + $amplitude * cos(2.0 * $pi * $bin * $n / $length + $phase)}]
         }
         lappend values $value
     }

@@ -1,0 +1,185 @@
+/* verilator lint_off BLKSEQ */
+// real-number model of the biquad, one step a phase: each capacitor samples in phase 1 with its
+// switches' charge error, and each integrator's charge balance is solved with the OTA's finite
+// gain and settled with slewing and a time constant in phase 2
+
+module bq_model (
+    input logic clk,
+    output logic done
+);
+    real param [string];
+    string params_path, out_path, name;
+    integer params_file, out_file, count;
+    real value;
+
+    // stimulus and record
+    real fs, amplitude, f_tone, settle_periods, record, noise_on;
+    real period, t;
+    integer n;
+
+    // capacitors in units, summing-node parasitic in units as well
+    real c1, c4, ca, c3, c6, cb, cp1, cp2, unit_pf;
+
+    // state: differential outputs of the two integrators, and each capacitor's sampled charge
+    real v1, v2, vin;
+    real q1, q4, q3, q6;
+
+    // noise
+    real kt, noise_scale;
+    longint unsigned rng;
+    string param_variant;
+
+    // a parameter the fit did not give stops the run, rather than reading as zero
+    function automatic real p(string key);
+        if (!param.exists(key)) $fatal(1, "parameter %s is missing", key);
+        return param[key];
+    endfunction
+
+    function automatic real poly(string prefix, real u);
+        real sum = 0.0;
+        real power = 1.0;
+        for (int k = 0; k <= 4; k++) begin
+            sum += p($sformatf("%s_b%0d", prefix, k)) * power;
+            power *= u;
+        end
+        return sum;
+    endfunction
+
+    // differential charge error of a pair sampling vs (fC), one side at +vs/2 and one at -vs/2
+    function automatic real injected(string cap, real vs);
+        string prefix = $sformatf("inj_%s_%s", cap, param_variant);
+        return poly(prefix, vs / 2.0) - poly(prefix, -vs / 2.0);
+    endfunction
+
+    function automatic real inverse_gain(integer k, real vo);
+        real sum = 0.0;
+        real power = 1.0;
+        for (int j = 0; j <= 4; j++) begin
+            sum += p($sformatf("int%0d_inva_c%0d", k, j)) * power;
+            power *= vo;
+        end
+        return sum;
+    endfunction
+
+    // charge balance on the summing nodes in phase 2, in units of 0.2 pF times volts:
+    // integrating cap C, parasitic cp, sampling caps csum whose plates go to zero differential,
+    // charge qin delivered by them; the summing node sits at -vo/A(vo)
+    function automatic real transfer(integer k, real c, real cp, real csum, real vo_old, real qin);
+        real rhs, vo, f, slope, vx_old;
+        vx_old = -vo_old * inverse_gain(k, vo_old);
+        rhs = c * (vx_old - vo_old) + cp * vx_old - qin;
+        vo = vo_old + qin / c;
+        for (int i = 0; i < 30; i++) begin
+            f = -c * vo - (c + cp + csum) * vo * inverse_gain(k, vo) - rhs;
+            slope = -c - (c + cp + csum) * (inverse_gain(k, vo)
+                    + vo * (inverse_gain(k, vo + 1e-4) - inverse_gain(k, vo - 1e-4)) / 2e-4);
+            vo -= f / slope;
+        end
+        return vo;
+    endfunction
+
+    // slew until the error is sr tau, then settle exponentially over what is left of phase 2
+    function automatic real settle(integer k, real vo_old, real vo_final);
+        real step, magnitude, sr, tau, t2, t_slew, error;
+        step = vo_final - vo_old;
+        magnitude = step < 0 ? -step : step;
+        sr = p($sformatf("int%0d_sr_vpns", k));
+        tau = p($sformatf("int%0d_tau_ns", k));
+        t2 = p($sformatf("clk_%s_t2_ns", param_variant));
+        if (magnitude > sr * tau) begin
+            t_slew = (magnitude - sr * tau) / sr;
+            error = (step > 0 ? 1.0 : -1.0) * sr * tau * $exp(-(t2 - t_slew) / tau);
+        end else begin
+            error = step * $exp(-t2 / tau);
+        end
+        return vo_final - error;
+    endfunction
+
+    // gaussian from a seeded xorshift, by Box-Muller
+    function automatic real uniform();
+        rng ^= rng << 13;
+        rng ^= rng >> 7;
+        rng ^= rng << 17;
+        return (real'(rng >> 11) + 0.5) / 9007199254740992.0;
+    endfunction
+
+    function automatic real gaussian();
+        return $sqrt(-2.0 * $ln(uniform())) * $cos(6.283185307179586 * uniform());
+    endfunction
+
+    // kT/C of a pair, differential charge in units of 0.2 pF times volts; each capacitor's
+    // charge is frozen with its switches' noise twice a period, at the end of either phase
+    function automatic real ktc(real c);
+        if (noise_on == 0.0) return 0.0;
+        return noise_scale * $sqrt(2.0 * kt * c * unit_pf * 1e-12) / (unit_pf * 1e-12) * gaussian();
+    endfunction
+
+    initial begin
+        if (!$value$plusargs("params=%s", params_path)) $fatal(1, "no +params=FILE");
+        if (!$value$plusargs("out=%s", out_path)) $fatal(1, "no +out=FILE");
+        params_file = $fopen(params_path, "r");
+        if (params_file == 0) $fatal(1, "cannot read %s", params_path);
+        while (!$feof(params_file)) begin
+            count = $fscanf(params_file, "%s %f\n", name, value);
+            if (count == 2) param[name] = value;
+            else if (count > 0) $fatal(1, "%s: unreadable line after %s", params_path, name);
+        end
+        $fclose(params_file);
+
+        param_variant = "g11";
+        if ($test$plusargs("single")) param_variant = "single";
+        fs = p("fs_hz");
+        amplitude = p("amplitude_vppd");
+        f_tone = p("tone_hz");
+        settle_periods = p("settle_periods");
+        record = p("record");
+        noise_on = p("noise");
+        noise_scale = p("noise_scale");
+        kt = 1.380649e-23 * (p("temp_c") + 273.15);
+        rng = longint'(p("seed")) * 64'd2654435761 + 64'd88172645463325252;
+        unit_pf = p("unit_pf");
+        c1 = p("c1_units");
+        c4 = p("c4_units");
+        ca = p("ca_units");
+        c3 = p("c3_units");
+        c6 = p("c6_units");
+        cb = p("cb_units");
+        cp1 = p("int1_cp_pf") / unit_pf;
+        cp2 = p("int2_cp_pf") / unit_pf;
+        period = 1.0 / fs;
+
+        out_file = $fopen(out_path, "w");
+        if (out_file == 0) $fatal(1, "cannot write %s", out_path);
+        $fwrite(out_file, "time vin vout\n");
+        v1 = 0.0;
+        v2 = 0.0;
+        n = 0;
+        done = 0;
+    end
+
+    // phase 1: every pair samples its input; int2's output is read at the end of it
+    always @(posedge clk) begin
+        t = n * period;
+        vin = amplitude / 2.0 * $sin(6.283185307179586 * f_tone * t);
+        if (n >= settle_periods)
+            $fwrite(out_file, "%.12e %.12e %.12e\n", t, vin, v2);
+        q1 = c1 * vin + injected("c1", vin) / (unit_pf * 1e3) + ktc(c1);
+        q4 = -c4 * v2 + injected("c4", -v2) / (unit_pf * 1e3) + ktc(c4);
+        q3 = c3 * v1 + injected("c3", v1) / (unit_pf * 1e3) + ktc(c3);
+        q6 = -c6 * v2 + injected("c6", -v2) / (unit_pf * 1e3) + ktc(c6);
+    end
+
+    // phase 2: both integrators take their charge
+    always @(negedge clk) begin
+        real v1_final, v2_final;
+        v1_final = transfer(1, ca, cp1, c1 + c4, v1, q1 + q4 + ktc(c1) + ktc(c4));
+        v2_final = transfer(2, cb, cp2, c3 + c6, v2, q3 + q6 + ktc(c3) + ktc(c6));
+        v1 = settle(1, v1, v1_final);
+        v2 = settle(2, v2, v2_final);
+        n++;
+        if (n >= settle_periods + record) begin
+            $fclose(out_file);
+            done = 1;
+        end
+    end
+endmodule
