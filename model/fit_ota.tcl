@@ -147,9 +147,19 @@ proc otafit::steepest {times values half} {
     for {set i $half} {$i < [llength $times] - $half} {incr i} {
         set rise [expr {[lindex $values $i+$half] - [lindex $values $i-$half]}]
         set run [expr {[lindex $times $i+$half] - [lindex $times $i-$half]}]
-        set best [expr {max($best, $sign * $rise / $run)}]
+        set best [expr {max($best, $sign * $rise / double($run))}]
     }
     return $best
+}
+
+# largest relative distance of VALUES from their mean
+proc otafit::spread {values} {
+    set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+    set worst 0.0
+    foreach value $values {
+        set worst [expr {max($worst, abs($value / $mean - 1))}]
+    }
+    return $worst
 }
 
 proc otafit::deck {} {
@@ -211,6 +221,25 @@ foreach k 1 2
 end
 let value = (@cxcap[capacitance] + @cxcan[capacitance])/2
 echo "c_across1 = $&value"
+
+* each sampling branch's switch resistance in phase 2, one side of the differential: the
+* virtual-ground switch, then half the plate short, in parallel with the tie to vcm where
+* there is one
+let r_g = 1/@m.xsc1.xmg1p.msky130_fd_pr__nfet_01v8[gds]
+let r_s = 0.5/(@m.xsc1.xms1.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xsc1.xms1b.msky130_fd_pr__pfet_01v8_lvt[gds])
+let value = r_g + r_s
+echo "r_c1 = $&value"
+let r_s = 0.5/(@m.xsc1.xms4.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xsc1.xms4b.msky130_fd_pr__pfet_01v8_lvt[gds])
+let r_q = 1/(@m.xsc1.xmq4p.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xsc1.xmq4pb.msky130_fd_pr__pfet_01v8_lvt[gds])
+let value = r_g + r_s*r_q/(r_s + r_q)
+echo "r_c4 = $&value"
+let r_g = 1/@m.xsc2.xmg3p.msky130_fd_pr__nfet_01v8[gds]
+foreach cap 3 6
+  let r_s = 0.5/(@m.xsc2.xms{$cap}.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xsc2.xms{$cap}b.msky130_fd_pr__pfet_01v8_lvt[gds])
+  let r_q = 1/(@m.xsc2.xmq{$cap}p.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xsc2.xmq{$cap}pb.msky130_fd_pr__pfet_01v8_lvt[gds])
+  let value = r_g + r_s*r_q/(r_s + r_q)
+  echo "r_c{$cap} = $&value"
+end
 
 * gain: the servo moves both outputs, the summing nodes are read at the ota inputs
 option reltol=1e-6 vntol=1e-9
@@ -314,7 +343,8 @@ proc otafit::fit {dir} {
     set checks {}
 
     set log [spice::run $dir ota_fit [deck]]
-    set names {phase_err_v sat_margin_mv c_across1 c_sum1 c_sum2 c_out1 c_out2 c_unit}
+    set names {phase_err_v sat_margin_mv c_across1 c_sum1 c_sum2 c_out1 c_out2 c_unit
+        r_c1 r_c4 r_c3 r_c6}
     foreach k {1 2} {
         foreach name {gm_in gds_fold gm_ncas gds_ncas gm_pcas gds_pcas gds_psrc i_tail} {
             lappend names $name$k
@@ -354,6 +384,10 @@ proc otafit::fit {dir} {
     }
     set start [crossing $times [column $base v(p2e)] [expr {$vdd / 2}]]
     dict set checks p2e_rise_ns [expr {1e9 * $start}]
+
+    # the slower sampling branch of each integrator, C1 and C4 are 5 units, C3 and C6 10
+    set switch_rc1 [expr {5 * $c_unit * max($r_c1, $r_c4)}]
+    set switch_rc2 [expr {10 * $c_unit * max($r_c3, $r_c6)}]
 
     set parameters {}
     foreach k {1 2} {
@@ -403,6 +437,7 @@ proc otafit::fit {dir} {
         dict set checks int${k}_load_pf [expr {1e12 * $load}]
         dict set checks int${k}_tau_gm_ns [expr {1e9 * $load / ($beta * [set gm_in$k])}]
         dict set checks int${k}_sr_tail_vpns [expr {1e-9 * [set i_tail$k] / $load}]
+        dict set checks int${k}_switch_rc_ns [expr {1e9 * [set switch_rc$k]}]
 
         # settling, each run less the one that does not step
         set fits {}
@@ -423,10 +458,14 @@ proc otafit::fit {dir} {
         }
         set tau [expr {[tcl::mathop::+ {*}$taus] / [llength $taus]}]
         set e0 [expr {[tcl::mathop::+ {*}$e0s] / [llength $e0s]}]
+        if {[spread $taus] > 0.05 || [spread $e0s] > 0.1} {
+            error "int$k: the small steps settle differently (tau $taus s, e0 $e0s)"
+        }
         set fit [lindex $fits [dict get $large $k]-1]
         set step [dict get $fit step]
         set depth [slew_depth [expr {[dict get $fit e0] / $e0}]]
         set rate [expr {abs($step) / ($depth * $tau)}]
+        dict set checks int${k}_slew_depth $depth
         dict set parameters int${k}_tau_ns [expr {1e9 * $tau}]
         dict set parameters int${k}_sr_vpns [expr {1e-9 * $rate}]
         dict set checks int${k}_delay_ns [expr {1e9 * $tau * log($e0)}]
@@ -448,6 +487,9 @@ proc otafit::fit {dir} {
             incr index
         }
         dict set checks int${k}_step_misfit_ns [expr {1e9 * $worst}]
+        if {$worst > $tau} {
+            error "int$k: the slewing model misses a step by [expr {1e9 * $worst}] ns"
+        }
     }
     return $parameters
 }

@@ -1,0 +1,171 @@
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [info script]] .. model fit_ota.tcl]
+
+proc near {a b tolerance} {
+    expr {abs($a - $b) <= $tolerance * abs($b)}
+}
+
+# summing node of an ota with 1/A = c0 + c2 vo^2 + c4 vo^4 and an input offset
+proc summing_node {vos offset coefficients} {
+    lmap vo $vos {
+        expr {$offset + $vo * [polyfit::value $coefficients $vo]}
+    }
+}
+
+proc levels {} {
+    set vos {}
+    for {set i -10} {$i <= 10} {incr i} {
+        lappend vos [expr {0.05 * $i}]
+    }
+    return $vos
+}
+
+# output of a step that settles as e0 exp(-t/tau) from START, with a kick before it
+proc linear_step {start initial step tau e0} {
+    set times {}
+    set values {}
+    for {set i 0} {$i < 4000} {incr i} {
+        set time [expr {$i * 0.02e-9}]
+        if {$time < $start} {
+            set error 1.0
+        } else {
+            set error [expr {min(1.7, $e0 * exp(-($time - $start) / $tau))}]
+        }
+        lappend times $time
+        lappend values [expr {$initial + $step * (1 - $error)}]
+    }
+    list $times $values
+}
+
+# the slewing model: slew at RATE until the error is RATE tau, then settle with tau, all
+# delayed so that a linear step's error is E0 exp(-t/tau)
+proc slewing_step {start step rate tau e0} {
+    set delay [expr {$tau * log($e0)}]
+    set size [expr {abs($step)}]
+    set slew [expr {max(0.0, ($size - $rate * $tau) / $rate)}]
+    set times {}
+    set values {}
+    for {set i 0} {$i < 4000} {incr i} {
+        set time [expr {$i * 0.02e-9}]
+        set t [expr {$time - $start - $delay}]
+        if {$t < 0} {
+            set remaining $size
+        } elseif {$t < $slew} {
+            set remaining [expr {$size - $rate * $t}]
+        } else {
+            set remaining [expr {min($size, $rate * $tau) * exp(-($t - $slew) / $tau)}]
+        }
+        lappend times $time
+        lappend values [expr {($step < 0 ? -1 : 1) * ($size - $remaining)}]
+    }
+    list $times $values
+}
+
+test otafit-gain-1.1 {1/A comes back from the summing node, offset removed} -body {
+    set vos [levels]
+    lassign [otafit::inverse_gain $vos [summing_node $vos 1e-4 {2.5e-4 0 6e-5 0 2e-4}] 4] \
+        inverse residual
+    lassign $inverse c0 c1 c2 c3 c4
+    list [near $c0 2.5e-4 1e-9] [expr {abs($c1) < 1e-12}] [near $c2 6e-5 1e-7] \
+        [expr {abs($c3) < 1e-12}] [near $c4 2e-4 1e-6] [expr {$residual < 1e-15}]
+} -result {1 1 1 1 1 1}
+
+test otafit-gain-1.2 {a gain of 4000 is 2.5e-4, a gain of 2000 5e-4} -body {
+    set vos [levels]
+    lmap gain {4000 2000} {
+        format %.3e [lindex [otafit::inverse_gain $vos [lmap vo $vos {expr {$vo / $gain}}] 4] 0 0]
+    }
+} -result {2.500e-04 5.000e-04}
+
+test otafit-gain-1.3 {an odd term, from an asymmetric output, is kept with its sign} -body {
+    set vos [levels]
+    lassign [otafit::inverse_gain $vos [summing_node $vos 0 {2.5e-4 -3e-5}] 4] inverse
+    format %.2e [lindex $inverse 1]
+} -result {-3.00e-05}
+
+test otafit-gain-2.1 {five points cannot fix a 1/A of order 4} -body {
+    otafit::inverse_gain {-0.2 -0.1 0 0.1 0.2} {-1 -0.5 0 0.5 1} 4
+} -returnCodes error -match glob -result {*cannot fix*}
+
+test otafit-crossing-1.1 {rising and falling edges, interpolated} -body {
+    list [otafit::crossing {0 1 2 3} {0 0 1.8 1.8} 0.9] [otafit::crossing {0 1 2 3} {1.8 1.8 1.8 0} 0.45]
+} -result {1.5 2.75}
+
+test otafit-crossing-1.2 {only crossings after the start count} -body {
+    otafit::crossing {0 1 2 3 4} {0 1.8 0 0 1.8} 0.9 1.5
+} -result 3.5
+
+test otafit-crossing-2.1 {a signal that never crosses fails} -body {
+    otafit::crossing {0 1 2} {0 0.1 0.2} 0.9
+} -returnCodes error -result {no crossing of 0.9}
+
+test otafit-settling-1.1 {tau and e0 of a linear step after its kick} -body {
+    lassign [linear_step 4e-9 0.1 -0.02 0.8e-9 7.0] times values
+    set fit [otafit::settling $times $values 4e-9 {0.3 0.003}]
+    list [near [dict get $fit tau] 0.8e-9 1e-6] [near [dict get $fit e0] 7.0 1e-5] \
+        [near [dict get $fit step] -0.02 1e-9] [expr {[dict get $fit misfit] < 1e-6}]
+} -result {1 1 1 1}
+
+test otafit-settling-1.2 {a rising step and a slower tau in the other order} -body {
+    lassign [linear_step 4e-9 -0.4 0.39 1.7e-9 2.15] times values
+    set fit [otafit::settling $times $values 4e-9 {0.3 0.003}]
+    list [near [dict get $fit tau] 1.7e-9 1e-6] [near [dict get $fit e0] 2.15 1e-5]
+} -result {1 1}
+
+test otafit-settling-1.3 {time is counted from the start, not from zero} -body {
+    lassign [linear_step 6e-9 0 0.1 1e-9 2.0] times values
+    format %.3f [dict get [otafit::settling $times $values 6e-9 {0.3 0.003}] e0]
+} -result 2.000
+
+test otafit-settling-2.1 {an output that does not step fails} -body {
+    otafit::settling {0 1 2 3 4 5 6 7 8 9} {1 1 1 1 1 1 1 1 1 1} 0 {0.3 0.003}
+} -returnCodes error -result {settling: the output does not step}
+
+test otafit-settling-2.2 {a band with too few samples fails} -body {
+    lassign [linear_step 4e-9 0 0.1 0.02e-9 1.0] times values
+    otafit::settling $times $values 4e-9 {0.3 0.003}
+} -returnCodes error -match glob -result {settling: only * samples between*}
+
+test otafit-settling-2.3 {garbled input fails} -body {
+    otafit::settling {0 1 2} {0 1} 0 {0.3 0.003}
+} -returnCodes error -match glob -result {settling: 3 times and 2 values}
+
+test otafit-slew-1.1 {depth 2 needs a ratio of e/2; no extra delay is no slewing} -body {
+    list [format %.6f [otafit::slew_depth [expr {exp(1) / 2}]]] [otafit::slew_depth 1.0] \
+        [otafit::slew_depth 0.9]
+} -result {2.000000 1.0 1.0}
+
+test otafit-slew-1.2 {slew_ratio undoes slew_depth} -body {
+    set depth [otafit::slew_depth 3.0]
+    format %.6f [otafit::slew_ratio [expr {$depth * 0.1 * 1e-9}] 0.1 1e-9]
+} -result 3.000000
+
+test otafit-slew-2.1 {the slew rate of the model comes back from its small and large steps} -body {
+    set tau 1.7e-9
+    set rate 0.12e9
+    lmap step {0.39 -0.39} {
+        lassign [slewing_step 4e-9 0.005 $rate $tau 2.15] times small
+        lassign [slewing_step 4e-9 $step $rate $tau 2.15] times large
+        set linear [otafit::settling $times $small 4e-9 {0.3 0.003}]
+        set fit [otafit::settling $times $large 4e-9 {0.3 0.003}]
+        set depth [otafit::slew_depth [expr {[dict get $fit e0] / [dict get $linear e0]}]]
+        format %.4f [expr {1e-9 * abs($step) / ($depth * [dict get $linear tau])}]
+    }
+} -result {0.1200 0.1200}
+
+test otafit-slope-1.1 {steepest slope in the direction of the step, either sign} -body {
+    set times {0 1 2 3 4 5 6 7 8 9}
+    list [otafit::steepest $times {0 0 0 1 3 4 5 5 5 5} 1] \
+        [otafit::steepest $times {5 5 5 4 2 1 0 0 0 0} 1]
+} -result {1.5 1.5}
+
+test otafit-spread-1.1 {largest relative distance from the mean} -body {
+    format %.3f [otafit::spread {0.9 1.0 1.1}]
+} -result 0.100
+
+test otafit-column-1.1 {a missing column fails} -body {
+    otafit::column {time {0 1}} vo1
+} -returnCodes error -result {no column vo1}
+
+cleanupTests
