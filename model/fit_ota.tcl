@@ -17,10 +17,14 @@ namespace eval otafit {
         {0.4 0.15 0}
         {-0.4 -0.1 0.4}
         {-0.4 -0.4 -0.3}
+        {-0.4 -0.4 0}
     }
-    # runs whose steps are small enough to settle linearly, and each integrator's largest
+    # runs whose steps are small enough to settle linearly, each integrator's largest, and
+    # the runs each integrator is judged on. int1 steps only 20 mV from -0.4 V in run 5,
+    # where the clock edges' own pedestal differs from the zero run's.
     variable small {1 2}
     variable large {1 4 2 5}
+    variable used {1 {1 2 3 4 6} 2 {1 2 3 4 5 6}}
 
     # error band over which the settling time constant is read, as fractions of the step
     variable band {0.3 0.003}
@@ -338,6 +342,7 @@ proc otafit::fit {dir} {
     variable runs
     variable small
     variable large
+    variable used
     variable band
     variable checks
     set checks {}
@@ -382,8 +387,17 @@ proc otafit::fit {dir} {
             error "reset rose during a step run"
         }
     }
+    foreach table $tables run $runs {
+        foreach k {1 2} target [lrange $run 1 2] {
+            set level [lindex [column $table vo$k] 0]
+            if {abs($level - $target) > 0.005} {
+                error "int$k starts a step run at $level V instead of $target V"
+            }
+        }
+    }
     set start [crossing $times [column $base v(p2e)] [expr {$vdd / 2}]]
     dict set checks p2e_rise_ns [expr {1e9 * $start}]
+    dict set checks c_unit_pf [expr {1e12 * $c_unit}]
 
     # the slower sampling branch of each integrator, C1 and C4 are 5 units, C3 and C6 10
     set switch_rc1 [expr {5 * $c_unit * max($r_c1, $r_c4)}]
@@ -396,6 +410,9 @@ proc otafit::fit {dir} {
         # 1/A(vo)
         set vos [concat [lreverse [lrange [column $down vo$k] 1 end]] [column $up vo$k]]
         set vds [concat [lreverse [lrange [column $down vd$k] 1 end]] [column $up vd$k]]
+        if {[tcl::mathfunc::min {*}$vos] > -0.49 || [tcl::mathfunc::max {*}$vos] < 0.49} {
+            error "int$k: the gain sweep does not reach +/-0.49 V"
+        }
         lassign [inverse_gain $vos $vds 4] inverse residual
         set span [expr {[tcl::mathfunc::max {*}$vds] - [tcl::mathfunc::min {*}$vds]}]
         if {$residual > 0.002 * $span} {
@@ -441,27 +458,26 @@ proc otafit::fit {dir} {
 
         # settling, each run less the one that does not step
         set fits {}
-        foreach table [lrange $tables 1 end] {
-            set values [lmap value [column $table vo$k] zero [column $base vo$k] {
+        foreach index [dict get $used $k] {
+            set values [lmap value [column [lindex $tables $index] vo$k] zero [column $base vo$k] {
                 expr {$value - $zero}
             }]
             set fit [settling $times $values $start $band]
             dict set fit slope [expr {1e-9 * [steepest $times $values 5]}]
-            lappend fits $fit
+            dict set fits $index $fit
         }
         set taus {}
         set e0s {}
         foreach index $small {
-            set fit [lindex $fits $index-1]
-            lappend taus [dict get $fit tau]
-            lappend e0s [dict get $fit e0]
+            lappend taus [dict get $fits $index tau]
+            lappend e0s [dict get $fits $index e0]
         }
         set tau [expr {[tcl::mathop::+ {*}$taus] / [llength $taus]}]
         set e0 [expr {[tcl::mathop::+ {*}$e0s] / [llength $e0s]}]
         if {[spread $taus] > 0.05 || [spread $e0s] > 0.1} {
             error "int$k: the small steps settle differently (tau $taus s, e0 $e0s)"
         }
-        set fit [lindex $fits [dict get $large $k]-1]
+        set fit [dict get $fits [dict get $large $k]]
         set step [dict get $fit step]
         set depth [slew_depth [expr {[dict get $fit e0] / $e0}]]
         set rate [expr {abs($step) / ($depth * $tau)}]
@@ -473,8 +489,7 @@ proc otafit::fit {dir} {
 
         # the model's remaining error against the transistors', as a time shift
         set worst 0.0
-        set index 1
-        foreach fit $fits {
+        dict for {index fit} $fits {
             set step [dict get $fit step]
             dict set checks int${k}_step${index}_mv [expr {1e3 * $step}]
             dict set checks int${k}_step${index}_tau_ns [expr {1e9 * [dict get $fit tau]}]
@@ -484,7 +499,6 @@ proc otafit::fit {dir} {
                 set shift [expr {$tau * log([dict get $fit e0] / ($e0 * [slew_ratio $step $rate $tau]))}]
                 set worst [expr {max($worst, abs($shift))}]
             }
-            incr index
         }
         dict set checks int${k}_step_misfit_ns [expr {1e9 * $worst}]
         if {$worst > $tau} {
