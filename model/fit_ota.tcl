@@ -166,6 +166,33 @@ proc otafit::spread {values} {
     return $worst
 }
 
+# tau and e0 from the SMALL steps' fits, the slew rate from the LARGE one's extra delay, and
+# the largest time by which the slewing model, delayed by tau ln e0, misses a step
+proc otafit::step_model {fits small large} {
+    set taus [lmap index $small {dict get $fits $index tau}]
+    set e0s [lmap index $small {dict get $fits $index e0}]
+    if {[spread $taus] > 0.05 || [spread $e0s] > 0.1} {
+        error "the small steps settle differently (tau $taus s, e0 $e0s)"
+    }
+    set tau [expr {[tcl::mathop::+ {*}$taus] / [llength $taus]}]
+    set e0 [expr {[tcl::mathop::+ {*}$e0s] / [llength $e0s]}]
+
+    set step [dict get $fits $large step]
+    set depth [slew_depth [expr {[dict get $fits $large e0] / $e0}]]
+    set rate [expr {abs($step) / ($depth * $tau)}]
+
+    set misfit 0.0
+    dict for {index fit} $fits {
+        set ratio [slew_ratio [dict get $fit step] $rate $tau]
+        set misfit [expr {max($misfit, abs($tau * log([dict get $fit e0] / ($e0 * $ratio))))}]
+    }
+    if {$misfit > $tau} {
+        error "the slewing model misses a step by [expr {1e9 * $misfit}] ns"
+    }
+    return [dict create tau $tau e0 $e0 rate $rate depth $depth delay [expr {$tau * log($e0)}] \
+        misfit $misfit]
+}
+
 proc otafit::deck {} {
     variable runs
     set body {
@@ -357,6 +384,7 @@ proc otafit::fit {dir} {
     }
     set figures [spice::figures $log $names]
     dict with figures {}
+    # int2 is a schematic with its wire loads in bq_sc2, none across CB
     set c_across2 0.0
     set vdd $::env(SIGNOFF_VDD)
 
@@ -462,47 +490,26 @@ proc otafit::fit {dir} {
             set values [lmap value [column [lindex $tables $index] vo$k] zero [column $base vo$k] {
                 expr {$value - $zero}
             }]
-            set fit [settling $times $values $start $band]
+            if {[catch {settling $times $values $start $band} fit]} {
+                error "int$k, run $index: $fit"
+            }
             dict set fit slope [expr {1e-9 * [steepest $times $values 5]}]
             dict set fits $index $fit
         }
-        set taus {}
-        set e0s {}
-        foreach index $small {
-            lappend taus [dict get $fits $index tau]
-            lappend e0s [dict get $fits $index e0]
+        if {[catch {step_model $fits $small [dict get $large $k]} model]} {
+            error "int$k: $model"
         }
-        set tau [expr {[tcl::mathop::+ {*}$taus] / [llength $taus]}]
-        set e0 [expr {[tcl::mathop::+ {*}$e0s] / [llength $e0s]}]
-        if {[spread $taus] > 0.05 || [spread $e0s] > 0.1} {
-            error "int$k: the small steps settle differently (tau $taus s, e0 $e0s)"
-        }
-        set fit [dict get $fits [dict get $large $k]]
-        set step [dict get $fit step]
-        set depth [slew_depth [expr {[dict get $fit e0] / $e0}]]
-        set rate [expr {abs($step) / ($depth * $tau)}]
-        dict set checks int${k}_slew_depth $depth
-        dict set parameters int${k}_tau_ns [expr {1e9 * $tau}]
-        dict set parameters int${k}_sr_vpns [expr {1e-9 * $rate}]
-        dict set checks int${k}_delay_ns [expr {1e9 * $tau * log($e0)}]
-        dict set checks int${k}_slope_vpns [dict get $fit slope]
-
-        # the model's remaining error against the transistors', as a time shift
-        set worst 0.0
+        dict set parameters int${k}_tau_ns [expr {1e9 * [dict get $model tau]}]
+        dict set parameters int${k}_sr_vpns [expr {1e-9 * [dict get $model rate]}]
+        dict set checks int${k}_slew_depth [dict get $model depth]
+        dict set checks int${k}_delay_ns [expr {1e9 * [dict get $model delay]}]
+        dict set checks int${k}_step_misfit_ns [expr {1e9 * [dict get $model misfit]}]
+        dict set checks int${k}_slope_vpns [dict get $fits [dict get $large $k] slope]
         dict for {index fit} $fits {
-            set step [dict get $fit step]
-            dict set checks int${k}_step${index}_mv [expr {1e3 * $step}]
+            dict set checks int${k}_step${index}_mv [expr {1e3 * [dict get $fit step]}]
             dict set checks int${k}_step${index}_tau_ns [expr {1e9 * [dict get $fit tau]}]
             dict set checks int${k}_step${index}_e0 [dict get $fit e0]
             dict set checks int${k}_step${index}_log_misfit [dict get $fit misfit]
-            if {abs($step) >= 0.001} {
-                set shift [expr {$tau * log([dict get $fit e0] / ($e0 * [slew_ratio $step $rate $tau]))}]
-                set worst [expr {max($worst, abs($shift))}]
-            }
-        }
-        dict set checks int${k}_step_misfit_ns [expr {1e9 * $worst}]
-        if {$worst > $tau} {
-            error "int$k: the slewing model misses a step by [expr {1e9 * $worst}] ns"
         }
     }
     return $parameters

@@ -141,18 +141,43 @@ test otafit-slew-1.2 {slew_ratio undoes slew_depth} -body {
     format %.6f [otafit::slew_ratio [expr {$depth * 0.1 * 1e-9}] 0.1 1e-9]
 } -result 3.000000
 
-test otafit-slew-2.1 {the slew rate of the model comes back from its small and large steps} -body {
-    set tau 1.7e-9
-    set rate 0.12e9
-    lmap step {0.39 -0.39} {
-        lassign [slewing_step 4e-9 0.005 $rate $tau 2.15] times small
-        lassign [slewing_step 4e-9 $step $rate $tau 2.15] times large
-        set linear [otafit::settling $times $small 4e-9 {0.3 0.003}]
-        set fit [otafit::settling $times $large 4e-9 {0.3 0.003}]
-        set depth [otafit::slew_depth [expr {[dict get $fit e0] / [dict get $linear e0]}]]
-        format %.4f [expr {1e-9 * abs($step) / ($depth * [dict get $linear tau])}]
+proc model_fits {steps} {
+    set fits {}
+    set index 1
+    foreach step $steps {
+        lassign [slewing_step 4e-9 $step 0.12e9 1.7e-9 2.15] times values
+        dict set fits $index [otafit::settling $times $values 4e-9 {0.3 0.003}]
+        incr index
     }
-} -result {0.1200 0.1200}
+    return $fits
+}
+
+test otafit-model-1.1 {tau, e0 and the slew rate of the model come back from its steps} -body {
+    lmap large {0.39 -0.39} {
+        set model [otafit::step_model [model_fits [list 0.005 -0.02 0.08 $large]] {1 2} 4]
+        list [format %.4f [expr {1e9 * [dict get $model tau]}]] \
+            [format %.4f [dict get $model e0]] [format %.4f [expr {1e-9 * [dict get $model rate]}]] \
+            [format %.4f [expr {1e9 * [dict get $model delay]}]] \
+            [expr {[dict get $model misfit] < 1e-12}]
+    }
+} -result {{1.7000 2.1500 0.1200 1.3013 1} {1.7000 2.1500 0.1200 1.3013 1}}
+
+test otafit-model-1.2 {a large step that adds no delay leaves the rate at its lower bound} -body {
+    set model [otafit::step_model [model_fits {0.005 0.02 0.1}] {1 2} 3]
+    list [format %.4f [dict get $model depth]] [format %.4f [expr {1e-9 * [dict get $model rate]}]]
+} -result {1.0000 0.0588}
+
+test otafit-model-2.1 {small steps that settle differently fail} -body {
+    set fits [model_fits {0.005 0.02 0.39}]
+    dict set fits 2 tau 2.0e-9
+    otafit::step_model $fits {1 2} 3
+} -returnCodes error -match glob -result {the small steps settle differently*}
+
+test otafit-model-2.2 {a step that the model misses by more than tau fails} -body {
+    set fits [model_fits {0.005 0.02 0.08 0.39}]
+    dict set fits 3 e0 [expr {10 * [dict get $fits 3 e0]}]
+    otafit::step_model $fits {1 2} 4
+} -returnCodes error -match glob -result {the slewing model misses a step by 3.9* ns}
 
 test otafit-slope-1.1 {steepest slope in the direction of the step, either sign} -body {
     set times {0 1 2 3 4 5 6 7 8 9}
