@@ -92,9 +92,8 @@ xadc outp outn ps psb pr adcref supa 0 bq_adcload
 * bench-only 1 Gohm holds, because with the clock stopped both loops are open at DC. Each
 * summing node pair is servoed so that the differential output meets its target (vt1, vt2).
 * Each cmc is held at vbn plus the output common mode's distance from vcm, the level at which
-* bq_cmfb's refresh capacitors settle. Over a 60 ns transient the holds move well under a
-* femtocoulomb.
-* vsweep moves both targets together for the gain sweep.
+* bq_cmfb's refresh capacitors settle. vsweep moves both targets together for the gain sweep.
+* Over a 60 ns transient the holds move well under a femtocoulomb.
 vt1 t1 0 0
 vt2 t2 0 0
 vsweep sweep 0 0
