@@ -1,0 +1,81 @@
+package require tcltest
+namespace import tcltest::*
+set model [file join [file dirname [info script]] .. model]
+source [file join $model spice.tcl]
+source [file join $model polyfit.tcl]
+source [file join $model fit_switch.tcl]
+
+proc near {a b tolerance} {
+    expr {abs($a - $b) <= $tolerance}
+}
+
+# readings of one variant whose capacitors hold exactly q(u) = 1 + 2u - 3u^3 fC per side
+proc synthetic {cap units} {
+    set cunit 0.2
+    set figures [dict create cunit_pf $cunit]
+    set j 0
+    foreach u [swfit::levels] {
+        dict set figures vcm_t_$j 0.85
+        dict set figures vcmi_t_$j 0.09
+        set center [expr {$cap eq "c1" ? 0.9 : 0.85}]
+        foreach s {p n} sign {1 -1} {
+            set side [expr {$sign * $u}]
+            set q [expr {1.0 + 2.0 * $side - 3.0 * $side ** 3}]
+            set vc [expr {$center + $side - 0.09 + $q / (1e3 * $units * $cunit)}]
+            dict set figures vq_t_${cap}${s}_$j $vc
+        }
+        incr j
+    }
+    return $figures
+}
+
+test swfit-levels {seventeen distinct levels from -0.25 to 0.25 V} -body {
+    set levels [swfit::levels]
+    list [llength $levels] [llength [lsort -unique -real $levels]] \
+        [tcl::mathfunc::min {*}$levels] [tcl::mathfunc::max {*}$levels]
+} -result {17 17 -0.25 0.25}
+
+test swfit-charges-c1 {charge error of C1 about 0.9 V comes back from the plate voltages} -body {
+    lassign [swfit::charges [synthetic c1 5] t c1 5] us qs
+    lassign [swfit::polynomial $us $qs] coefficients misfit
+    lassign $coefficients b0 b1 b2 b3 b4
+    list [llength $us] [near $b0 1.0 1e-9] [near $b1 2.0 1e-9] [near $b2 0.0 1e-8] \
+        [near $b3 -3.0 1e-7] [near $b4 0.0 1e-6] [expr {$misfit < 1e-9}]
+} -result {34 1 1 1 1 1 1}
+
+test swfit-charges-c3 {charge error of C3 about vcm, ten units} -body {
+    lassign [swfit::charges [synthetic c3 10] t c3 10] us qs
+    lassign [lindex [swfit::polynomial $us $qs] 0] b0 b1
+    list [near $b0 1.0 1e-9] [near $b1 2.0 1e-9]
+} -result {1 1}
+
+test swfit-differential {qp(u) - qn(-u) keeps only the odd terms, twice} -body {
+    lassign [swfit::charges [synthetic c1 5] t c1 5] us qs
+    set xs {}
+    set ys {}
+    foreach {x y} [swfit::differential $us $qs] {
+        lappend xs $x
+        lappend ys $y
+    }
+    lassign [polyfit::fit $xs $ys 3] d0 d1 d2 d3
+    list [llength $xs] [near $d0 0.0 1e-9] [near $d1 4.0 1e-9] [near $d2 0.0 1e-8] [near $d3 -6.0 1e-7]
+} -result {17 1 1 1 1}
+
+test swfit-misfit-bound {a point off the quartic by more than the bound is an error} -body {
+    lassign [swfit::charges [synthetic c1 5] t c1 5] us qs
+    lset qs 5 [expr {[lindex $qs 5] + 0.2}]
+    swfit::polynomial $us $qs 0.05
+} -returnCodes error -match glob -result {injection fit misses a point by*}
+
+test swfit-missing-reading {a reading the deck did not print is an error} -body {
+    set figures [synthetic c1 5]
+    dict unset figures vq_t_c1n_3
+    swfit::charges $figures t c1 5
+} -returnCodes error -match glob -result {*vq_t_c1n_3*}
+
+test swfit-pwl {each level starts in the middle of the phase 2 before its sample} -body {
+    set points [regexp -all -inline {[-0-9.e]+} [swfit::pwl 1]]
+    list [llength $points] [near [lindex $points 2] 177e-9 1e-15] [lindex $points 5]
+} -result {70 1 -0.25}
+
+cleanupTests
