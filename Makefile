@@ -6,7 +6,7 @@ JOBS ?= 4
 FILTER_BENCHES := tones hd3 settle offset power
 BLOCK_BENCHES := clocks startup ota_window loop noise
 
-.PHONY: netlist typ corners mc crossings test layout extracted drc lvs pex compare model datasheet
+.PHONY: netlist typ corners mc crossings sweep test layout extracted drc lvs pex compare model datasheet
 
 netlist: $(NETLISTS)
 
@@ -41,6 +41,14 @@ CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_rc_low,ff_hot_rc_high
 crossings: netlist layout extracted
 	signoff sim signoff/crossings.toml startup clocks ota_window loop settle --corner $(CROSSINGS) \
 	  -j $(JOBS) --out build/signoff/crossings
+
+# outside CI: the switch testbench at every gap code and four split ratios, at tt
+SWEEP_BENCH := [[bench]]\nname = "gap_sweep"\ncommand = "tclsh model/gap_sweep.tcl"\ncell = ["bq_bias", "bq_clkgen", "bq_swsplit", "bq_swsingle"]\nminutes = 20\n
+sweep: netlist
+	@mkdir -p build/sweep
+	printf 'include = "$(CONFIG)"\n\n$(SWEEP_BENCH)' > build/sweep/sweep.toml
+	signoff sim build/sweep/sweep.toml gap_sweep --corner tt --out build/signoff/sweep
+	gnuplot model/gap_sweep.gp
 
 test: netlist layout extracted
 	tclsh tests/all.tcl

@@ -10,7 +10,7 @@ set codes {00 0 0 01 0 1 10 1 0 11 1 1}
 
 set dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "build/gap_sweep"}]
 set csv [expr {[llength $argv] ? [lindex $argv 0] : [file join $root doc runs gap_sweep.csv]}]
-file mkdir $dir
+file mkdir $dir [file dirname $csv]
 
 # a copy of the switch at other widths, under its own name so it sits beside the cell
 proc switch_copy {dir wide narrow} {
