@@ -18,6 +18,6 @@ set xlabel "gap (ns)"
 set ylabel "dq b3 (fC/V^3)"
 plot for [r in "4.0/1.5 2.75/2.75 4.5/1.0 5.0/0.5 single"] \
     "doc/runs/gap_sweep.csv" using (strcol(1) eq r && $6 == 0.25 ? $5 : NaN):9 \
-    with linespoints pt 7 ps 0.7 title r
+    with points pt 7 ps 0.7 title r
 
 unset multiplot
