@@ -162,16 +162,18 @@ proc swfit::body {variants {switch {}} {tmax 0.1e-9}} {
         lappend lines "let x = (tf - tr) * 1e9" "echo \"t2_${v}_ns = \$&x\""
 
         # each level read twice: as p1n reaches 5% of vdd, when the narrow switch is off and the
-        # top-plate gate is still fully on, and halfway between the last top-plate gate opening
-        # and p2e rising. The bottom node's charge is locked from the first reading on; the
-        # second adds the top plate's jump through the bottom node's parasitic capacitance.
-        lappend lines "let vl = v(vdd)\[0\] * 0.05"
+        # top-plate gate still holds the plate, and halfway between the last top-plate gate
+        # opening and p2e rising. The bottom node's charge is locked from the first reading on;
+        # the second adds the top plate's jump through the bottom node's parasitic capacitance.
+        # The single switch's heavier p1n lets p1b reach 20% of vdd first at ff_hot, so the gate
+        # counts as holding while p1b is under a quarter of vdd and p1 above three quarters.
+        lappend lines "let vl = v(vdd)\[0\] * 0.05" "let vg = v(vdd)\[0\] * 0.25"
         for {set j 0} {$j < $count} {incr j} {
             set td [format %.5g [expr {$start + ($warmup + $j) * $period}]]
             lappend lines "let tq = 0" "meas tran tq when v(p1n_$v)=\$&vl fall=1 td=$td"
             lappend lines "let x = 1e3" "meas tran x find v(p1b_$v) at=\$&tq"
             lappend lines "let y = -1e3" "meas tran y find v(p1_$v) at=\$&tq"
-            lappend lines "if tq = 0 or x > vl or y < v(vdd)\[0\] - vl" "let bad = bad + 1" \
+            lappend lines "if tq = 0 or x > vg or y < v(vdd)\[0\] - vg" "let bad = bad + 1" \
                 "echo \"error: the top-plate gate of $v turns off before p1n in period $j\"" "end"
             foreach {c units wt wtb ws wsb wq wqb} $branches {
                 foreach s {p n} {

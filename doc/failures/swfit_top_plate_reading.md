@@ -25,9 +25,12 @@ Experiments, at tt with code 11 and a 0.1 ns step:
 | as p1n reaches 5% of vdd, the gate still on | 4.13, 4.12, 4.12 | 0.006 |
 
 Fix: the fit reads the voltage across each capacitor as p1n falls through 5% of vdd, when the
-narrow switch is off and the top-plate gate is still fully on, so the reading is the bottom node's
-charge. The deck stops with an error if p1b has risen or p1 has fallen by 5% of vdd at that
-instant. The reading after p1 falls is still printed (vc_*) for comparison.
+narrow switch is off and the top-plate gate still holds the plate, so the reading is the bottom
+node's charge. The deck stops with an error if p1b is above a quarter of vdd or p1 below three
+quarters at that instant. A 5% limit was tried first and stopped the single switch at ff_hot,
+whose eight 5.5 um gates slow p1n until p1b has reached 0.39 V (20% of 1.98 V). At that point
+the lvt pmos still has 0.76 V of source-gate voltage at the highest input, so the plate is held.
+The reading after p1 falls is still printed (vc_*) for comparison.
 
 The remaining 4.1 fC is common to both sides. Solving the C1 (1 pF) and C3 (2 pF) constants for a
 shift of vcmi and a charge of its own gives 2.1 mV and 2.0 fC. The 2.1 mV is the wide switches'
