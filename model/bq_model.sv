@@ -17,8 +17,9 @@ module bq_model (
     real period, t;
     integer n;
 
-    // capacitors in units, summing-node parasitic in units as well
-    real c1, c4, ca, c3, c6, cb, cp1, cp2, unit_pf;
+    // capacitors in units, and the parasitics on the summing nodes and across the integrating
+    // capacitors in units as well
+    real c1, c4, ca, c3, c6, cb, cp1, cp2, cx1, cx2, unit_pf;
 
     // state: differential outputs of the two integrators, and each capacitor's sampled charge
     real v1, v2, vin;
@@ -78,14 +79,15 @@ module bq_model (
         return vo;
     endfunction
 
-    // slew until the error is sr tau, then settle exponentially over what is left of phase 2
+    // after a start delay, slew until the error is sr tau, then settle exponentially over what
+    // is left of phase 2
     function automatic real settle(integer k, real vo_old, real vo_final);
         real step, magnitude, sr, tau, t2, t_slew, error;
         step = vo_final - vo_old;
         magnitude = step < 0 ? -step : step;
         sr = p($sformatf("int%0d_sr_vpns", k));
         tau = p($sformatf("int%0d_tau_ns", k));
-        t2 = p($sformatf("clk_%s_t2_ns", param_variant));
+        t2 = p($sformatf("clk_%s_t2_ns", param_variant)) - p($sformatf("int%0d_delay_ns", k));
         if (magnitude > sr * tau) begin
             t_slew = (magnitude - sr * tau) / sr;
             error = (step > 0 ? 1.0 : -1.0) * sr * tau * $exp(-(t2 - t_slew) / tau);
@@ -146,6 +148,8 @@ module bq_model (
         cb = p("cb_units");
         cp1 = p("int1_cp_pf") / unit_pf;
         cp2 = p("int2_cp_pf") / unit_pf;
+        cx1 = p("int1_cx_pf") / unit_pf;
+        cx2 = p("int2_cx_pf") / unit_pf;
         period = 1.0 / fs;
 
         out_file = $fopen(out_path, "w");
@@ -172,8 +176,8 @@ module bq_model (
     // phase 2: both integrators take their charge
     always @(negedge clk) begin
         real v1_final, v2_final;
-        v1_final = transfer(1, ca, cp1, c1 + c4, v1, q1 + q4 + ktc(c1) + ktc(c4));
-        v2_final = transfer(2, cb, cp2, c3 + c6, v2, q3 + q6 + ktc(c3) + ktc(c6));
+        v1_final = transfer(1, ca + cx1, cp1, c1 + c4, v1, q1 + q4 + ktc(c1) + ktc(c4));
+        v2_final = transfer(2, cb + cx2, cp2, c3 + c6, v2, q3 + q6 + ktc(c3) + ktc(c6));
         v1 = settle(1, v1, v1_final);
         v2 = settle(2, v2, v2_final);
         n++;

@@ -426,12 +426,12 @@ proc otafit::fit {dir} {
     set start [crossing $times [column $base v(p2e)] [expr {$vdd / 2}]]
     dict set checks p2e_rise_ns [expr {1e9 * $start}]
     dict set checks c_unit_pf [expr {1e12 * $c_unit}]
+    set parameters [dict create mim_unit_pf [expr {1e12 * $c_unit}]]
 
     # the slower sampling branch of each integrator, C1 and C4 are 5 units, C3 and C6 10
     set switch_rc1 [expr {5 * $c_unit * max($r_c1, $r_c4)}]
     set switch_rc2 [expr {10 * $c_unit * max($r_c3, $r_c6)}]
 
-    set parameters {}
     foreach k {1 2} {
         lassign [dict get $units $k] integrating sampling
 
@@ -475,6 +475,7 @@ proc otafit::fit {dir} {
             error "int$k: the summing node holds less than its capacitors"
         }
         dict set parameters int${k}_cp_pf [expr {1e12 * $parasitic}]
+        dict set parameters int${k}_cx_pf [expr {1e12 * [set c_across$k]}]
         set beta [expr {$feedback / $total}]
         set load [expr {[set c_out$k] - $feedback + $feedback * ($total - $feedback) / $total}]
         dict set checks int${k}_beta $beta
@@ -502,7 +503,7 @@ proc otafit::fit {dir} {
         dict set parameters int${k}_tau_ns [expr {1e9 * [dict get $model tau]}]
         dict set parameters int${k}_sr_vpns [expr {1e-9 * [dict get $model rate]}]
         dict set checks int${k}_slew_depth [dict get $model depth]
-        dict set checks int${k}_delay_ns [expr {1e9 * [dict get $model delay]}]
+        dict set parameters int${k}_delay_ns [expr {1e9 * [dict get $model delay]}]
         dict set checks int${k}_step_misfit_ns [expr {1e9 * [dict get $model misfit]}]
         dict set checks int${k}_slope_vpns [dict get $fits [dict get $large $k] slope]
         dict for {index fit} $fits {

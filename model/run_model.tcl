@@ -9,7 +9,6 @@ source [file join $model_dir .. meas measlib.tcl]
 namespace eval runner {
     variable binary build/model/obj/bq_model
     variable fs 16e6
-    variable unit_pf 0.2
     # the tt noise estimate over its sampled kT/C part, 101.858 / 70.6946 uV, from the noise
     # testbench of the clean-clone CI run of commit e40ca1d; the model's own kT/C sets the rest
     variable noise_scale 1.4408
@@ -57,14 +56,13 @@ proc runner::model {dir name params} {
 
 proc runner::run {dir} {
     variable fs
-    variable unit_pf
     variable noise_scale
 
     # fits on transistors at this corner
     set params [dict merge [swfit::fit [file join $dir switch]] [otafit::fit [file join $dir ota]]]
     set params [dict merge $params [units]]
     dict set params fs_hz $fs
-    dict set params unit_pf $unit_pf
+    dict set params unit_pf [dict get $params mim_unit_pf]
     dict set params temp_c $::env(SIGNOFF_TEMP)
     dict set params noise_scale $noise_scale
     dict set params seed 1
