@@ -11,3 +11,6 @@ if {[catch {swfit::fit $dir} parameters]} {
 dict for {name value} $parameters {
     puts "$name = $value"
 }
+
+# the cubic term of C1's differential charge error, q(u) - q(-u) = 2 b3 u^3 + ..., at code 11
+puts "c1_cubic_fcv3 = [expr {abs(2 * [dict get $parameters inj_c1_g11_b3])}]"
