@@ -52,6 +52,18 @@ module bq_model (
         return poly(prefix, vs / 2.0) - poly(prefix, -vs / 2.0);
     endfunction
 
+    // error of the voltage that a capacitor sampling an ota output holds into phase 2, fitted
+    // with the ota, its load and the output sampler moving that output while the switches open
+    function automatic real sampled_error(string cap, real vs);
+        real sum = 0.0;
+        real power = 1.0;
+        for (int j = 0; j <= 4; j++) begin
+            sum += p($sformatf("samp_%s_c%0d", cap, j)) * power;
+            power *= vs;
+        end
+        return sum;
+    endfunction
+
     function automatic real inverse_gain(integer k, real vo);
         real sum = 0.0;
         real power = 1.0;
@@ -168,9 +180,9 @@ module bq_model (
         if (n >= settle_periods)
             $fwrite(out_file, "%.12e %.12e %.12e\n", t, vin, v2);
         q1 = c1 * vin + injected("c1", vin) / (unit_pf * 1e3) + ktc(c1);
-        q4 = -c4 * v2 + injected("c4", -v2) / (unit_pf * 1e3) + ktc(c4);
-        q3 = c3 * v1 + injected("c3", v1) / (unit_pf * 1e3) + ktc(c3);
-        q6 = -c6 * v2 + injected("c6", -v2) / (unit_pf * 1e3) + ktc(c6);
+        q4 = c4 * (-v2 + sampled_error("c4", -v2)) + ktc(c4);
+        q3 = c3 * (v1 + sampled_error("c3", v1)) + ktc(c3);
+        q6 = -c6 * (v2 + sampled_error("c6", v2)) + ktc(c6);
     end
 
     // phase 2: both integrators take their charge

@@ -1,7 +1,7 @@
 package require Tcl 8.6
 
 set model_dir [file dirname [file normalize [info script]]]
-foreach file {spice.tcl polyfit.tcl fit_switch.tcl fit_ota.tcl} {
+foreach file {spice.tcl polyfit.tcl fit_switch.tcl fit_ota.tcl fit_output.tcl} {
     source [file join $model_dir $file]
 }
 source [file join $model_dir .. meas measlib.tcl]
@@ -59,7 +59,8 @@ proc runner::run {dir} {
     variable noise_scale
 
     # fits on transistors at this corner
-    set params [dict merge [swfit::fit [file join $dir switch]] [otafit::fit [file join $dir ota]]]
+    set params [dict merge [swfit::fit [file join $dir switch]] [otafit::fit [file join $dir ota]] \
+        [outfit::fit [file join $dir output]]]
     set params [dict merge $params [units]]
     dict set params fs_hz $fs
     dict set params unit_pf [dict get $params mim_unit_pf]
