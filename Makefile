@@ -81,5 +81,19 @@ build/extracted/bq_int1_merged.spice: build/layout/bq_int1.gds layout/merge_fing
 doc/bq_int1_layout.png: build/layout/bq_int1.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
 
-compare model datasheet:
+model:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
+
+# settle and hd3 at tt with one switch of the summed width in place of every split switch
+# a missed row does not stop the target, but the record step fails on any figure that is missing
+COMPARE := build/compare
+compare: netlist layout extracted
+	rm -rf $(COMPARE)
+	tclsh doc/gen/compare.tcl prepare $(COMPARE)
+	for variant in split single; do \
+	  signoff sim $(COMPARE)/$$variant.toml hd3 settle --corner tt -j 1 \
+	    --out build/signoff/compare_$$variant >$(COMPARE)/$$variant.log 2>&1 & \
+	done; wait
+	tclsh doc/gen/compare.tcl record build/signoff/compare_split build/signoff/compare_single \
+	  doc/runs/compare.csv $$(git describe --always --dirty)
+	gnuplot -c doc/gen/compare.gp doc/runs/compare.csv doc/compare.png

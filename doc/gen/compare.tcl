@@ -1,0 +1,193 @@
+package require Tcl 8.6
+
+namespace eval compare {
+    variable columns {err1_pct settle_int1 err2_pct settle_int2 hd3_dbc hd3 out_vppd hd3_level}
+    variable benches {settle benches/settle.sp hd3 benches/hd3.sp}
+}
+
+proc compare::read_file {path} {
+    if {![file isfile $path]} {
+        error "missing input: $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc compare::write_file {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# replace FROM by TO in TEXT, and fail unless it occurs exactly COUNT times
+proc compare::swap {text from to count what} {
+    set found [regsub -all -line -- $from $text $to text]
+    if {$found != $count} {
+        error "$what: expected $count matches of '$from', found $found"
+    }
+    return $text
+}
+
+# the W=4 device of every split switch moves from p1w to p1n, which leaves one
+# device of the summed width on p1n
+proc compare::single_int1 {text} {
+    return [swap $text {^(X\S+ vcmi) p1w (\S+ vss sky130_fd_pr__nfet_01v8 w=4 )} {\1 p1n \2} 4 \
+        "extracted bq_int1"]
+}
+
+proc compare::single_sc2 {text} {
+    return [swap $text { bq_swsplit$} { bq_swsingle} 4 "bq_sc2"]
+}
+
+# the [[cell]] tables of the sign-off configuration, with the extracted
+# bq_int1 pointed at EXTRACTED
+proc compare::cells {text extracted} {
+    set blocks {}
+    set current {}
+    foreach line [split $text \n] {
+        if {[regexp {^\[\[(\w+)\]\]} $line -> kind] || [regexp {^\[(\w+)\]} $line -> kind]} {
+            lappend blocks $current
+            set current [list $kind]
+        }
+        if {[llength $current]} {
+            lappend current $line
+        }
+    }
+    lappend blocks $current
+
+    set out {}
+    foreach block $blocks {
+        if {[lindex $block 0] ne "cell"} {
+            continue
+        }
+        set lines [lrange $block 1 end]
+        while {[llength $lines] && ([string trim [lindex $lines end]] eq ""
+                || [string match "#*" [lindex $lines end]])} {
+            set lines [lrange $lines 0 end-1]
+        }
+        lappend out [join $lines \n]
+    }
+    if {![llength $out]} {
+        error "no \[\[cell\]\] in the sign-off configuration"
+    }
+    set text [join $out \n\n]
+    return [swap $text {^extracted = .*$} "extracted = \"$extracted\"" 1 "bq_int1 cell"]
+}
+
+proc compare::prepare {dir} {
+    variable benches
+    set config [read_file signoff/bluquad.toml]
+    set extracted build/extracted/bq_int1_merged.spice
+    set levels [read_file benches/filter_levels.spice]
+
+    foreach variant {split single} {
+        set here [file join $dir $variant]
+        file mkdir $here
+
+        if {$variant eq "single"} {
+            write_file $here/bq_int1_merged.spice [single_int1 [read_file $extracted]]
+            write_file $here/bq_sc2.spice [single_sc2 [read_file spice/bq_sc2.spice]]
+            set int1 $here/bq_int1_merged.spice
+            set sc2 $here/bq_sc2.spice
+        } else {
+            set int1 $extracted
+            set sc2 spice/bq_sc2.spice
+        }
+        write_file $here/filter_levels.spice \
+            [swap $levels {^\.include spice/bq_sc2\.spice$} ".include $sc2" 1 filter_levels]
+
+        set toml "include = \"signoff/bluquad.limits.toml\"\n\n[cells $config $int1]\n"
+        foreach {bench deck} $benches {
+            set text [swap [read_file $deck] {^\.include benches/filter_levels\.spice$} \
+                ".include $here/filter_levels.spice" 1 $deck]
+            if {$bench eq "hd3"} {
+                # the default tolerance leaves a numerical floor near -95 dBc at tt
+                set text [swap $text {^(\.tran .*)$} ".options reltol=1e-5\n\\1" 1 $deck]
+            }
+            write_file $here/$bench.sp $text
+            append toml "\n\[\[bench\]\]\nname = \"$bench\"\ndeck = \"$here/$bench.sp\"\n"
+            if {$bench eq "hd3"} {
+                append toml "post = \"tclsh meas/dft.tcl hd3 \$SIGNOFF_DIR/hd3.txt\"\n"
+            } else {
+                append toml "post = \"tclsh meas/settle.tcl \$SIGNOFF_DIR/settle.txt\"\n"
+            }
+        }
+        write_file $dir/$variant.toml $toml
+    }
+}
+
+# values.csv of a signoff run: row name to value at tt
+proc compare::values {run} {
+    set path [file join $run spec values.csv]
+    set lines [split [string trim [read_file $path]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path: unexpected header '[lindex $lines 0]'"
+    }
+    set values {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        lassign $fields row where value
+        if {$where ne "tt"} {
+            continue
+        }
+        if {![string is double -strict $value]} {
+            error "$path: row $row has no number ('$value')"
+        }
+        dict set values $row $value
+    }
+    return $values
+}
+
+proc compare::row {variant run} {
+    variable columns
+    set values [values $run]
+    set fields [list $variant]
+    foreach {column row} $columns {
+        if {![dict exists $values $row]} {
+            error "[file join $run spec values.csv]: no $row at tt"
+        }
+        lappend fields [dict get $values $row]
+    }
+    return [join $fields ,]
+}
+
+proc compare::record {split single csv commit} {
+    variable columns
+    set lines [list \
+        "# made by make compare (doc/gen/compare.tcl) at commit $commit" \
+        "# transistor level at tt, first integrator extracted, second integrator, bias and clocks schematic, gap code 11" \
+        "# single: every bq_swsplit replaced by one nfet_01v8 of the summed width (5.5 um) on p1n" \
+        "# settle as in signoff; hd3 with .options reltol=1e-5 and tmax=0.5n, where the figure no longer moves with the time step" \
+        "# runs: $split (split), $single (single)"]
+    set header variant
+    foreach {column row} $columns {
+        append header ,$column
+    }
+    lappend lines $header [row split $split] [row single $single]
+    write_file $csv [join $lines \n]\n
+}
+
+if {[info script] eq $::argv0} {
+    set command [lindex $::argv 0]
+    if {[catch {
+        switch -- $command {
+            prepare {
+                if {[llength $::argv] != 2} {error "usage: compare.tcl prepare DIR"}
+                compare::prepare [lindex $::argv 1]
+            }
+            record {
+                if {[llength $::argv] != 5} {error "usage: compare.tcl record SPLIT SINGLE CSV COMMIT"}
+                compare::record {*}[lrange $::argv 1 end]
+            }
+            default {
+                error "usage: compare.tcl prepare DIR | record SPLIT SINGLE CSV COMMIT"
+            }
+        }
+    } message]} {
+        puts stderr "compare.tcl: $message"
+        exit 1
+    }
+}
