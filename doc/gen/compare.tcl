@@ -38,13 +38,14 @@ proc compare::single_int1 {text} {
         "extracted bq_int1"]
 }
 
-proc compare::single_sc2 {text} {
-    return [swap $text { bq_swsplit$} { bq_swsingle} 4 "bq_sc2"]
+proc compare::single_sc {text what} {
+    return [swap $text { bq_swsplit$} { bq_swsingle} 4 $what]
 }
 
-# the [[cell]] tables of the sign-off configuration, with the extracted
-# bq_int1 pointed at EXTRACTED
-proc compare::cells {text extracted} {
+# the [[cell]] tables of the sign-off configuration, with bq_int1 pointed at
+# EXTRACTED and, for the single switch, at its own schematic, since signoff
+# compares the two before it simulates
+proc compare::cells {text extracted {sc1 {}}} {
     set blocks {}
     set current {}
     foreach line [split $text \n] {
@@ -74,6 +75,12 @@ proc compare::cells {text extracted} {
         error "no \[\[cell\]\] in the sign-off configuration"
     }
     set text [join $out \n\n]
+    if {$sc1 ne ""} {
+        set text [swap $text {^(schematic = \["spice/bq_int1.spice", )"spice/bq_sc1.spice"} \
+            "\\1\"$sc1\"" 1 "bq_int1 cell"]
+        set text [swap $text {("build/xschem/bq_cmfb.spice", )"build/xschem/bq_swsplit.spice"\]$} \
+            {\1"build/xschem/bq_swsingle.spice"]} 1 "bq_int1 cell"]
+    }
     return [swap $text {^extracted = .*$} "extracted = \"$extracted\"" 1 "bq_int1 cell"]
 }
 
@@ -89,17 +96,20 @@ proc compare::prepare {dir} {
 
         if {$variant eq "single"} {
             write_file $here/bq_int1_merged.spice [single_int1 [read_file $extracted]]
-            write_file $here/bq_sc2.spice [single_sc2 [read_file spice/bq_sc2.spice]]
+            write_file $here/bq_sc1.spice [single_sc [read_file spice/bq_sc1.spice] bq_sc1]
+            write_file $here/bq_sc2.spice [single_sc [read_file spice/bq_sc2.spice] bq_sc2]
             set int1 $here/bq_int1_merged.spice
+            set sc1 $here/bq_sc1.spice
             set sc2 $here/bq_sc2.spice
         } else {
             set int1 $extracted
+            set sc1 {}
             set sc2 spice/bq_sc2.spice
         }
         write_file $here/filter_levels.spice \
             [swap $levels {^\.include spice/bq_sc2\.spice$} ".include $sc2" 1 filter_levels]
 
-        set toml "include = \"signoff/bluquad.limits.toml\"\n\n[cells $config $int1]\n"
+        set toml "include = \"signoff/bluquad.limits.toml\"\n\n[cells $config $int1 $sc1]\n"
         foreach {bench deck} $benches {
             set text [swap [read_file $deck] {^\.include benches/filter_levels\.spice$} \
                 ".include $here/filter_levels.spice" 1 $deck]
