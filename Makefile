@@ -84,6 +84,10 @@ doc/bq_int1_layout.png: build/layout/bq_int1.gds layout/plot.py
 model:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
+# from the last signoff run of both configurations and the records in doc/runs
+datasheet:
+	tclsh doc/gen/datasheet.tcl doc/gen/datasheet_text.md doc/datasheet.md
+
 # settle and hd3 at tt with one switch of the summed width in place of every split switch
 # a missed row does not stop the target, but the record step fails on any figure that is missing
 COMPARE := build/compare

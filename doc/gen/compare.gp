@@ -1,4 +1,4 @@
-set terminal pngcairo size 640,400 font "sans,9"
+set terminal pngcairo size 640,400 font "sans,9" noenhanced
 set output ARG2
 set datafile separator ","
 set datafile commentschars "#"

@@ -1,0 +1,268 @@
+source [file join [file dirname [info script]] cases support.tcl]
+source [file join $support::root doc gen datasheet.tcl]
+
+# a project root under the scratch folder, laid out as the generator reads it
+proc case_root {} {
+    set root [support::path root]
+    file delete -force $root
+    file mkdir $root/signoff $root/build/signoff/case/spec $root/doc/runs $root/benches
+    set cases [support::case datasheet]
+    foreach file {case.limits.toml case.toml pending} {
+        file copy [file join $cases $file] $root/signoff/$file
+    }
+    foreach file {table.md values.csv} {
+        file copy [file join $cases $file] $root/build/signoff/case/spec/$file
+    }
+    write $root/benches/tones.sp "bench\n"
+    set hash [::sha2::sha256 -hex -filename $root/benches/tones.sp]
+    write $root/build/signoff/case/report.json \
+        "{\"verdict\": \"OPEN\", \"inputs\": {\"benches/tones.sp\": \"$hash\", \"build/x.gds\": \"00\"}}"
+    set datasheet::root $root
+    return $root
+}
+
+proc write {file text} {
+    file mkdir [file dirname $file]
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc record {name text} {
+    write [file join $datasheet::root $name] $text
+}
+
+proc failure {script} {
+    if {[catch {uplevel 1 $script} message options]} {
+        if {[dict get $options -errorcode] ni {{DATASHEET FAIL} {MEAS FAIL}}} {
+            return "unexpected error: $message"
+        }
+        return $message
+    }
+    return "no error"
+}
+
+# recorded runs
+
+test datasheet-1.1 {a record keeps its comment lines and rows by column} -setup case_root -body {
+    record doc/runs/compare.csv "# made by make compare\n# tt\nvariant,err1_pct\nsplit,0.001\nsingle,0.004\n"
+    set result [datasheet::read_record doc/runs/compare.csv {variant err1_pct} {err1_pct}]
+    list [dict get $result comments] [lmap row [dict get $result rows] {dict get $row err1_pct}]
+} -result {{{made by make compare} tt} {0.001 0.004}}
+
+test datasheet-1.2 {a missing record fails with its name} -setup case_root -body {
+    failure {datasheet::read_record doc/runs/gap_sweep.csv {ratio code u_v q_fc}}
+} -result {missing input: doc/runs/gap_sweep.csv}
+
+test datasheet-1.3 {a missing column fails} -setup case_root -body {
+    record doc/runs/gap_sweep.csv "# sweep\nratio,code,q_fc\n2.67,11,0.5\n"
+    failure {datasheet::read_record doc/runs/gap_sweep.csv {ratio code u_v q_fc}}
+} -result {doc/runs/gap_sweep.csv has no column u_v (columns: ratio, code, q_fc)}
+
+test datasheet-1.4 {a garbled number fails} -setup case_root -body {
+    record doc/runs/gap_sweep.csv "# sweep\nratio,code,u_v,q_fc\n2.67,11,0.1,0.5fC\n"
+    failure {datasheet::read_record doc/runs/gap_sweep.csv {ratio code u_v q_fc} {ratio u_v q_fc}}
+} -result {doc/runs/gap_sweep.csv line 3, q_fc is not a number: '0.5fC'}
+
+test datasheet-1.5 {a short row fails} -setup case_root -body {
+    record doc/runs/gap_sweep.csv "# sweep\nratio,code,u_v,q_fc\n2.67,11,0.1\n"
+    failure {datasheet::read_record doc/runs/gap_sweep.csv {ratio code u_v q_fc}}
+} -result {doc/runs/gap_sweep.csv line 3 has 3 fields, 4 expected}
+
+test datasheet-1.6 {a record that does not say which run made it fails} -setup case_root -body {
+    record doc/runs/compare.csv "variant,err1_pct\nsplit,0.001\n"
+    failure {datasheet::read_record doc/runs/compare.csv {variant err1_pct}}
+} -result {doc/runs/compare.csv does not say which run made it ('#' lines)}
+
+test datasheet-1.7 {a record with a header and no rows fails} -setup case_root -body {
+    record doc/runs/compare.csv "# run\nvariant,err1_pct\n"
+    failure {datasheet::read_record doc/runs/compare.csv {variant err1_pct}}
+} -result {doc/runs/compare.csv has no rows}
+
+# sign-off tables
+
+test datasheet-2.1 {values.csv keeps a quoted where field whole} -setup case_root -body {
+    set values [datasheet::read_values build/signoff/case/spec/values.csv]
+    set row [lindex $values 3]
+    list [llength $values] [dict get $row row] [dict get $row where] [dict get $row value]
+} -result {9 offset {tt, sigma of 30 samples} 1.9548237941512319}
+
+test datasheet-2.2 {values.csv with another header fails} -setup case_root -body {
+    record build/signoff/case/spec/values.csv "name,value\ngain_1m,-3.2\n"
+    failure {datasheet::read_values build/signoff/case/spec/values.csv}
+} -result {build/signoff/case/spec/values.csv: unexpected header 'name,value'}
+
+test datasheet-2.3 {table.md rows by column, empty cells kept} -setup case_root -body {
+    set rows [datasheet::read_table build/signoff/case/spec/table.md]
+    list [llength $rows] [dict get [lindex $rows 0] Limit] [dict get [lindex $rows 3] Worst] \
+        [dict get [lindex $rows 3] Status]
+} -result {5 {at least -3.8, at most -2.4} {} {not measured}}
+
+test datasheet-2.4 {a table.md row with a cell too few fails} -setup case_root -body {
+    record build/signoff/case/spec/table.md \
+        "| Row | Limit | Status |\n|---|---|---|\n| Gain at 1 MHz | at most 3 |\n"
+    failure {datasheet::read_table build/signoff/case/spec/table.md}
+} -result {build/signoff/case/spec/table.md: row 'Gain at 1 MHz' has 2 cells, 3 expected}
+
+test datasheet-2.5 {specs of a TOML file, stretch marked, other tables skipped} -setup case_root -body {
+    lmap spec [datasheet::read_specs signoff/case.toml] {
+        list [dict get $spec name] [dict get $spec figure] [dict get $spec stretch]
+    }
+} -result {{dynamic_range noise.dr_db 1}}
+
+test datasheet-2.6 {the run joins table.md, the specs and the values} -setup case_root -body {
+    set run [datasheet::load_run case]
+    list [dict get $run verdict] [lmap row [dict get $run rows] {dict get $row name}] \
+        [datasheet::value $run pmcm_int1 tt] [datasheet::value $run offset tt] \
+        [datasheet::value $run gain_1m ss_cold]
+} -result {OPEN {gain_1m offset pmcm_int1 model_hd3 dynamic_range} {95.49 / 98.58} 1.955 -3.246}
+
+test datasheet-2.7 {a table.md row that no spec describes fails} -setup case_root -body {
+    set file build/signoff/case/spec/table.md
+    set text [string map {"| Dynamic range |" "| Dynamic range, renamed |"} \
+        [datasheet::read_file $file]]
+    record $file $text
+    failure {datasheet::load_run case}
+} -result {build/signoff/case/spec/table.md: row 'Dynamic range, renamed' is in neither signoff/case.limits.toml nor signoff/case.toml}
+
+test datasheet-2.8 {a run of files that have changed since fails as stale} -setup case_root -body {
+    record benches/tones.sp "bench, edited\n"
+    failure {datasheet::load_run case}
+} -result {build/signoff/case/report.json: benches/tones.sp has changed since that run, so its figures are stale}
+
+test datasheet-2.9 {a missing report fails with its name} -setup case_root -body {
+    file delete [file join $datasheet::root build/signoff/case/report.json]
+    failure {datasheet::load_run case}
+} -result {missing input: build/signoff/case/report.json}
+
+test datasheet-2.10 {a figure missing at a corner fails} -setup case_root -body {
+    failure {datasheet::value [datasheet::load_run case] dynamic_range tt}
+} -result {row dynamic_range has no figure at tt in the case run}
+
+test datasheet-2.11 {the rows table: every corner, view, stretch and pending reason} -setup case_root -body {
+    set table [datasheet::rows_table [datasheet::load_run case] \
+        [datasheet::read_pending signoff/pending]]
+    lrange [split $table \n] 2 end
+} -result [list \
+    "| Gain at 1 MHz | at least -3.8, at most -2.4 | -3.238 | -3.246 | -3.24 | dB | transistors, int1 extracted | met |" \
+    "| Output offset sigma | at most 4 | 1.955 |  |  | mV | transistors, int1 extracted | met |" \
+    "| Common-mode margin, each phase | at least 45 | 95.49 / 98.58 |  | 96.69 | deg | schematic, int1 extracted loads | met |" \
+    "| Model HD3 against transistors | at most 3 |  |  |  | dB | model | not measured, pending: the model is not built yet |" \
+    "| Dynamic range | at least 66 |  | 71.06 | 67.54 | dB | estimate, schematic, int1 extracted loads | met, stretch |"]
+
+test datasheet-2.12 {a bench with no known view fails} -body {
+    failure {datasheet::view {name odd figure odd.x_db}}
+} -result {no view is known for bench odd (row odd)}
+
+# figures
+
+test datasheet-3.1 {the corner of a where field} -body {
+    lmap where {tt "ss_cold temp=-40" "tt, sigma of 30 samples" ff_hot_lv} {
+        datasheet::corner_of $where
+    }
+} -result {tt ss_cold tt ff_hot_lv}
+
+test datasheet-3.2 {figures to four digits, no exponent, large ones whole} -body {
+    lmap value {0.0 -0.0465433 0.0054069 162553.924 -63.2918 0.000012 1.0} {
+        datasheet::format_value $value
+    }
+} -result {0 -0.04654 0.005407 162554 -63.29 0.000012 1}
+
+test datasheet-3.3 {gap summary: charge nearest u = 0 and its spread, points in either order} -body {
+    set points {{-0.2 0.9} {0.05 0.52} {0.2 0.4} {-0.1 0.6}}
+    set forward [datasheet::gap_summary $points]
+    set backward [datasheet::gap_summary [lreverse $points]]
+    list [dict get $forward q0] [format %.3f [dict get $forward spread]] \
+        [dict get $forward u_low] [dict get $forward u_high] \
+        [expr {$forward eq $backward}]
+} -result {0.52 0.500 -0.2 0.2 1}
+
+test datasheet-3.4 {the gap with the least spread wins, not the first or the last} -setup case_root -body {
+    record doc/runs/gap_sweep.csv [join {
+        "# sweep" ratio,code,u_v,q_fc
+        2,00,-0.2,0.5 2,00,0.2,0.9
+        2.67,11,-0.2,0.5 2.67,11,0.2,0.55
+        4,01,-0.2,0.5 4,01,0.2,0.7} \n]\n
+    datasheet::gap_best
+} -result {ratio 2.67 at code 11 (0.05 fC)}
+
+test datasheet-3.5 {the spectrum puts a -60 dBc third harmonic at bin 9} -body {
+    set vout [support::tones 256 0.0 {0.4 3 0.3 0.0004 9 1.1 0.00004 15 0.2}]
+    set vin [support::tones 256 0.0 {0.4 3 0.0}]
+    set file [support::write_table hd3.txt {time vin vout} [support::sample_rows $vin $vout]]
+    set points [datasheet::spectrum $file]
+    lmap k {3 9 15} {
+        lassign [lindex $points [expr {$k - 1}]] frequency level
+        list [format %.0f $frequency] [format %.1f $level]
+    }
+} -result {{187500 0.0} {562500 -60.0} {937500 -80.0}}
+
+test datasheet-3.6 {the worst HD3 corner is the highest figure, in either order} -body {
+    set run {name r rows {{name hd3 values {
+        {row hd3 where tt value -90.7} {row hd3 where ss_cold value -63.3} {row hd3 where ff_hot value -83.1}}}}}
+    set reversed {name r rows {{name hd3 values {
+        {row hd3 where ff_hot value -63.3} {row hd3 where ss_cold value -83.1} {row hd3 where tt value -90.7}}}}}
+    list [datasheet::worst_hd3 $run] [datasheet::worst_hd3 $reversed]
+} -result {ss_cold ff_hot}
+
+test datasheet-3.7 {compare: single minus split, not split minus single} -setup case_root -body {
+    record doc/runs/compare.csv \
+        "# run\nvariant,err1_pct,err2_pct,hd3_dbc,out_vppd\nsingle,0.003,0.004,-85.2,0.819\nsplit,0.001,0.002,-90.7,0.8196\n"
+    list [datasheet::compare_delta hd3_dbc] [lindex [split [datasheet::compare_table] \n] 2]
+} -result {5.5 {| split, 4 um on p1w and 1.5 um on p1n | 0.001 | 0.002 | -90.7 | 0.8196 |}}
+
+test datasheet-3.8 {compare without a single row fails} -setup case_root -body {
+    record doc/runs/compare.csv "# run\nvariant,err1_pct,err2_pct,hd3_dbc,out_vppd\nsplit,0.001,0.002,-90.7,0.8196\n"
+    failure {datasheet::compare_table}
+} -result {doc/runs/compare.csv has no single row}
+
+# the generator as a command
+
+proc generate {text} {
+    set root [support::path root]
+    set source [support::path text.md]
+    write $source $text
+    set code 0
+    try {
+        exec [info nameofexecutable] [file join $support::root doc gen datasheet.tcl] \
+            $source [support::path out.md] $root 2>@1
+    } trap CHILDSTATUS {message options} {
+        set code [lindex [dict get $options -errorcode] 2]
+    } on error {message} {
+        set code 1
+    }
+    list $code [lindex [split [string trim $message] \n] 0]
+}
+
+test datasheet-4.1 {the command fails naming a missing input} -setup {
+    case_root
+    file delete -force [file join [support::path root] signoff pending]
+} -body {
+    generate "# x\n\n{{generated}}\n"
+} -result {1 {datasheet.tcl: missing input: signoff/pending}}
+
+test datasheet-4.2 {the command fails on a missing sign-off run} -setup {
+    file delete -force [support::path root]
+    file mkdir [file join [support::path root] signoff]
+    write [file join [support::path root] signoff pending] ""
+} -body {
+    generate "# x\n"
+} -result {1 {datasheet.tcl: missing input: build/signoff/bluquad/report.json}}
+
+test datasheet-4.3 {a missing text fails} -body {
+    set code 0
+    try {
+        exec [info nameofexecutable] [file join $support::root doc gen datasheet.tcl] \
+            [support::path none.md] [support::path out.md] 2>@1
+    } trap CHILDSTATUS {message options} {
+        set code [lindex [dict get $options -errorcode] 2]
+    }
+    list $code [lindex [split $message \n] 0]
+} -match glob -result {1 {datasheet.tcl: missing input: */none.md}}
+
+test datasheet-4.4 {an image that is not there fails} -body {
+    set datasheet::root [support::path root]
+    failure {datasheet::image doc/gap_sweep.png "gap sweep"}
+} -result {missing input: doc/gap_sweep.png}
+
+cleanupTests

@@ -1,0 +1,186 @@
+# Bluquad datasheet
+
+{{generated}}
+
+Bluquad is a fully differential switched-capacitor biquad for SKY130 (sky130A, 1.8 V devices). It
+is a second-order Butterworth low-pass with a 1 MHz corner, clocked at 16 MHz, and is placed between
+the mixer and the ADC in one I or Q baseband channel of a low-IF receiver. Full scale is 0.8 V
+peak-to-peak differential, and the passband gain is unity. Every bottom-plate sampling switch is a
+split switch, a wide and a narrow NMOS in parallel. The wide one opens first, so that its channel
+charge drains through the narrow one, which alone injects the residual error a gap later.
+
+## Block diagram
+
+```
+            +------------------------+        +------------------------+
+ inp, inn ->| int1: OTA1, CA 4.8 pF  |------->| int2: OTA2, CB 3.6 pF  |---+--> outp, outn
+            | C1 1.0 pF from input   |  C3    | C6 2.0 pF damping      |   |
+            | C4 1.0 pF from output  |        | (own output)           |   |
+            +------------------------+        +------------------------+   |
+                        ^          C4, crossed                              |
+                        +---------------------------------------------------+
+
+ bq_bias:   beta multiplier and Vgs/R reference -> vbp vbpc vbnc vbn vbclk, vcm, vcmi
+ bq_clkgen: clk, rst_n, gap1 gap0 -> p1 p1b p1w p1n p2 p2b p2e rst rstb
+```
+
+Both integrators sample in phase 1 (clk high) and transfer in phase 2 (clk low). Each contains its
+switched-capacitor network, one folded-cascode OTA (bq_ota) and a switched-capacitor common-mode
+loop (bq_cmfb). Every capacitor is built from one 0.2 pF cap_mim_m3_1 unit, so every ratio is a
+count of units.
+
+| capacitor | units | value (pF) | role |
+|---|---|---|---|
+| CA | 24 | 4.8 | first integrator |
+| C1 | 5 | 1.0 | samples the input |
+| C4 | 5 | 1.0 | samples the output into the first integrator |
+| CB | 18 | 3.6 | second integrator |
+| C3 | 10 | 2.0 | samples the first integrator's output |
+| C6 | 10 | 2.0 | damping, samples the output |
+
+The ideal response is -0.03 dB at 187.5 kHz and -3.23 dB at 1 MHz relative to it. The OTA inputs
+sit at vcmi (0.05 vdda) and the outputs at vcm (0.47 vdda). Each OTA carries 0.5 pF across its
+outputs, which lowers the broadband noise that the switched capacitors sample.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| vdda, vddd | supply | 1.62 V to 1.98 V, analog and clock supplies, same voltage |
+| vss | supply | ground |
+| inp, inn | in | differential input, common mode 0.9 V +/- 0.1 V |
+| outp, outn | out | differential output, common mode vcm (0.47 vdda) |
+| clk | in | 16 MHz, 50% duty, high is phase 1 |
+| rst_n | in | low resets both integrators, released at the next clk rising edge |
+| gap1, gap0 | in | static gap code for the narrow switch, 00 shortest, 11 longest |
+
+## Clock phases and timing
+
+bq_clkgen makes every phase from clk. The early phase-1 edges come from current-starved inverters
+biased by vbclk, and the gap code switches load capacitors onto the starved node of the narrow
+switch's path.
+
+| phase | drives | order at the end of its phase |
+|---|---|---|
+| p1w | wide bottom-plate devices | falls first |
+| p1n | narrow bottom-plate devices | falls a gap later, set by gap1 gap0 |
+| p1, p1b | top-plate transmission gates | fall at least 0.5 ns after p1n |
+| p2e | virtual-ground switches | falls first |
+| p2, p2b | top-plate and shorting transmission gates | fall at least 0.3 ns after p2e |
+
+The gap runs from 0.51 ns (code 00) to 1.33 ns (code 11) at tt, and from 0.72 ns to 2.23 ns at
+ss_cold. Every testbench runs at code 11, the shortest transfer phase. The clock rows of the
+sign-off table give the smallest gap step ({{value clk_gap_order ff_hot}} ns at ff_hot), the
+non-overlap ({{value clk_nonoverlap ff_hot}} ns at ff_hot) and the shortest phase 2
+({{value clk_phase2 ss_cold}} ns at ss_cold).
+
+The output is valid during phase 1 and is read at its end. An ADC sampler may connect no earlier
+than 1 ns after the clk rising edge and must open by the clk falling edge. While rst is high, both
+OTA inputs are tied to vcmi, both outputs to vcm and the common-mode control nodes to vbn, with the
+clocks running. rst falls at the start of a phase 1.
+
+## Split bottom-plate switch
+
+Each bottom-plate switch (bq_swsplit) is a 4 um and a 1.5 um nfet_01v8 at the minimum length, on
+p1w and p1n. The split ratio is 2.67, inside the two to three times that the published analysis
+found best at 0.6 um with 3 V clocks (Shen, "Analysis and Measurement of Charge Injection in
+Switched-Capacitor Circuits", sections 2 and 3). The longest gap is limited by the transfer
+phase. The delay chain's overhead at ss_cold must stay within 5 ns of the 31.25 ns half period,
+and the gap grows about 1.7 times from tt to ss_cold, so code 11 gives 1.33 ns at tt.
+
+The sweep below gives the sampling charge error q of one side of a capacitor against u, the side's
+input deviation from its common mode, for each split ratio and gap code. The spread of q over u is
+the part that depends on the signal and produces distortion.
+
+{{gap_table}}
+
+{{notes doc/runs/gap_sweep.csv}}
+
+The smallest spread over u in the sweep is {{gap_best}}.
+
+{{image doc/gap_sweep.png injected charge against input deviation for each split ratio and gap code}}
+
+### Single switch of the summed width
+
+`make compare` replaces every bq_swsplit by bq_swsingle, one 5.5 um device on p1n, in both
+integrators, and reruns the settle and hd3 testbenches at tt. In the extracted first integrator
+the wide device's gate is moved from p1w to p1n.
+
+{{compare_table}}
+
+{{notes doc/runs/compare.csv}}
+
+HD3 with the single switch minus HD3 with the split switch is {{compare_delta hd3_dbc}} dB.
+
+{{image doc/compare.png settling error, HD3 and output level for the split and the single switch}}
+
+## Performance
+
+The table gives every row of the last sign-off run at each corner. tt is 1.8 V and 27 C, ss_cold
+1.62 V and -40 C with high resistors and capacitors, ff_hot 1.98 V and 85 C with low ones. The
+view column says what the testbench simulates. "int1 extracted" is the first integrator
+extracted from its layout with its fingers merged, with the rest of the filter as schematics. The
+loop and noise testbenches hold each phase with the clock stopped and build both integrators from
+schematics, with the first integrator's extracted capacitance added as lumped capacitors. Where a
+row holds two figures at one corner, they are the two phases (common-mode loop) or the two
+temperature ends (start-up), in that order.
+
+{{rows}}
+
+The settling figures are resolved to about 0.001% of the step, and 0 means below that.
+
+### First integrator
+
+The first integrator's own configuration runs the settle testbench with bq_int1 extracted.
+
+{{int1_rows}}
+
+## Frequency response
+
+{{response}}
+
+{{notes doc/runs/model_response.csv}}
+
+## Distortion
+
+The hd3 testbench drives a 187.5 kHz tone at 0.824 Vppd and takes 256 output samples after a 4 us
+settle, 0.2 ns before each clk falling edge, while the output is held. The spectrum below is that
+of the worst corner, {{value hd3 ss_cold}} dBc at ss_cold.
+
+{{spectrum}}
+
+At tt and ff_hot the figure moves by several dB with the time step at the default tolerance, so
+those figures only show the distortion to be below about -80 dBc. The compare runs above use a
+tighter tolerance, where the tt figure no longer moves.
+
+## Noise
+
+The noise figure is an estimate, because ngspice has no periodic noise analysis. It is made from
+.noise in each held phase across each sampling capacitor at the end of its sampling phase, and
+across each integrator's switched capacitors at the end of its transfer phase, each taken as one
+white sample a period and shaped by the filter. The estimate is {{value noise tt}} uV rms at tt,
+{{value noise ss_cold}} at ss_cold and {{value noise ff_hot}} at ff_hot from 10 kHz to 1 MHz,
+which gives a dynamic range of {{value dynamic_range ff_hot}} dB at ff_hot.
+
+## Area and power
+
+The drawn first integrator's bounding box is {{area}} um2. The filter draws
+{{value power tt}} mW at tt with the clock running and the full-scale tone applied.
+
+{{image doc/bq_int1_layout.png layout of the first integrator}}
+
+## Mismatch
+
+`make mc` runs the offset testbench over 100 fixed mismatch seeds at tt, outside CI, with the first
+integrator extracted. The output offset sigma is {{mismatch}}.
+
+{{notes doc/runs/mc.csv}}
+
+## Crossed corners
+
+`make crossings` runs each block's shortest testbench, outside CI, where the ranges of process,
+temperature, supply and passives cross.
+
+{{crossings}}
+
+{{notes doc/runs/crossings.csv}}
