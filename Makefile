@@ -94,10 +94,11 @@ COMPARE := build/compare
 compare: netlist layout extracted
 	rm -rf $(COMPARE)
 	tclsh doc/gen/compare.tcl prepare $(COMPARE)
+	git describe --always --dirty >$(COMPARE)/commit
 	for variant in split single; do \
 	  signoff sim $(COMPARE)/$$variant.toml hd3 settle --corner tt -j 1 \
 	    --out build/signoff/compare_$$variant >$(COMPARE)/$$variant.log 2>&1 & \
 	done; wait
 	tclsh doc/gen/compare.tcl record build/signoff/compare_split build/signoff/compare_single \
-	  doc/runs/compare.csv $$(git describe --always --dirty)
+	  doc/runs/compare.csv $$(cat $(COMPARE)/commit)
 	gnuplot -c doc/gen/compare.gp doc/runs/compare.csv doc/compare.png
