@@ -673,6 +673,12 @@ proc datasheet::expand {text} {
                     (verdict [dict get $int1 verdict]) and the recorded runs in doc/runs. Edit those\
                     sources, not this file."
             }
+            run {
+                set run [expr {[lindex $arguments 0] eq "bq_int1" ? $int1 : $bluquad}]
+                set value "`signoff run signoff/[dict get $run name].toml` in\
+                    build/signoff/[dict get $run name] (verdict [dict get $run verdict]), whose\
+                    committed inputs match commit [commit]"
+            }
             value {
                 lassign $arguments name corner
                 set value [value $bluquad $name $corner]

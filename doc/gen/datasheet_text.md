@@ -56,9 +56,9 @@ outputs, which lowers the broadband noise that the switched capacitors sample.
 
 ## Clock phases and timing
 
-bq_clkgen makes every phase from clk. The early phase-1 edges come from current-starved inverters
-biased by vbclk, and the gap code switches load capacitors onto the starved node of the narrow
-switch's path.
+bq_clkgen makes every phase from clk. p1n comes from a current-starved inverter biased by vbclk,
+and the gap code switches load capacitors onto its starved node. p1w comes from a plain copy of
+that stage, so only p1n moves with the code.
 
 | phase | drives | order at the end of its phase |
 |---|---|---|
@@ -116,7 +116,7 @@ HD3 with the single switch minus HD3 with the split switch is {{compare_delta hd
 
 ## Performance
 
-The table gives every row of the last sign-off run at each corner. tt is 1.8 V and 27 C, ss_cold
+The table gives every row of {{run bluquad}}, at each corner. tt is 1.8 V and 27 C, ss_cold
 1.62 V and -40 C with high resistors and capacitors, ff_hot 1.98 V and 85 C with low ones. The
 view column says what the testbench simulates. "int1 extracted" is the first integrator
 extracted from its layout with its fingers merged, with the rest of the filter as schematics. The
@@ -131,7 +131,8 @@ The settling figures are resolved to about 0.001% of the step, and 0 means below
 
 ### First integrator
 
-The first integrator's own configuration runs the settle testbench with bq_int1 extracted.
+The first integrator's own configuration runs the settle testbench with bq_int1 extracted. The
+figures come from {{run bq_int1}}.
 
 {{int1_rows}}
 
