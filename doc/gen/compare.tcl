@@ -168,10 +168,10 @@ proc compare::record {split single csv commit} {
     variable columns
     set lines [list \
         "# made by make compare (doc/gen/compare.tcl) at commit $commit" \
-        "# transistor level at tt, first integrator extracted, second integrator, bias and clocks schematic, gap code 11" \
-        "# single: every bq_swsplit replaced by one nfet_01v8 of the summed width (5.5 um) on p1n" \
-        "# settle as in signoff; hd3 with .options reltol=1e-5 and tmax=0.5n, where the figure no longer moves with the time step" \
-        "# runs: $split (split), $single (single)"]
+        "# transistors at tt with the first integrator extracted and the rest as schematics, gap code 11" \
+        "# single is one nfet_01v8 of the summed width (5.5 um) on p1n in place of every bq_swsplit" \
+        "# settle runs as in signoff, hd3 with .options reltol=1e-5 at tmax=0.5n, where the time step no longer moves it" \
+        "# run folders $split and $single"]
     set header variant
     foreach {column row} $columns {
         append header ,$column
