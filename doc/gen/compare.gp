@@ -3,33 +3,36 @@ set output ARG2
 set datafile separator ","
 set datafile commentschars "#"
 
-set style data histograms
-set style histogram clustered gap 1
-set style fill solid 0.8 border -1
-set boxwidth 0.8
 set grid ytics
+set key autotitle columnhead
 set key off
 set xtics ("split" 0, "single" 1)
-set xrange [-0.7:1.7]
+set xrange [-0.5:1.5]
+set style line 1 pointtype 7 pointsize 1.5 linecolor rgb "#3b6ea5"
 
 set multiplot layout 2,2 title "split and single bottom-plate switch, tt, first integrator extracted"
 
-# the header row is skipped
+# the settle figures resolve about 0.001% of the step
 set title "first integrator settling error (%)"
-set yrange [0:*]
-plot ARG1 every ::1 using 2 linecolor rgb "#3b6ea5"
+set yrange [0:0.002]
+set arrow 1 from -0.5,0.001 to 1.5,0.001 nohead dashtype 2
+plot ARG1 using 0:2 with points linestyle 1, \
+     "" using 0:2:(sprintf("%.4f", $2)) with labels offset 0,1
 
 set title "second integrator settling error (%)"
-plot ARG1 every ::1 using 3 linecolor rgb "#3b6ea5"
+plot ARG1 using 0:3 with points linestyle 1, \
+     "" using 0:3:(sprintf("%.4f", $3)) with labels offset 0,1
+unset arrow 1
 
 set title "HD3 at full scale (dBc)"
-set yrange [*:0]
-set ytics 20
-plot ARG1 every ::1 using 4 linecolor rgb "#a53b3b"
+set yrange [*:*]
+set offsets 0, 0, 1, 1
+plot ARG1 using 0:4 with points linestyle 1, \
+     "" using 0:4:(sprintf("%.2f", $4)) with labels offset 0,1
 
 set title "output fundamental (Vppd)"
-set yrange [0.8:0.83]
-set ytics autofreq
-plot ARG1 every ::1 using 5 linecolor rgb "#3b8a4a"
+set offsets 0, 0, 0.002, 0.002
+plot ARG1 using 0:5 with points linestyle 1, \
+     "" using 0:5:(sprintf("%.4f", $5)) with labels offset 0,1
 
 unset multiplot
