@@ -1,0 +1,68 @@
+source [file join [file dirname [info script]] cases support.tcl]
+source [file join $support::root doc gen compare.tcl]
+
+proc failure {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return "no error"
+}
+
+proc int1 {count} {
+    set text ".subckt bq_int1 vss vcmi p1w p1n\n"
+    for {set i 0} {$i < $count} {incr i} {
+        append text "X1$i vcmi p1w b$i vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16\n"
+        append text "X2$i vcmi p1n b$i vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435\n"
+    }
+    append text "Cw1 b0 p1w 7.7e-16\nX9 vgp p2e b0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1\n.ends bq_int1\n"
+}
+
+proc run_folder {name text} {
+    set run [support::path $name]
+    file mkdir [file join $run spec]
+    set channel [open [file join $run spec values.csv] w]
+    puts -nonewline $channel $text
+    close $channel
+    return $run
+}
+
+set header "row,where,value,unit,netlist\n"
+
+test compare-1.1 {the four wide devices move to p1n, wiring and other gates stay} -body {
+    set text [compare::single_int1 [int1 4]]
+    list [regexp -all -line {vcmi p1n b\d vss sky130_fd_pr__nfet_01v8 w=4 } $text] \
+        [regexp -all {p1w} $text] [regexp -all -line {^X9 vgp p2e} $text]
+} -result {4 2 1}
+
+test compare-1.2 {a netlist with three wide devices fails} -body {
+    failure {compare::single_int1 [int1 3]}
+} -match glob -result {extracted bq_int1: expected 4 matches of *, found 3}
+
+test compare-1.3 {every bq_swsplit instance of a network becomes bq_swsingle} -body {
+    set text "Xb3p b3p vcmi p1w p1n vss bq_swsplit\nXb3n b3n vcmi p1w p1n vss bq_swsplit\n"
+    append text "Xb6p b6p vcmi p1w p1n vss bq_swsplit\nXb6n b6n vcmi p1w p1n vss bq_swsplit\n"
+    regexp -all {bq_swsingle} [compare::single_sc $text bq_sc2]
+} -result 4
+
+test compare-2.1 {a row of the record takes the tt figures in column order} -body {
+    set run [run_folder split [string cat $header \
+        "hd3,tt,-90.7,dBc,schematic\nsettle_int2,tt,0.002,%,schematic\n" \
+        "settle_int1,tt,0.001,%,schematic\nhd3_level,tt,0.8196,V,schematic\nhd3,ss_cold,-63,dBc,schematic\n"]]
+    compare::row split $run
+} -result {split,0.001,0.002,-90.7,0.8196}
+
+test compare-2.2 {a missing figure fails} -body {
+    set run [run_folder single [string cat $header "hd3,tt,-90.4,dBc,schematic\n"]]
+    failure {compare::row single $run}
+} -match glob -result {*values.csv: no settle_int1 at tt}
+
+test compare-2.3 {a run with no values.csv fails} -body {
+    failure {compare::row single [support::path none]}
+} -match glob -result {missing input: */none/spec/values.csv}
+
+test compare-2.4 {a figure that is not a number fails} -body {
+    set run [run_folder garbled [string cat $header "settle_int1,tt,,%,schematic\n"]]
+    failure {compare::row single $run}
+} -match glob -result {*values.csv: row settle_int1 has no number ('')}
+
+cleanupTests
