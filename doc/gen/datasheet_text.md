@@ -110,7 +110,8 @@ the wide device's gate is moved from p1w to p1n.
 
 {{notes doc/runs/compare.csv}}
 
-HD3 with the single switch minus HD3 with the split switch is {{compare_delta hd3_dbc}} dB.
+HD3 with the single switch minus HD3 with the split switch is {{compare_delta hd3_dbc}} dB. The
+comparison runs at tt alone, and the hd3 row is decided at ss_cold, where it was not run.
 
 {{image doc/compare.png settling error, HD3 and output level for the split and the single switch}}
 
