@@ -177,16 +177,37 @@ test datasheet-3.3 {gap summary: charge nearest u = 0 and its spread, points in 
         [expr {$forward eq $backward}]
 } -result {0.52 0.500 -0.2 0.2 1}
 
-test datasheet-3.4 {the gap with the least spread wins, not the first or the last} -setup case_root -body {
-    record doc/runs/gap_sweep.csv [join {
-        "# sweep" ratio,code,u_v,q_fc
-        2,00,-0.2,0.5 2,00,0.2,0.9
-        2.67,11,-0.2,0.5 2.67,11,0.2,0.55
-        4,01,-0.2,0.5 4,01,0.2,0.7} \n]\n
-    datasheet::gap_best
-} -result {ratio 2.67 at code 11 (0.05 fC)}
+proc sweep {rows} {
+    record doc/runs/gap_sweep.csv [join [concat {"# sweep"} \
+        ratio,wide_um,narrow_um,code,gap_ns,u_v,q_fc,dq_b1_fc_per_v,dq_b3_fc_per_v3 $rows] \n]\n
+}
 
-test datasheet-3.5 {the spectrum puts a -60 dBc third harmonic at bin 9} -body {
+test datasheet-3.4 {the gap with the smallest cubic term in magnitude wins, not the first, the last or the most negative} -setup case_root -body {
+    sweep {4.0/1.5,4,1.5,00,0.6,-0.2,4.1,-0.2,4.7 4.0/1.5,4,1.5,00,0.6,0.2,4.2,-0.2,4.7
+           4.0/1.5,4,1.5,11,1.7,-0.2,4.1,-0.1,-1.9 4.0/1.5,4,1.5,11,1.7,0.2,4.1,-0.1,-1.9
+           5.0/0.5,5,0.5,00,0.6,0.2,4.3,0.3,-10
+           single,0,5.5,11,1.8,-0.2,4.3,0.1,8.2 single,0,5.5,11,1.8,0.2,4.5,0.1,8.2}
+    list [datasheet::gap_best] [datasheet::gap_cubic single 11]
+} -result {{4.0/1.5 at code 11 (-1.9 fC/V3)} 8.2}
+
+test datasheet-3.5 {the sweep table keeps every point of a group and the record's order} -setup case_root -body {
+    sweep {single,0,5.5,11,1.8,-0.25,4.36,0.1,8.2 single,0,5.5,11,1.8,0.25,4.51,0.1,8.2
+           single,0,5.5,11,1.8,0.03,4.44,0.1,8.2
+           4.0/1.5,4,1.5,11,1.7,-0.25,4.12,-0.1,1.9 4.0/1.5,4,1.5,11,1.7,0.25,4.13,-0.1,1.9}
+    lrange [split [datasheet::gap_table] \n] 2 end
+} -result {{| single | 0, 5.5 | 11 | 1.8 | 4.44 | 0.15 | 8.2 |} {| 4.0/1.5 | 4, 1.5 | 11 | 1.7 | 4.12 | 0.01 | 1.9 |}}
+
+test datasheet-3.6 {a sweep without the cubic term fails} -setup case_root -body {
+    record doc/runs/gap_sweep.csv "# sweep\nratio,wide_um,narrow_um,code,gap_ns,u_v,q_fc\nsingle,0,5.5,11,1.8,0.1,4.4\n"
+    failure {datasheet::gap_table}
+} -result {doc/runs/gap_sweep.csv has no column dq_b3_fc_per_v3 (columns: ratio, wide_um, narrow_um, code, gap_ns, u_v, q_fc)}
+
+test datasheet-3.7 {a ratio that the sweep lacks fails} -setup case_root -body {
+    sweep {single,0,5.5,11,1.8,-0.25,4.36,0.1,8.2}
+    failure {datasheet::gap_cubic 4.0/1.5 11}
+} -result {doc/runs/gap_sweep.csv has no ratio 4.0/1.5 at code 11}
+
+test datasheet-3.8 {the spectrum puts a -60 dBc third harmonic at bin 9} -body {
     set vout [support::tones 256 0.0 {0.4 3 0.3 0.0004 9 1.1 0.00004 15 0.2}]
     set vin [support::tones 256 0.0 {0.4 3 0.0}]
     set file [support::write_table hd3.txt {time vin vout} [support::sample_rows $vin $vout]]
@@ -197,7 +218,7 @@ test datasheet-3.5 {the spectrum puts a -60 dBc third harmonic at bin 9} -body {
     }
 } -result {{187500 0.0} {562500 -60.0} {937500 -80.0}}
 
-test datasheet-3.6 {the worst HD3 corner is the highest figure, in either order} -body {
+test datasheet-3.9 {the worst HD3 corner is the highest figure, in either order} -body {
     set run {name r rows {{name hd3 values {
         {row hd3 where tt value -90.7} {row hd3 where ss_cold value -63.3} {row hd3 where ff_hot value -83.1}}}}}
     set reversed {name r rows {{name hd3 values {
@@ -205,16 +226,26 @@ test datasheet-3.6 {the worst HD3 corner is the highest figure, in either order}
     list [datasheet::worst_hd3 $run] [datasheet::worst_hd3 $reversed]
 } -result {ss_cold ff_hot}
 
-test datasheet-3.7 {compare: single minus split, not split minus single} -setup case_root -body {
+test datasheet-3.10 {compare: single minus split, not split minus single} -setup case_root -body {
     record doc/runs/compare.csv \
         "# run\nvariant,err1_pct,err2_pct,hd3_dbc,out_vppd\nsingle,0.003,0.004,-85.2,0.819\nsplit,0.001,0.002,-90.7,0.8196\n"
     list [datasheet::compare_delta hd3_dbc] [lindex [split [datasheet::compare_table] \n] 2]
 } -result {5.5 {| split, 4 um on p1w and 1.5 um on p1n | 0.001 | 0.002 | -90.7 | 0.8196 |}}
 
-test datasheet-3.8 {compare without a single row fails} -setup case_root -body {
+test datasheet-3.11 {compare without a single row fails} -setup case_root -body {
     record doc/runs/compare.csv "# run\nvariant,err1_pct,err2_pct,hd3_dbc,out_vppd\nsplit,0.001,0.002,-90.7,0.8196\n"
     failure {datasheet::compare_table}
 } -result {doc/runs/compare.csv has no single row}
+
+test datasheet-3.12 {the model table keeps model and transistor figures, empty cells too} -setup case_root -body {
+    record doc/runs/model.csv "# run\nname,tt,ss_cold,ff_hot\nint1_cp_pf,0.3,0.3,0.3\nmodel_hd3_dbc,-90.1,-64.02,-85\ntransistor_hd3_dbc,-90.7,,-83.1\n"
+    lrange [split [datasheet::model_table] \n] 2 end
+} -result {{| model_hd3_dbc | -90.1 | -64.02 | -85 |} {| transistor_hd3_dbc | -90.7 |  | -83.1 |}}
+
+test datasheet-3.13 {a garbled model figure fails} -setup case_root -body {
+    record doc/runs/model.csv "# run\nname,tt,ss_cold,ff_hot\nmodel_hd3_dbc,-90.1,nan?,-85\n"
+    failure {datasheet::model_table}
+} -result {doc/runs/model.csv, model_hd3_dbc at ss_cold is not a number: 'nan?'}
 
 # the generator as a command
 

@@ -20,6 +20,7 @@ namespace eval datasheet {
         clocks     "schematic, int1 extracted loads"
         startup    "schematic"
         ota_window "schematic"
+        swfit      "schematic switches and clocks"
         model      "model"
         bq_int1    "layout"
     }
@@ -429,13 +430,21 @@ proc datasheet::compare_delta {column} {
     return [format_value [expr {$values(single) - $values(split)}]]
 }
 
-# injected charge over the input deviation, for each split ratio and gap code
+# injected charge over the input deviation, for each split ratio and gap code, in
+# the order of the record
 proc datasheet::gap_groups {} {
-    set record [read_record doc/runs/gap_sweep.csv {ratio code u_v q_fc} {ratio u_v q_fc}]
+    set record [read_record doc/runs/gap_sweep.csv \
+        {ratio wide_um narrow_um code gap_ns u_v q_fc dq_b3_fc_per_v3} \
+        {wide_um narrow_um gap_ns u_v q_fc dq_b3_fc_per_v3}]
     set groups {}
     foreach row [dict get $record rows] {
-        dict lappend groups [list [dict get $row ratio] [dict get $row code]] \
-            [list [dict get $row u_v] [dict get $row q_fc]]
+        set key [list [dict get $row ratio] [dict get $row code]]
+        if {![dict exists $groups $key]} {
+            dict set groups $key [dict create row $row points {}]
+        }
+        set points [dict get $groups $key points]
+        lappend points [list [dict get $row u_v] [dict get $row q_fc]]
+        dict set groups $key points $points
     }
     return [dict create record $record groups $groups]
 }
@@ -465,29 +474,40 @@ proc datasheet::gap_summary {points} {
 
 proc datasheet::gap_table {} {
     set data [gap_groups]
-    set lines [list "| split ratio | gap code | points | u range (V) | q near u = 0 (fC) | q spread over u (fC) |" \
-                    "|---|---|---|---|---|---|"]
-    foreach key [lsort -index 0 -real [lsort -index 1 [dict keys [dict get $data groups]]]] {
-        set summary [gap_summary [dict get $data groups $key]]
-        lassign $key ratio code
-        lappend lines "| [format_value $ratio] | $code | [dict get $summary count] |\
-            [format_value [dict get $summary u_low]] to [format_value [dict get $summary u_high]] |\
-            [format_value [dict get $summary q0]] | [format_value [dict get $summary spread]] |"
+    set lines [list "| split ratio | wide, narrow (um) | gap code | gap (ns) | q near u = 0 (fC) | q spread over u (fC) | cubic term (fC/V3) |" \
+                    "|---|---|---|---|---|---|---|"]
+    dict for {key group} [dict get $data groups] {
+        set row [dict get $group row]
+        set summary [gap_summary [dict get $group points]]
+        lappend lines "| [join [list [dict get $row ratio] \
+            "[format_value [dict get $row wide_um]], [format_value [dict get $row narrow_um]]" \
+            [dict get $row code] [format_value [dict get $row gap_ns]] \
+            [format_value [dict get $summary q0]] [format_value [dict get $summary spread]] \
+            [format_value [dict get $row dq_b3_fc_per_v3]]] { | }] |"
     }
     return [join $lines \n]
 }
 
+# the entry whose cubic term is smallest in magnitude, the one that sets HD3
 proc datasheet::gap_best {} {
     set best {}
-    dict for {key points} [dict get [gap_groups] groups] {
-        set spread [dict get [gap_summary $points] spread]
-        if {$best eq "" || $spread < [lindex $best 1]} {
-            set best [list $key $spread]
+    dict for {key group} [dict get [gap_groups] groups] {
+        set cubic [dict get $group row dq_b3_fc_per_v3]
+        if {$best eq "" || abs($cubic) < abs([lindex $best 1])} {
+            set best [list $key $cubic]
         }
     }
-    lassign $best key spread
+    lassign $best key cubic
     lassign $key ratio code
-    return "ratio [format_value $ratio] at code $code ([format_value $spread] fC)"
+    return "$ratio at code $code ([format_value $cubic] fC/V3)"
+}
+
+proc datasheet::gap_cubic {ratio code} {
+    set groups [dict get [gap_groups] groups]
+    if {![dict exists $groups [list $ratio $code]]} {
+        fail "doc/runs/gap_sweep.csv has no ratio $ratio at code $code"
+    }
+    return [format_value [dict get $groups [list $ratio $code] row dq_b3_fc_per_v3]]
 }
 
 # plots
@@ -584,6 +604,32 @@ set key off
 plot "@data@" using 1:2 with lines linewidth 2 linecolor rgb "#3b6ea5"
 }]
     return [image $output "frequency response from the model"]
+}
+
+# the model's own figures and the transistor figure it is held to, by corner
+proc datasheet::model_table {} {
+    variable corners
+    set record [read_record doc/runs/model.csv [concat name $corners]]
+    set lines [list "| figure | [join $corners { | }] |" "|---|[string repeat ---| [llength $corners]]"]
+    foreach row [dict get $record rows] {
+        set name [dict get $row name]
+        if {![string match model_* $name] && ![string match transistor_* $name]} {
+            continue
+        }
+        set cells [list $name]
+        foreach corner $corners {
+            set field [dict get $row $corner]
+            if {$field ne ""} {
+                set field [format_value [number $field "doc/runs/model.csv, $name at $corner"]]
+            }
+            lappend cells $field
+        }
+        lappend lines "| [join $cells { | }] |"
+    }
+    if {[llength $lines] == 2} {
+        fail "doc/runs/model.csv has no model_ or transistor_ figures"
+    }
+    return [join $lines \n]
 }
 
 # the recorded signoff values of an outside-CI run (make mc, make crossings)
@@ -697,10 +743,12 @@ proc datasheet::expand {text} {
             compare_delta { set value [compare_delta [lindex $arguments 0]] }
             gap_table { set value [gap_table] }
             gap_best { set value [gap_best] }
+            gap_cubic { set value [gap_cubic {*}$arguments] }
             spectrum {
                 lassign [spectrum_plot $bluquad] corner value
             }
             response { set value [response_plot] }
+            model_table { set value [model_table] }
             mismatch { set value [mismatch] }
             crossings { set value [crossings_table $bluquad $pending] }
             notes {

@@ -88,15 +88,19 @@ Switched-Capacitor Circuits", sections 2 and 3). The longest gap is limited by t
 phase. The delay chain's overhead at ss_cold must stay within 5 ns of the 31.25 ns half period,
 and the gap grows about 1.7 times from tt to ss_cold, so code 11 gives 1.33 ns at tt.
 
-The sweep below gives the sampling charge error q of one side of a capacitor against u, the side's
-input deviation from its common mode, for each split ratio and gap code. The spread of q over u is
-the part that depends on the signal and produces distortion.
+The sweep below gives the sampling charge error q of the C1 side against u, the side's input
+deviation from its common mode, for each split ratio and gap code at tt, and the cubic term of the
+differential charge error, qp(u) - qn(-u). The cubic term sets the switch's share of HD3, and the
+common part of q only moves the summing nodes' common mode.
 
 {{gap_table}}
 
 {{notes doc/runs/gap_sweep.csv}}
 
-The smallest spread over u in the sweep is {{gap_best}}.
+The smallest cubic term in the sweep is that of {{gap_best}}. The chosen split, 4.0/1.5 at code 11,
+gives {{gap_cubic 4.0/1.5 11}} fC/V3 against {{gap_cubic single 11}} fC/V3 for one switch of the
+summed width. In this sweep a longer gap lowers the cubic term at every ratio, and the 0.5 um
+narrow device gives the largest cubic term at every code.
 
 {{image doc/gap_sweep.png injected charge against input deviation for each split ratio and gap code}}
 
@@ -137,7 +141,15 @@ figures come from {{run bq_int1}}.
 
 {{int1_rows}}
 
-## Frequency response
+## Model
+
+The behavioural model is fitted at each corner from block testbenches on transistors, with the
+first integrator extracted, and runs one sample a phase. Its figures below come from the model,
+except transistor_hd3_dbc, which is the transistors' own hd3 run that the model is held to.
+
+{{model_table}}
+
+{{notes doc/runs/model.csv}}
 
 {{response}}
 
