@@ -44,6 +44,17 @@ test compare-1.3 {every bq_swsplit instance of a network becomes bq_swsingle} -b
     regexp -all {bq_swsingle} [compare::single_sc $text bq_sc2]
 } -result 4
 
+test compare-1.4 {the deck's own reltol is replaced, or one is added before .tran} -body {
+    set own [compare::tolerance "vmark mark 0 1\n.option reltol=1e-4\n.tran 62.5n 21u\n" hd3]
+    set none [compare::tolerance "vmark mark 0 1\n.tran 62.5n 21u\n" hd3]
+    list $own $none
+} -result [list "vmark mark 0 1\n.options reltol=1e-5\n.tran 62.5n 21u\n" \
+                "vmark mark 0 1\n.options reltol=1e-5\n.tran 62.5n 21u\n"]
+
+test compare-1.5 {a deck without a transient fails} -body {
+    failure {compare::tolerance "vmark mark 0 1\n" hd3}
+} -match glob -result {hd3: expected 1 matches of *, found 0}
+
 test compare-2.1 {a row of the record takes the tt figures in column order} -body {
     set run [run_folder split [string cat $header \
         "hd3,tt,-90.7,dBc,schematic\nsettle_int2,tt,0.002,%,schematic\n" \

@@ -42,6 +42,15 @@ proc compare::single_sc {text what} {
     return [swap $text { bq_swsplit$} { bq_swsingle} 4 $what]
 }
 
+# a looser tolerance leaves a numerical floor under the tt figure, so the deck's
+# own reltol is replaced, or one is added before the transient
+proc compare::tolerance {text what} {
+    if {[regexp -line {^\.options? reltol=} $text]} {
+        return [swap $text {^\.options? reltol=\S+$} ".options reltol=1e-5" 1 $what]
+    }
+    return [swap $text {^(\.tran .*)$} ".options reltol=1e-5\n\\1" 1 $what]
+}
+
 # the [[cell]] tables of the sign-off configuration, with bq_int1 pointed at
 # EXTRACTED and, for the single switch, at its own schematic, since signoff
 # compares the two before it simulates
@@ -114,8 +123,7 @@ proc compare::prepare {dir} {
             set text [swap [read_file $deck] {^\.include benches/filter_levels\.spice$} \
                 ".include $here/filter_levels.spice" 1 $deck]
             if {$bench eq "hd3"} {
-                # the default tolerance leaves a numerical floor near -95 dBc at tt
-                set text [swap $text {^(\.tran .*)$} ".options reltol=1e-5\n\\1" 1 $deck]
+                set text [tolerance $text $deck]
             }
             write_file $here/$bench.sp $text
             append toml "\n\[\[bench\]\]\nname = \"$bench\"\ndeck = \"$here/$bench.sp\"\n"
