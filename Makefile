@@ -103,5 +103,21 @@ model: netlist layout extracted model-binary
 	tclsh model/response.tcl $(MODEL_RUN)/spec/model/tt/model_hd3.params doc/runs/model_response.csv \
 	  "the make model run at tt, commit $$(git rev-parse --short HEAD)"
 
-compare datasheet:
-	@echo "make $@: not built yet, see signoff/pending"; exit 1
+# from the last signoff run of both configurations and the records in doc/runs
+datasheet:
+	tclsh doc/gen/datasheet.tcl doc/gen/datasheet_text.md doc/datasheet.md
+
+# settle and hd3 at tt with one switch of the summed width in place of every split switch
+# a missed row does not stop the target, but the record step fails on any figure that is missing
+COMPARE := build/compare
+compare: netlist layout extracted
+	rm -rf $(COMPARE)
+	tclsh doc/gen/compare.tcl prepare $(COMPARE)
+	git describe --always --dirty >$(COMPARE)/commit
+	for variant in split single; do \
+	  signoff sim $(COMPARE)/$$variant.toml hd3 settle --corner tt -j 1 \
+	    --out build/signoff/compare_$$variant >$(COMPARE)/$$variant.log 2>&1 & \
+	done; wait
+	tclsh doc/gen/compare.tcl record build/signoff/compare_split build/signoff/compare_single \
+	  doc/runs/compare.csv $$(cat $(COMPARE)/commit)
+	gnuplot -c doc/gen/compare.gp doc/runs/compare.csv doc/compare.png
