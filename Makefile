@@ -35,12 +35,16 @@ corners: netlist layout extracted
 # outside CI: the offset row's bench over 100 fixed seeds
 mc: netlist layout extracted
 	signoff sim $(CONFIG) offset --corner tt --samples 100 -j $(JOBS) --out build/signoff/mc
+	{ echo "# recorded from make mc, run on commit $$(git rev-parse --short HEAD) (the offset testbench over 100 fixed seeds at tt, bq_int1 extracted)"; \
+	  cat build/signoff/mc/spec/values.csv; } > doc/runs/mc.csv
 
 # outside CI: each block's shortest bench where the specification's ranges cross
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_rc_low,ff_hot_rc_high
 crossings: netlist layout extracted
 	signoff sim signoff/crossings.toml startup clocks ota_window loop settle --corner $(CROSSINGS) \
 	  -j $(JOBS) --out build/signoff/crossings
+	{ echo "# recorded from make crossings, run on commit $$(git rev-parse --short HEAD)"; \
+	  cat build/signoff/crossings/spec/values.csv; } > doc/runs/crossings.csv
 
 # outside CI: the switch testbench at every gap code and four split ratios, at tt
 sweep: netlist
