@@ -2,29 +2,35 @@ clock generator phases, gaps and reset at four gap codes
 
 * sources
 vclk clksrc 0 pulse(0 {vdd} 5n 0.2n 0.2n 31.05n 62.5n)
-rclk clksrc clk 100
 vrst rstsrc 0 pwl(0 0 110n 0 110.2n {vdd})
-rrst rstsrc rst_n 100
 vdd vdd 0 {vdd}
 
-* vbclk from the bias cell, on its own supply
-vsb sb 0 {vdd}
-rsb sb vdda 1
+* every generator has its own clock and reset resistor and its own bias cell, as in the filter.
+* Four generators on one 100 ohm clock and one vbclk read the code-11 gap 0.36 ns short at tt.
+.subckt clkdrive clksrc rstsrc clk rst_n vbclk vdd
+rclk clksrc clk 100
+rrst rstsrc rst_n 100
+rsb vdd vdda 1
 xbias vdda 0 vbp vbpc vbnc vbn vbclk vcm vcmi bq_bias
+.ends clkdrive
 
 * one generator per gap code, gap1 first
 vs00 s00 0 {vdd}
 rs00 s00 vddd00 1
-x00 vddd00 0 clk rst_n 0 0 vbclk p1_00 p1b_00 p1w_00 p1n_00 p2_00 p2b_00 p2e_00 rst_00 rstb_00 bq_clkgen
+xd00 clksrc rstsrc clk_00 rst_n_00 vbclk_00 vdd clkdrive
+x00 vddd00 0 clk_00 rst_n_00 0 0 vbclk_00 p1_00 p1b_00 p1w_00 p1n_00 p2_00 p2b_00 p2e_00 rst_00 rstb_00 bq_clkgen
 vs01 s01 0 {vdd}
 rs01 s01 vddd01 1
-x01 vddd01 0 clk rst_n 0 vdd vbclk p1_01 p1b_01 p1w_01 p1n_01 p2_01 p2b_01 p2e_01 rst_01 rstb_01 bq_clkgen
+xd01 clksrc rstsrc clk_01 rst_n_01 vbclk_01 vdd clkdrive
+x01 vddd01 0 clk_01 rst_n_01 0 vdd vbclk_01 p1_01 p1b_01 p1w_01 p1n_01 p2_01 p2b_01 p2e_01 rst_01 rstb_01 bq_clkgen
 vs10 s10 0 {vdd}
 rs10 s10 vddd10 1
-x10 vddd10 0 clk rst_n vdd 0 vbclk p1_10 p1b_10 p1w_10 p1n_10 p2_10 p2b_10 p2e_10 rst_10 rstb_10 bq_clkgen
+xd10 clksrc rstsrc clk_10 rst_n_10 vbclk_10 vdd clkdrive
+x10 vddd10 0 clk_10 rst_n_10 vdd 0 vbclk_10 p1_10 p1b_10 p1w_10 p1n_10 p2_10 p2b_10 p2e_10 rst_10 rstb_10 bq_clkgen
 vs11 s11 0 {vdd}
 rs11 s11 vddd11 1
-x11 vddd11 0 clk rst_n vdd vdd vbclk p1_11 p1b_11 p1w_11 p1n_11 p2_11 p2b_11 p2e_11 rst_11 rstb_11 bq_clkgen
+xd11 clksrc rstsrc clk_11 rst_n_11 vbclk_11 vdd clkdrive
+x11 vddd11 0 clk_11 rst_n_11 vdd vdd vbclk_11 p1_11 p1b_11 p1w_11 p1n_11 p2_11 p2b_11 p2e_11 rst_11 rstb_11 bq_clkgen
 
 * switch gates and wiring: each at least the gate load that bq_int1, bq_int2 and both bq_cmfb
 * put on the line, plus the drawn first integrator's extracted wiring, plus the wire estimate of
@@ -71,7 +77,7 @@ crstb_11 rstb_11 0 0.1p
 
 .control
 set num_threads=1
-save clk rst_n s00
+save clk_11 rst_n_11 s00
 + p1_00 p1b_00 p1w_00 p1n_00 p2_00 p2b_00 p2e_00 rst_00 rstb_00 i(vs00)
 + p1_01 p1b_01 p1w_01 p1n_01 p2_01 p2b_01 p2e_01 rst_01 rstb_01 i(vs01)
 + p1_10 p1b_10 p1w_10 p1n_10 p2_10 p2b_10 p2e_10 rst_10 rstb_10 i(vs10)
@@ -79,7 +85,8 @@ save clk rst_n s00
 option method=gear
 tran 20p 455n
 
-* the last full period runs from the clk rise near 380 ns to the one near 442.5 ns
+* the last full period runs from the clk rise near 380 ns to the one near 442.5 ns; clk and
+* rst_n are read at the code-11 generator, whose drive is that of the others
 * every edge time is cleared to zero before its measure, so one that finds nothing reads zero
 let vh = v(s00)[0] / 2
 let t0 = 375e-9
@@ -87,15 +94,15 @@ let t1 = 430e-9
 let missing = 0
 
 let ckr0 = 0
-meas tran ckr0 when v(clk)=$&vh rise=1 td=$&t0
+meas tran ckr0 when v(clk_11)=$&vh rise=1 td=$&t0
 let ckf = 0
-meas tran ckf when v(clk)=$&vh fall=1 td=$&t0
+meas tran ckf when v(clk_11)=$&vh fall=1 td=$&t0
 let ckr1 = 0
-meas tran ckr1 when v(clk)=$&vh rise=1 td=$&t1
+meas tran ckr1 when v(clk_11)=$&vh rise=1 td=$&t1
 let rstnr = 0
-meas tran rstnr when v(rst_n)=$&vh rise=1
+meas tran rstnr when v(rst_n_11)=$&vh rise=1
 let ckrst = 0
-meas tran ckrst when v(clk)=$&vh rise=1 td=$&rstnr
+meas tran ckrst when v(clk_11)=$&vh rise=1 td=$&rstnr
 compose times values $&ckr0 $&ckf $&ckr1 $&rstnr $&ckrst
 if vecmin(times) <= 0
   echo "error: a clk or rst_n edge was not found"
