@@ -27,7 +27,7 @@ driver dn p1nd p1n 1 2 1 "0.07 pf load"
 
 # phase 1 top plate, late fall only
 inv d1 p1nd z1 0.42 0.84 "light load on p1nd, delay for the p1 lag" 0.3
-inv d2 z1 z2 0.42 0.84 "delay for the p1 lag" 0.5
+inv d2 z1 z2 0.42 0.84 "delay for the p1 lag, long enough for 0.5 ns at ff, 85 C, high passives" 0.55
 inv d3 z2 z3 0.42 0.84 "delay for the p1 lag" 0.5
 inv d4 z3 z 0.42 0.84 "delay for the p1 lag" 0.5
 nand2 u1 p1nd z u1 1.5 2 "on with p1nd, off after z, light on p1nd"

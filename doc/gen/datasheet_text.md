@@ -68,8 +68,9 @@ that stage, so only p1n moves with the code.
 | p2e | virtual-ground switches | falls first |
 | p2, p2b | top-plate and shorting transmission gates | fall at least 0.3 ns after p2e |
 
-The gap runs from 0.51 ns (code 00) to 1.33 ns (code 11) at tt, and from 0.72 ns to 2.23 ns at
-ss_cold. Every testbench runs at code 11, the shortest transfer phase. The clock rows of the
+The gap runs from 0.62 ns (code 00) to 1.69 ns (code 11) at tt, 0.94 ns to 2.61 ns at ss_cold
+and 0.46 ns to 1.25 ns at ff_hot (clk_*_gap_ns in the model record below, from one clock generator
+with its own bias cell). Every testbench runs at code 11, the shortest transfer phase. The clock rows of the
 sign-off table give the smallest gap step ({{value clk_gap_order ff_hot}} ns at ff_hot), the
 non-overlap ({{value clk_nonoverlap ff_hot}} ns at ff_hot) and the shortest phase 2
 ({{value clk_phase2 ss_cold}} ns at ss_cold).
@@ -82,11 +83,22 @@ clocks running. rst falls at the start of a phase 1.
 ## Split bottom-plate switch
 
 Each bottom-plate switch (bq_swsplit) is a 4 um and a 1.5 um nfet_01v8 at the minimum length, on
-p1w and p1n. The split ratio is 2.67, inside the two to three times that the published analysis
-found best at 0.6 um with 3 V clocks (Shen, "Analysis and Measurement of Charge Injection in
-Switched-Capacitor Circuits", sections 2 and 3). The longest gap is limited by the transfer
-phase. The delay chain's overhead at ss_cold must stay within 5 ns of the 31.25 ns half period,
-and the gap grows about 1.7 times from tt to ss_cold, so code 11 gives 1.33 ns at tt.
+p1w and p1n, a split ratio of 2.7. Shen ("Analysis and Measurement of Charge Injection in
+Switched-Capacitor Circuits", chapter 2) found the wide device best at two to three times the
+narrow one at 0.6 um with 3 V clocks: the fastest settling at twice and the least error at
+400 kHz at three times, in a sampling switch whose injected charge depended on the signal. Here
+the switch sits on the bottom plate, which is held at vcmi, so the narrow device's own channel
+charge hardly depends on the signal. What does is the part of the wide device's charge that is
+still on the plate when the narrow device opens, because it drains through the narrow device and
+the top-plate gate in series during the gap. The sweep below, at 1.8 V and 150 nm, shows that a
+longer gap lowers the switch's cubic error at every ratio, that a 0.5 um narrow device is too
+resistive to drain the wide device's charge within the gap, and that an even split leaves more of
+the narrow device's own charge. The drawn 4.0/1.5 at code 11 has the smallest cubic term.
+
+p1n comes from a current-starved stage biased by vbclk, and the gap code switches load capacitors
+onto its starved node, so the gap grows from tt to ss_cold with the devices' speed. Code 11 is the
+longest gap, and it is limited by the transfer phase: at ss_cold phase 2 lasts
+{{value clk_phase2 ss_cold}} ns at code 11, against the 26 ns that the settling rows need.
 
 The sweep below gives the sampling charge error q of the C1 side against u, the side's input
 deviation from its common mode, for each split ratio and gap code at tt, and the cubic term of the
@@ -115,7 +127,10 @@ the wide device's gate is moved from p1w to p1n.
 {{notes doc/runs/compare.csv}}
 
 HD3 with the single switch minus HD3 with the split switch is {{compare_delta hd3_dbc}} dB. The
-comparison runs at tt alone, and the hd3 row is decided at ss_cold, where it was not run.
+difference is small because at tt the output sampler's opening makes most of the third harmonic
+(see Distortion). By the switch testbench alone, C1's cubic term would give about -100 dBc with the
+split switch and about -88 dBc with one switch. The comparison runs at tt alone, and the hd3 row
+is decided at ss_cold, where it was not run.
 
 {{image doc/compare.png settling error, HD3 and output level for the split and the single switch}}
 
@@ -143,9 +158,24 @@ figures come from {{run bq_int1}}.
 
 ## Model
 
-The behavioural model is fitted at each corner from block testbenches on transistors, with the
-first integrator extracted, and runs one sample a phase. Its figures below come from the model,
-except transistor_hd3_dbc, which is the transistors' own hd3 run that the model is held to.
+The behavioural model (model/bq_model.sv, run in Verilator) takes one step a phase. In phase 1
+each capacitor samples its input with its charge error: C1 from the switch testbench, as a
+polynomial in the input in the form of Boujelben, Dallet and Marchegay ("Charge Injection
+Phenomena in the S2I Cell Applied to Second Order Sigma Delta Modulator", section 3), and C3, C4
+and C6 from the two integrators held in phase 1 and taken through a whole phase 1 with the output
+sampler and the real clock edges. In phase 2 each integrator's charge balance is solved with the
+OTA's fitted gain curve and summing-node capacitance, and the output settles with a start delay,
+slewing and a time constant. Noise is seeded white kT/C of every sampling capacitor at the end of
+both phases, scaled by the noise estimate's total over its kT/C part at tt. The parameters are
+fitted at each corner on transistors (the switches and OTAs as schematics, with the first
+integrator's extracted capacitance in the held integrators). The figures below come from the
+model, except transistor_hd3_dbc, the transistors' own hd3 run (first integrator extracted) that
+the model is held to.
+
+The model's HD3 at tt is about 4 dB below the transistors', with the harmonic's phase within
+20 degrees of theirs, so the row model_hd3 (at most 3 dB) stays open. Without the fitted gain
+curve's curvature the model agrees within about 1 dB, and nothing yet shows why the transistors
+would not see that curvature.
 
 {{model_table}}
 
@@ -163,9 +193,12 @@ of the worst corner, {{value hd3 ss_cold}} dBc at ss_cold.
 
 {{spectrum}}
 
-At tt and ff_hot the figure moves by several dB with the time step at the default tolerance, so
-those figures only show the distortion to be below about -80 dBc. The compare runs above use a
-tighter tolerance, where the tt figure no longer moves.
+The hd3 testbench runs with reltol=1e-4. At the default tolerance the tt figure fell from -98.5
+to -90.9 dBc as the maximum step went from 1 to 0.0625 ns. With reltol=1e-4 it reads -90.6 dBc at
+0.5 ns and -90.7 dBc at 0.25 ns, ff_hot -85.0 and -84.9 dBc, and ss_cold -63.3 dBc at 0.5 ns
+(signoff sim runs outside CI, commits adc0625 and before). At tt the third harmonic is made by the
+output sampler opening with the clk falling edge: without the sampler the tt figure is -101.5 dBc,
+and with the sampler opening 3 ns earlier -102.2 dBc.
 
 ## Noise
 
