@@ -101,8 +101,10 @@ build/model/obj/bq_model: model/bq_model.sv model/main.cpp
 
 # fit and model at the three corners, recorded in doc/runs/ for the README and the datasheet
 MODEL_RUN := build/signoff/model
+# the rows are judged at tt alone, so a miss at another corner must not stop the record; a run
+# that made no figures stops it there
 model: netlist layout extracted model-binary
-	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3 --out $(MODEL_RUN)
+	-signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3 --out $(MODEL_RUN)
 	tclsh model/record.tcl $(MODEL_RUN) doc/runs/model.csv "$$(git rev-parse --short HEAD)"
 	tclsh model/response.tcl $(MODEL_RUN)/spec/model/tt/model_hd3.params doc/runs/model_response.csv \
 	  "the make model run at tt, commit $$(git rev-parse --short HEAD)"

@@ -36,45 +36,34 @@ module bq_model (
         return param[key];
     endfunction
 
-    function automatic real poly(string prefix, real u);
+    // sum of the parameters PREFIX0 .. PREFIX4 times x to the power
+    function automatic real poly(string prefix, real x);
         real sum = 0.0;
         real power = 1.0;
         for (int k = 0; k <= 4; k++) begin
-            sum += p($sformatf("%s_b%0d", prefix, k)) * power;
-            power *= u;
+            sum += p($sformatf("%s%0d", prefix, k)) * power;
+            power *= x;
         end
         return sum;
     endfunction
 
     // differential charge error of a pair sampling vs (fC), one side at +vs/2 and one at -vs/2
     function automatic real injected(string cap, real vs);
-        string prefix = $sformatf("inj_%s_%s", cap, param_variant);
+        string prefix = $sformatf("inj_%s_%s_b", cap, param_variant);
         return poly(prefix, vs / 2.0) - poly(prefix, -vs / 2.0);
     endfunction
 
     // error of the voltage that a capacitor sampling an ota output holds into phase 2, fitted
     // with the ota, its load and the output sampler moving that output while the switches open
     function automatic real sampled_error(string cap, real vs);
-        real sum = 0.0;
-        real power = 1.0;
-        for (int j = 0; j <= 4; j++) begin
-            sum += p($sformatf("samp_%s_c%0d", cap, j)) * power;
-            power *= vs;
-        end
-        return sum;
+        return poly($sformatf("samp_%s_c", cap), vs);
     endfunction
 
     function automatic real inverse_gain(integer k, real vo);
-        real sum = 0.0;
-        real power = 1.0;
-        for (int j = 0; j <= 4; j++) begin
-            sum += p($sformatf("int%0d_inva_c%0d", k, j)) * power;
-            power *= vo;
-        end
-        return sum;
+        return poly($sformatf("int%0d_inva_c", k), vo);
     endfunction
 
-    // charge balance on the summing nodes in phase 2, in units of 0.2 pF times volts:
+    // charge balance on the summing nodes in phase 2, in capacitor units times volts:
     // integrating cap C, parasitic cp, sampling caps csum whose plates go to zero differential,
     // charge qin delivered by them; the summing node sits at -vo/A(vo)
     function automatic real transfer(integer k, real c, real cp, real csum, real vo_old, real qin);
@@ -121,7 +110,7 @@ module bq_model (
         return $sqrt(-2.0 * $ln(uniform())) * $cos(6.283185307179586 * uniform());
     endfunction
 
-    // kT/C of a pair, differential charge in units of 0.2 pF times volts; each capacitor's
+    // kT/C of a pair, differential charge in capacitor units times volts; each capacitor's
     // charge is frozen with its switches' noise twice a period, at the end of either phase
     function automatic real ktc(real c);
         if (noise_on == 0.0) return 0.0;
