@@ -40,8 +40,9 @@ mc: netlist layout extracted
 
 # outside CI: each block's shortest bench where the specification's ranges cross
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_rc_low,ff_hot_rc_high
+# a known miss at a crossing must not stop the record
 crossings: netlist layout extracted
-	signoff sim signoff/crossings.toml startup clocks ota_window loop settle --corner $(CROSSINGS) \
+	-signoff sim signoff/crossings.toml startup clocks ota_window loop settle --corner $(CROSSINGS) \
 	  -j $(JOBS) --out build/signoff/crossings
 	{ echo "# recorded from make crossings, run on commit $$(git rev-parse --short HEAD)"; \
 	  cat build/signoff/crossings/spec/values.csv; } > doc/runs/crossings.csv

@@ -3,7 +3,7 @@ bias start-up from zero supply
 * time (s), ibias (A, beta multiplier branch, drain current of xbias.xmb1), iclk (A, vbclk
 * diode, xbias.xmv6) and v(vdda) (V), one shared time scale with a header line of names.
 * prints ibias_op_ua and iclk_op_ua, the conducting operating point at the final supply, and
-* writes that ibias (A) alone to startup_ref.txt as the reference for meas/startup.tcl.
+* writes that ibias and iclk (A) to startup_ref.txt as the references for meas/startup.tcl.
 .param tramp = 1u
 vdd vdda 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 
@@ -26,7 +26,11 @@ let iref = @m.xbias.xmb1.msky130_fd_pr__nfet_01v8[id]
 if abs(iref) < 1u
   echo "Error: the reference operating point is not the conducting one"
 end
-echo "$&iref" > startup_ref.txt
+let irefclk = @m.xbias.xmv6.msky130_fd_pr__nfet_01v8[id]
+if abs(irefclk) < 1u
+  echo "Error: the clock reference's operating point is not the conducting one"
+end
+echo "$&iref $&irefclk" > startup_ref.txt
 echo "iclk_op_ua = $&iclk_op_ua"
 print v(vbp) v(vbpc) v(vbnc) v(vbn) v(vbclk) v(vcm) v(vcmi) @m.xbias.xms3.msky130_fd_pr__nfet_01v8[id] @m.xbias.xms6.msky130_fd_pr__nfet_01v8[id]
 

@@ -316,11 +316,11 @@ proc meas::crossing_time {times values i level} {
     return [expr {$t0 + ($level - $v0) / ($v1 - $v0) * ($t1 - $t0)}]
 }
 
-proc meas::startup {table reference} {
+proc meas::startup {table reference {name ibias} {label "bias current"}} {
     set path [dict get $table path]
     set times [column $table time]
     set supply [column $table vdda]
-    set current [lmap value [column $table ibias] {expr {abs($value)}}]
+    set current [lmap value [column $table $name] {expr {abs($value)}}]
     if {[llength $times] < 2} {
         fail "$path has a single row"
     }
@@ -355,8 +355,8 @@ proc meas::startup {table reference} {
     set high [expr {1.05 * $reference}]
     set final [lindex $current end]
     if {$final < $low || $final > $high} {
-        fail [format "bias current at the end of %s is %.4g uA, not within 5%% of %.4g uA" \
-                  $path [expr {1e6 * $final}] [expr {1e6 * $reference}]]
+        fail [format "%s at the end of %s is %.4g uA, not within 5%% of %.4g uA" \
+                  $label $path [expr {1e6 * $final}] [expr {1e6 * $reference}]]
     }
 
     # last exit from the band

@@ -2,7 +2,8 @@ package require Tcl 8.6
 
 namespace eval swfit {
     variable period 62.5e-9
-    variable start 5e-9
+    variable ramp 1e-6
+    variable start 1.105e-6
     variable warmup 3
     variable step_at 47e-9
 
@@ -77,12 +78,14 @@ proc swfit::body {variants {switch {}} {tmax 0.1e-9}} {
     variable period
     variable start
     variable warmup
+    variable ramp
     set lines {}
     set saves {}
     set stop [expr {$start + ($warmup + [llength [levels]]) * $period - 25e-9}]
 
     lappend lines "vdd vdd 0 {vdd}" "vclk clksrc 0 pulse(0 {vdd} [format %g $start] 0.2n 0.2n 31.05n 62.5n)"
-    lappend lines "vrst rstsrc 0 pwl(0 0 20n 0 20.2n {vdd})"
+    set release [format %.5g [expr {$start + 15e-9}]]
+    lappend lines "vrst rstsrc 0 pwl(0 0 $release 0 [format %.5g [expr {$release + 0.2e-9}]] {vdd})"
     lappend lines "vup up 0 [pwl 1]" "vun un 0 [pwl -1]"
     lappend lines "* unit capacitance from a 1 V/us ramp"
     lappend lines "vramp ramp 0 pwl(0 0 2u 2)" "XCunit ramp 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10"
@@ -93,8 +96,12 @@ proc swfit::body {variants {switch {}} {tmax 0.1e-9}} {
             set cell [dict get $switch $cell]
         }
         lappend lines "" "* variant $v"
-        lappend lines "vsa_$v sa_$v 0 {vdd}" "rsa_$v sa_$v vdda_$v 1"
-        lappend lines "vsd_$v sd_$v 0 {vdd}" "rsd_$v sd_$v vddd_$v 1"
+        # the supplies rise from zero in 1 us, as in the startup testbench, because the bias's
+        # Vgs/R loop also holds still with vbclk near 1.16 V, where an operating point at full
+        # supply can land and the gaps collapse
+        set supply "pwl(0 0 [format %g $ramp] {vdd})"
+        lappend lines "vsa_$v sa_$v 0 $supply" "rsa_$v sa_$v vdda_$v 1"
+        lappend lines "vsd_$v sd_$v 0 $supply" "rsd_$v sd_$v vddd_$v 1"
         lappend lines "xbias_$v vdda_$v 0 vbp_$v vbpc_$v vbnc_$v vbn_$v vbclk_$v vcm_$v vcmi_$v bq_bias"
         lappend lines "cwvcm_$v vcm_$v 0 30f" "cwvcmi_$v vcmi_$v 0 30f"
         lappend lines "rclk_$v clksrc clk_$v 100" "rrst_$v rstsrc rstn_$v 100"
@@ -291,6 +298,18 @@ proc swfit::parameters {figures variants} {
     return $result
 }
 
+# the gap must follow the code, or the clock generator is not in its working state
+proc swfit::check_gaps {result} {
+    set previous 0
+    foreach v {g00 g01 g10 g11} {
+        set gap [dict get $result clk_${v}_gap_ns]
+        if {$gap < $previous + 0.1} {
+            error "the gap at $v is $gap ns, not 0.1 ns over the code below it"
+        }
+        set previous $gap
+    }
+}
+
 # one deck per variant, because five in one deck run twice as long as five alone
 proc swfit::fit {dir} {
     variable variants
@@ -300,5 +319,6 @@ proc swfit::fit {dir} {
         set figures [simulate $dir swfit_$v $one]
         set result [dict merge $result [parameters $figures $one]]
     }
+    check_gaps $result
     return $result
 }

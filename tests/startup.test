@@ -130,4 +130,19 @@ test startup-3.2 {command fails with no figure when either file fails} -body {
     set results
 } -result {1 1 1 1 1 1}
 
+test startup-4.1 {with the clock reference given, a clock current stuck high fails} -body {
+    set rows "time vdda ibias iclk\n0 0 0 0\n1e-6 1.8 10e-6 80e-6\n2e-6 1.8 10e-6 78e-6\n"
+    set stuck [support::write_file stuck_clock.txt $rows]
+    lassign [support::run_script startup.tcl $stuck $stuck 10e-6 9.6e-6] code output message
+    list $code $output [string match "*clock reference current at the end of * is 78 uA, not within 5% of 9.6 uA*" $message]
+} -result {1 {} 1}
+
+# the ramp ends at 0.999 us (99.9% of vdda), the clock current reaches 95% at 2.9 us
+test startup-4.2 {with the clock reference given, the later of the two start-ups is printed} -body {
+    set rows "time vdda ibias iclk\n0 0 0 0\n1e-6 1.8 10e-6 0\n3e-6 1.8 10e-6 9.6e-6\n4e-6 1.8 10e-6 9.6e-6\n"
+    set late [support::write_file late_clock.txt $rows]
+    lassign [support::run_script startup.tcl $late $late 10e-6 9.6e-6] code output
+    list $code [support::figures $output]
+} -result {0 {t_start_us 1.901 t_start_us 1.901 i_final_ua 10 i_final_ua 10 iclk_final_ua 9.6 iclk_final_ua 9.6}}
+
 cleanupTests

@@ -75,7 +75,7 @@ test swfit-missing-reading {a reading the deck did not print is an error} -body 
 
 test swfit-pwl {each level starts in the middle of the phase 2 before its sample} -body {
     set points [regexp -all -inline {[-0-9.e]+} [swfit::pwl 1]]
-    list [llength $points] [near [lindex $points 2] 177e-9 1e-15] [lindex $points 5]
+    list [llength $points] [near [lindex $points 2] 1.277e-6 1e-15] [lindex $points 5]
 } -result {70 1 -0.25}
 
 cleanupTests
