@@ -42,7 +42,7 @@ mc: netlist layout extracted
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_rc_low,ff_hot_rc_high
 # a known miss at a crossing must not stop the record
 crossings: netlist layout extracted
-	-signoff sim signoff/crossings.toml startup clocks ota_window loop settle --corner $(CROSSINGS) \
+	-signoff sim benches/crossings.toml startup clocks ota_window loop settle --corner $(CROSSINGS) \
 	  -j $(JOBS) --out build/signoff/crossings
 	{ echo "# recorded from make crossings, run on commit $$(git rev-parse --short HEAD)"; \
 	  cat build/signoff/crossings/spec/values.csv; } > doc/runs/crossings.csv
@@ -85,7 +85,7 @@ extracted: build/extracted/bq_int1_merged.spice
 
 build/extracted/bq_int1_merged.spice: build/layout/bq_int1.gds layout/merge_fingers.tcl $(NETLISTS) \
   spice/bq_int1.spice spice/bq_sc1.spice
-	signoff extract signoff/bq_int1_magic.toml bq_int1
+	signoff extract layout/bq_int1_magic.toml bq_int1
 	tclsh layout/merge_fingers.tcl build/extracted/bq_int1.spice $@
 
 doc/bq_int1_layout.png: build/layout/bq_int1.gds layout/plot.py

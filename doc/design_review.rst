@@ -5,7 +5,8 @@ The plan was reviewed twice before circuit work, by reading it against the speci
 locked limits and by working concrete cases. Neither review simulated a circuit. The first review's
 findings are R1 to R9, the second review's cases are S1 to S4. A third review read the
 transistor-level filter at commit 9325a00 and reran some of its testbenches outside the project;
-its findings are L1 to L4. Each row gives the failing case, its
+its findings are L1 to L4. Work on the behavioural model, which fits block testbenches at every
+corner, found M1 to M3 in the circuit and its testbenches. Each row gives the failing case, its
 severity, the fix, and the bench, row or test that covers it now.
 
 .. list-table::
@@ -152,3 +153,29 @@ severity, the fix, and the bench, row or test that covers it now.
        study at every corner is recorded in the README and in the failure note on HD3 at ss_cold,
        and the README says which figures are floors.
      - hd3 runs at 1, 0.5 and 0.25 ns outside CI, recorded in the README
+   * - M1
+     - The bias's Vgs/R loop, which sets vbclk, held still with its start-up device on at ss_cold
+       and -40 C: 78 uA in the clock reference in place of 9.6 uA after a 100 us ramp, and gaps
+       of 0.3 to 0.6 ns. The startup testbench judged only the beta multiplier's current.
+     - high
+     - The start-up kick MS6 is 0.42/8 um, weaker than the loop's own current. The startup
+       testbench writes both currents' operating points and judges both.
+     - startup testbench at every corner and both temperature ends (row startup); the switch fit
+       stops when the gap does not follow the code (doc/failures/bias_second_state.md)
+   * - M2
+     - The clocks testbench drove its four generators from one 100 ohm clock resistor and one
+       vbclk, which read the code-11 gap at tt as 1.33 ns against 1.69 ns with one generator as in
+       the filter, and hid a p1 lag of 0.494 ns at ff, 85 C, 1.98 V with high passives.
+     - medium
+     - Each generator has its own clock resistor and bias cell, and the p1-lag stage d2 of
+       bq_clkgen is 0.55 um long in place of 0.5 um.
+     - clocks testbench at every corner (rows clk_*), make crossings
+   * - M3
+     - At tt the third harmonic (-90.6 dBc) is made by the ADC sampler opening with the clk falling
+       edge, about 2.3 ns before the bottom-plate switches of C4 and C6 open, and not by the split
+       switches: -101.5 dBc without the sampler and -102.2 dBc with it opening 3 ns earlier.
+     - low
+     - None in the circuit, since the row holds by 30 dB at tt; the sampler's timing is the
+       interface's. The model takes the errors of C3, C4 and C6 from the held integrators with the
+       sampler, and the datasheet and README state the cause.
+     - model testbench (rows model_hd3, sndr); doc/failures/model_hd3_tt.md

@@ -1,7 +1,7 @@
 # OTA output window at fast, hot and 1.62 V
 
 The crossings run put the ota_window testbench at ff, 85 C and 1.62 V with low resistors and
-capacitors (corner ff_hot_lv of signoff/crossings.toml). The OTA's output devices leave saturation
+capacitors (corner ff_hot_lv of benches/crossings.toml). The OTA's output devices leave saturation
 before the outputs reach vcm +/- 0.25 V: sat_margin_mv reads -119 mV and the gain falls to 45.9 dB at
 the window's edge (65.6 dB at its centre). The settle testbench there gives 0.031% for the first
 integrator and 0.262% for the second, against 0.1% (`make crossings` with the wider OTA and the

@@ -93,7 +93,8 @@ still on the plate when the narrow device opens, because it drains through the n
 the top-plate gate in series during the gap. The sweep below, at 1.8 V and 150 nm, shows that a
 longer gap lowers the switch's cubic error at every ratio, that a 0.5 um narrow device is too
 resistive to drain the wide device's charge within the gap, and that an even split leaves more of
-the narrow device's own charge. The drawn 4.0/1.5 at code 11 has the smallest cubic term.
+the narrow device's own charge. The drawn 4.0/1.5 at code 11 has the smallest cubic term, with
+the even split within the fit's resolution of about 15% of it.
 
 p1n comes from a current-starved stage biased by vbclk, and the gap code switches load capacitors
 onto its starved node, so the gap grows from tt to ss_cold with the devices' speed. Code 11 is the
