@@ -179,7 +179,7 @@ proc compare::record {split single csv commit} {
         "# transistors at tt with the first integrator extracted and the rest as schematics, gap code 11" \
         "# single is one nfet_01v8 of the summed width (5.5 um) on p1n in place of every bq_swsplit" \
         "# settle runs as in signoff, hd3 with .options reltol=1e-5 at tmax=0.5n" \
-        "# at tmax=0.25n the hd3 figure moved by 0.01 dB for either switch (runs outside this target)" \
+        "# at tmax=0.25n the hd3 figure moved by 0.01 dB for either switch (runs outside this target, on commit 8c5357f)" \
         "# run folders $split and $single"]
     set header variant
     foreach {column row} $columns {

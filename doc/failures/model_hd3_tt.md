@@ -36,7 +36,9 @@ transistors' harmonic near 8 degrees, an expansion of the output.
    a cubic error of +3.8e-4 V/V3 with the kick added, the held integrators -4.35e-4: when the
    OTA output moves while the bottom-plate switches open, the charge they leave differs. The model
    then reads -95.0 dBc near -9 degrees, the transistors' sign, and hd3_err_db is 4.4 dB (figures
-   from the model run on the parameters of build/signoff/model_a1 and build/signoff/outfit3).
+   from the model run on the parameters of build/signoff/model_a1 and build/signoff/outfit3). After the bias's start-up fix and the switch fit's
+   supply ramp, `make model` on commit e8f7e55 reads -94.3 against -90.6 dBc at tt, 3.7 dB, and
+   -88.0 against -85.0 dBc at ff_hot, 3.0 dB (doc/runs/model.csv). This is the model kept.
 
 ## What is left
 

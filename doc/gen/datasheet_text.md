@@ -130,7 +130,7 @@ the wide device's gate is moved from p1w to p1n.
 HD3 with the single switch minus HD3 with the split switch is {{compare_delta hd3_dbc}} dB. The
 difference is small because at tt the output sampler's opening makes most of the third harmonic
 (see Distortion). By the switch testbench alone, C1's cubic term would give about -100 dBc with the
-split switch and about -88 dBc with one switch. The comparison runs at tt alone, and the hd3 row
+split switch and about -89 dBc with one switch. The comparison runs at tt alone, and the hd3 row
 is decided at ss_cold, where it was not run.
 
 {{image doc/compare.png settling error, HD3 and output level for the split and the single switch}}
