@@ -62,9 +62,9 @@ ss_cold, the worst corner) and must open by the clk falling edge. Every filter t
 
 ## Results
 
-The figures below come from `make test` on commit 05428b9 in the working tree, whose
-`signoff run` of both configurations ended in SIGNOFF OPEN (build/signoff/bluquad and
-build/signoff/bq_int1). tt is 1.8 V and 27 C, ss_cold 1.62 V and -40 C with high resistors and
+The figures below come from the `signoff run` of both configurations that .ci/run made on a clean
+clone of commit d03fd01 on 2026-12-25. Both ended in SIGNOFF OPEN, and every figure equals that of
+`make test` in the working tree on commit e8f7e55 (the circuits and testbenches are the same). tt is 1.8 V and 27 C, ss_cold 1.62 V and -40 C with high resistors and
 capacitors, ff_hot 1.98 V and 85 C with low ones. The filter testbenches (tones, hd3, settle,
 offset, power) simulate the first integrator extracted from its layout, with its fingers merged
 (layout/README.md), and the rest of the filter as schematics. The loop and noise testbenches build
@@ -166,7 +166,12 @@ generator its own drive.
 
 ### Run time
 
-CI on a clean clone: RUNTIMETEXT
+The CI run above took 25.3 minutes on 8 cores and 125 CPU-minutes (user and system time of
+.ci/run), within the plan's 30 minutes and 150 CPU-minutes; on two cores it would take about an
+hour. The longest testbenches while sharing the machine in CI were the model testbench at tt
+(9.9 minutes: the fits, the model and the transistors' hd3 run), hd3 at ss_cold (8.5 minutes) and
+hd3 at tt (7.7 minutes). The hd3 transient, now at reltol=1e-4, was not timed alone; the plan
+allows 8 minutes for one transient.
 
 ## Model
 
@@ -225,8 +230,8 @@ roughly.
 ### HD3 at tt, model against transistors
 
 The transistors' figure is converged in time step (see below). Where it comes from was found on
-transistors at tt, each a full hd3 run outside CI on commit adc0625 or its parent (the hd3
-testbench with reltol=1e-4, first integrator extracted unless said):
+transistors at tt, each a full hd3 run outside CI on commits 7f37d07 to 191acc9, whose circuits
+and hd3 testbench (with reltol=1e-4) are the same, the first integrator extracted unless said:
 
 | change | HD3 (dBc) |
 |---|---|
@@ -241,10 +246,11 @@ So at tt the third harmonic is made by the output sampler opening with the clk f
 recovered is held on C4 and C6. The switch testbench, with a stiff source in place of the OTA,
 gets the sign of that error wrong, which is why C3, C4 and C6 take theirs from the held integrators.
 The row model_hd3 (at most 3 dB at tt) is missed after three recorded attempts, listed in
-doc/failures/model_hd3_tt.md, and stays in signoff/pending. The model kept reads about 4 dB below
-the transistors with the harmonic's phase within 20 degrees of theirs. Without the curvature of the
-fitted gain curve it agrees within about 1 dB, with and without the sampler, and nothing yet shows
-why the transistors would not see that curvature. At ss_cold the model misses the transistors'
+doc/failures/model_hd3_tt.md, and stays in signoff/pending. The model kept reads 3.7 dB below
+the transistors at tt and 3.0 dB below at ff_hot, with the harmonic's phase (bin 9 against the cube
+of bin 3) within 19 and 6 degrees of theirs. In a diagnosis on the parameters of the third attempt,
+the model without the curvature of the fitted gain curve agreed within about 1 dB, with and
+without the sampler, and nothing yet shows why the transistors would not see that curvature. At ss_cold the model misses the transistors'
 -63 dBc by far, because the top-plate gates' dead zone leaves a step in the errors that a quartic
 follows to about 60 uV only.
 

@@ -173,8 +173,9 @@ integrator's extracted capacitance in the held integrators). The figures below c
 model, except transistor_hd3_dbc, the transistors' own hd3 run (first integrator extracted) that
 the model is held to.
 
-The model's HD3 at tt is about 4 dB below the transistors', with the harmonic's phase within
-20 degrees of theirs, so the row model_hd3 (at most 3 dB) stays open. Without the fitted gain
+The model's HD3 is 3.7 dB below the transistors' at tt and 3.0 dB below at ff_hot, with the
+harmonic's phase within 19 and 6 degrees of theirs, so the row model_hd3 (at most 3 dB at tt)
+stays open. Without the fitted gain
 curve's curvature the model agrees within about 1 dB, and nothing yet shows why the transistors
 would not see that curvature.
 
