@@ -40,10 +40,12 @@ mc: netlist layout extracted
 
 # outside CI: each block's shortest bench where the specification's ranges cross
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_rc_low,ff_hot_rc_high
-# a known miss at a crossing must not stop the record
+# a known miss at a crossing must not stop the record, but a testbench that gave no figure does
 crossings: netlist layout extracted
-	-signoff sim benches/crossings.toml startup clocks ota_window loop settle --corner $(CROSSINGS) \
-	  -j $(JOBS) --out build/signoff/crossings
+	@mkdir -p build/signoff
+	signoff sim benches/crossings.toml startup clocks ota_window loop settle --corner $(CROSSINGS) \
+	  -j $(JOBS) --out build/signoff/crossings 2>&1 | tee build/signoff/crossings.log
+	@! grep "not measured" build/signoff/crossings.log
 	{ echo "# recorded from make crossings, run on commit $$(git rev-parse --short HEAD)"; \
 	  cat build/signoff/crossings/spec/values.csv; } > doc/runs/crossings.csv
 

@@ -129,8 +129,8 @@ module bq_model (
         end
         $fclose(params_file);
 
+        // every filter testbench runs at gap code 11
         param_variant = "g11";
-        if ($test$plusargs("single")) param_variant = "single";
         fs = p("fs_hz");
         amplitude = p("amplitude_vppd");
         f_tone = p("tone_hz");
