@@ -54,11 +54,16 @@ sweep: netlist
 	signoff sim model/gap_sweep.toml gap_sweep --corner tt --out build/signoff/sweep
 	gnuplot model/gap_sweep.gp
 
+# the block configuration runs beside the filter's, and its log is printed once both are done
 test: netlist layout extracted model-binary
 	tclsh tests/all.tcl
 	signoff lock
-	signoff run $(INT1)
-	signoff run $(CONFIG)
+	@mkdir -p build/signoff
+	@signoff run $(INT1) >build/signoff/int1_run.log 2>&1 & block=$$!; \
+	  signoff run $(CONFIG); filter=$$?; \
+	  wait $$block; block_status=$$?; \
+	  echo "signoff run $(INT1):"; cat build/signoff/int1_run.log; \
+	  test $$filter -eq 0 -a $$block_status -eq 0
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 INT1 := signoff/bq_int1.toml
