@@ -65,10 +65,14 @@ INT1 := signoff/bq_int1.toml
 
 layout: build/layout/bq_int1.gds
 
-# the script creates its cells afresh, so stale ones are removed first
-build/layout/bq_int1.gds: layout/bq_int1.tcl
+# the scripts create their cells afresh, so stale ones are removed first; bq_ota.tcl draws the
+# OTA cell that bq_int1.tcl places
+build/layout/bq_int1.gds: layout/bq_int1.tcl layout/bq_ota.tcl layout/draw.tcl
 	@mkdir -p build/layout
-	rm -f build/layout/*.mag build/layout/bq_int1.gds
+	rm -f build/layout/*.mag build/layout/bq_int1.gds build/layout/bq_ota_pins.tcl
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/bq_ota.tcl </dev/null >ota.log 2>&1
+	@tail -1 build/layout/ota.log
+	@test -s build/layout/bq_ota_pins.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/bq_int1.tcl </dev/null >magic.log 2>&1
 	@tail -1 build/layout/magic.log
 	@test -s $@
