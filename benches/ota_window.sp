@@ -28,6 +28,10 @@ let gain = vector(11)
 let margin = vector(11)
 let level = vector(11)
 let dev = vector(8)
+let psrc = vector(11)
+let pcas = vector(11)
+let ncas = vector(11)
+let nsink = vector(11)
 let vcm_mid = 0
 let vcmi_mid = 0
 let gm_pair = 0
@@ -51,6 +55,10 @@ while k < 11
   let dev[6] = @m.xota.xmsp.msky130_fd_pr__nfet_01v8[vds] - @m.xota.xmsp.msky130_fd_pr__nfet_01v8[vdsat]
   let dev[7] = @m.xota.xmsn.msky130_fd_pr__nfet_01v8[vds] - @m.xota.xmsn.msky130_fd_pr__nfet_01v8[vdsat]
   let margin[k] = vecmin(dev)
+  let psrc[k] = (dev[0] + dev[1] - abs(dev[0] - dev[1]))/2
+  let pcas[k] = (dev[2] + dev[3] - abs(dev[2] - dev[3]))/2
+  let ncas[k] = (dev[4] + dev[5] - abs(dev[4] - dev[5]))/2
+  let nsink[k] = (dev[6] + dev[7] - abs(dev[6] - dev[7]))/2
   if k = 5
     let vcm_mid[0] = v(vcm)
     let vcmi_mid[0] = v(vcmi)
@@ -70,11 +78,19 @@ print level gain margin
 let gain_min_db = vecmin(gain)
 let vcm = vcm_mid
 let sat_margin_mv = 1000*vecmin(margin)
+let psrc_margin_mv = 1000*vecmin(psrc)
+let pcas_margin_mv = 1000*vecmin(pcas)
+let ncas_margin_mv = 1000*vecmin(ncas)
+let nsink_margin_mv = 1000*vecmin(nsink)
 let gm_ms = 1000*gm_pair
 let ota_ma = 2*branch_ma + tail_ma
 echo "gain_min_db = $&gain_min_db"
 echo "vcm = $&vcm"
 echo "sat_margin_mv = $&sat_margin_mv"
+echo "psrc_margin_mv = $&psrc_margin_mv"
+echo "pcas_margin_mv = $&pcas_margin_mv"
+echo "ncas_margin_mv = $&ncas_margin_mv"
+echo "nsink_margin_mv = $&nsink_margin_mv"
 echo "vcmi = $&vcmi_mid"
 echo "gm_ms = $&gm_ms"
 echo "ota_ma = $&ota_ma"
