@@ -16,7 +16,7 @@ set units(C4) 5
 set size(Mt1)   {12 0.15 1}
 set size(Mt1b)  {72 0.35 6}
 set size(Ms)    {8 0.15 1}
-set size(Msb)   {16.02 0.35 3}  ;# three fingers keep it symmetric about the axis, 0.1% over
+set size(Msb)   {16 0.35 5}     ;# an odd number of fingers keeps it symmetric about the axis
 set size(Mg)    {4 0.15 1}
 set size(Mt4)   {6 0.15 1}
 set size(Mt4b)  {36 0.35 3}
@@ -169,14 +169,16 @@ foreach net [array names array_south] {
 
 # switch row: every device's gate leaves downwards to the clock lines, its source and drain upwards
 # to the buses, its guard ring downwards to the supply lines
-set row_bottom -44.0
-array set level {vss -45.5 vdda -47.0}
-# the lines that continue to the OTA cell come first on the inside, nested with their spurs
-set clocks {p2b p2 p2e p1w p1n p1b p1 rst rstb}
-set y -49.0
+set row_bottom -49.0
+array set level {vss -50.5 vdda -52.0}
+# the lines that continue up to the OTA cell come first, nested with their spurs on the sides and
+# spaced for less capacitance on the long lines
+set clock_pitch 3.5
+set clocks {p2b p2 p1b p1 rst p2e p1w p1n rstb}
+set y -54.0
 foreach net $clocks {
     set level($net) $y
-    set y [expr {$y - 1.5}]
+    set y [expr {$y - ($net in {p2b p2 p1b p1 rst} ? $clock_pitch : 1.5)}]
 }
 
 proc switch_cell {key kind} {
@@ -208,10 +210,10 @@ proc mirrored {key kind d columns gate body {spread 0.6}} {
 }
 
 # p half, from the axis outwards, each riser clear of the array's metal2 drops
-mirrored Mr1     n  9.6  {vcmi vgp}  rst  vss
-mirrored Mr2     nl 12.6 {vcm outn}  rst  vss
-mirrored Mr2b    pl 16.2 {vcm outn}  rstb vdda
-mirrored Mg      n  19.4 {b1p vgp}   p2e  vss
+mirrored Mr1     n  10.9 {vgp vcmi}  rst  vss
+mirrored Mr2     nl 13.6 {vcm outn}  rst  vss
+mirrored Mr2b    pl 16.8 {vcm outn}  rstb vdda
+mirrored Mg      n  19.8 {b1p vgp}   p2e  vss
 mirrored Mg      n  22.6 {b4p vgp}   p2e  vss
 mirrored Mt1     nl 25.6 {a1p inp}   p1   vss
 mirrored Mt1b    pl 30.5 {inp a1p inp a1p inp a1p inp} p1b vdda 0.5
@@ -227,25 +229,38 @@ mirrored Mwide   n  64.4 {vcmi b4p}  p1w  vss
 mirrored Mnarrow n  67.2 {vcmi b4p}  p1n  vss
 
 # shorting switches of C1's and C4's input plates, stacked on the axis so that each is its own
-# mirror image: source/drain exits, gate exits and guard-ring exits a side, from the top level
-# down; each level's risers pass outside the levels they cross
+# mirror image: source/drain exits, guard-ring exits and gate exits a side, from the top level
+# down. Each level's risers pass outside the levels they cross, the supplies between the plates'
+# risers and the clocks', and the p2 devices at the bottom, where their gate lines are shortest.
 set stack {
-    Ms  nl {a1p a1n}         p2  vss  0.6 5.4 7.8
-    Msb pl {a1p a1n a1p a1n} p2b vdda 1.4 4.6 7.0
-    Ms  nl {a4p a4n}         p2  vss  2.2 3.8 6.2
-    Msb pl {a4p a4n a4p a4n} p2b vdda 3.0 0   0.9
+    Msb pl {a1p a1n a1p a1n a1p a1n} p2b vdda 0.6 3.8 7.8
+    Msb pl {a4p a4n a4p a4n a4p a4n} p2b vdda 1.4 4.6 7.0
+    Ms  nl {a1p a1n}         p2  vss  2.2 5.4 6.2
+    Ms  nl {a4p a4n}         p2  vss  3.0 0.9 0
 }
 set level_top $row_bottom
+set previous ""
 for {set i [expr {[llength $stack] - 8}]} {$i >= 0} {incr i -8} {
-    lassign [lrange $stack $i [expr {$i + 7}]] key kind columns gate body sd gx bx
+    lassign [lrange $stack $i [expr {$i + 7}]] key kind columns gate body sd bx gx
     lassign [switch_cell $key $kind] cell geometry
     lassign [dict get $geometry ring] rx1 ry1 rx2 ry2
-    set y [expr {$level_top + ($level_top == $row_bottom ? 0 : 1.5) - $ry1}]
+    # two PMOS levels stand apart by the well spacing
+    set gap [expr {$level_top == $row_bottom ? 0 : ($kind eq "pl" && $previous eq "pl" ? 2.8 : 1.5)}]
+    set y [expr {$level_top + $gap - $ry1}]
+    set previous $kind
     lassign $columns left right
     set to [dict create $left $level($left) $right $level($right) $gate $level($gate) $body $level($body)]
     place $cell 0 $y $columns $gate $body $to [list $left -$sd $right $sd] \
         [list $gate [expr {$gx == 0 ? 0 : [list -$gx $gx]}]] [list -$bx $bx]
     set level_top [expr {$y + $ry2}]
+}
+
+# vss shields between the stack's clock risers and the reset switches' risers beside them
+foreach s {-1 1} {
+    set x [expr {$s * 9.05}]
+    wire m3 $x [expr {$level_top - 2.0}] $x $level(vss) 0.38
+    via3 $x $level(vss)
+    lappend bus_points(vss,$level(vss)) $x
 }
 
 # the OTA cell above the array, its input channel over the top dummy row
@@ -264,41 +279,38 @@ foreach net [array names array_north] {
 }
 
 # vcm up the axis in metal3
-link 0 $level(vcm) vcm [expr {$oy + $ota_level(vcm)}] ""
+set y [expr {$oy + $ota_level(vcm)}]
+link 0 $level(vcm) vcm $y vcm
+lappend bus_points(vcm,$y) {*}$ota_points(vcm)
 
-# the OTA cell's clock lines from the clock lines below, up both outer edges, nested
-set spur_x [expr {$ota_edge + 1.5}]
+# the OTA cell's clock lines from the clock lines below, up the left edge, nested
+set spur_x [expr {-$ota_edge - 1.5}]
 foreach net {p2b p2 p1b p1 rst} {
-    foreach s {-1 1} {
-        if {$net eq "rst" && $s > 0} continue
-        set x [expr {$s * $spur_x}]
-        set y [expr {$oy + $ota_level($net)}]
-        wire m4 $x $level($net) $x [expr {$y + 0.2}] 0.4
-        wire m4 $x $y [expr {$s * $ota_edge}] $y 0.4
-        lappend bus_points($net,$level($net)) $x
-    }
-    set spur_x [expr {$spur_x + 1.5}]
+    set y [expr {$oy + $ota_level($net)}]
+    wire m4 $spur_x $level($net) $spur_x [expr {$y + 0.2}] 0.4
+    wire m4 $spur_x $y -$ota_edge $y 0.4
+    lappend bus_points($net,$level($net)) $spur_x
+    set spur_x [expr {$spur_x - $clock_pitch}]
 }
 
-# supplies: the dummy ring to the vss line below; vss and vdda up the sides outside the clock
+# supplies: the dummy ring to the vss line below; vss and vdda up the left edge outside the clock
 # lines, crossing under them in metal3, to the OTA cell's lines above the clock lines' ends
 foreach s {-1 1} {
     set x [expr {[column_x $s [expr {$ncol - 1}]] + $s * $contact}]
     wire m3 $x [row_y 0] $x $level(vss) 0.38
     via3 $x $level(vss)
     lappend bus_points(vss,$level(vss)) $x
-
-    foreach net {vss vdda} rail {1.0 2.5} y_ota {18.5 20.0} {
-        set x_rail [expr {$s * ($spur_x + $rail)}]
-        set x_in [expr {$s * ($ota_edge - 1.0)}]
-        lappend bus_points($net,$level($net)) $x_in
-        via3 $x_in $level($net)
-        wire m3 $x_in $level($net) $x_rail $level($net) 0.4
-        via3 $x_rail $level($net)
-        set y_top [expr {$oy + $y_ota}]
-        wire m4 $x_rail [expr {$level($net) - 0.5}] $x_rail [expr {$y_top + 0.5}] 1.0
-        wire m4 $x_rail $y_top [expr {$s * ($ota_edge - 1.5)}] $y_top 0.6
-    }
+}
+foreach net {vss vdda} rail {2.5 4.0} y_ota [list $ota_level(cm_vss) $ota_level(cm_vdda)] {
+    set x_rail [expr {$spur_x + $clock_pitch - $rail}]
+    set x_in [expr {1.0 - $ota_edge}]
+    lappend bus_points($net,$level($net)) $x_in
+    via3 $x_in $level($net)
+    wire m3 $x_in $level($net) $x_rail $level($net) 0.4
+    via3 $x_rail $level($net)
+    set y_top [expr {$oy + $y_ota}]
+    wire m4 $x_rail [expr {$level($net) - 0.5}] $x_rail [expr {$y_top + 0.5}] 1.0
+    wire m4 $x_rail $y_top [expr {1.5 - $ota_edge}] $y_top 0.6
 }
 
 draw_buses [concat {*}[lmap net $clocks {list $net 0.4}]]

@@ -8,13 +8,13 @@ source [file join [file dirname [info script]] draw.tcl]
 
 # device sizes as in xschem/gen/bq_ota.txt and xschem/gen/bq_cmfb.txt: total W, L and the finger
 # width drawn
-set size(MT)   {720 2 24}       ;# fingers under 29 um keep every diffusion within 15 um of a tap
+set size(MT)   {1440 2 24}      ;# two halves; fingers under 29 um keep all diffusion within 15 um of a tap
 set size(MIN)  {300 0.35 7.5}   ;# each device in two quadrants of a cross-coupled quad
 set size(MS)   {252 2 21}
 set size(MSC)  {126 2 21}
 set size(MC)   {180 1.5 20}
-set size(MPC)  {480 1.5 20}
-set size(MPS)  {300 2 25}
+set size(MPC)  {960 1.5 20}
+set size(MPS)  {600 2 24}
 set size(CL)   {11 11}
 set size(CC)   {8.7 8.7}
 set size(CS)   {5 5}
@@ -34,14 +34,15 @@ set model(MCMN) sky130_fd_pr__nfet_01v8_lvt
 set model(MCMP) sky130_fd_pr__pfet_01v8_lvt
 
 # the n half's name of each p half net (the p half lies left, on the side of vgp)
-array set mirror_net {vgp vgn fn fp pn pp outn outp sn sp sm sq}
+array set mirror_net {vgp vgn fn fp pn pp outn outp}
 
-# a device cell from its size; its guard ring's metal on the side of the body's bus
-proc ota_cell {key {ring_side top}} {
+# a device cell from its size, drawn in parts equal devices; its guard ring's metal on the side of
+# the body's bus
+proc ota_cell {key {ring_side top} {parts 1}} {
     global size model
     lassign $size($key) w l wf
-    set nf [expr {round($w / $wf)}]
-    if {abs($nf * $wf - $w) > 1e-6} {error "$key: $w um is no whole number of $wf um fingers"}
+    set nf [expr {round($w / $wf / $parts)}]
+    if {abs($nf * $wf * $parts - $w) > 1e-6} {error "$key: $w um is no whole number of $wf um fingers"}
     set cell bq_ota_$key
     device $cell $model($key) $wf $l $nf $ring_side
     return $cell
@@ -72,15 +73,16 @@ load bq_ota
 # and the tail, vdda on top. A pair of nets that must cross each other lies between vss shields.
 array set level {
     out 1.0  vcm 2.5  in_vss1 4.0  vgp 5.5  vgn 7.0  in_vss2 8.5
-    ab_vss1 30.5  fn 32.0  fp 33.5  ab_vss2 35.0  vbnc 36.5  vbn 38.0  cmc 39.5
-    bc_vss 64.5  outn 66.0  outp 67.5  bc_vss2 69.0  vbpc 70.5
-    pn 94.5  vbp 96.0  tail 97.5  vdda 131.5
+    ab_vss1 47.5  fn 49.0  fp 50.5  ab_vss2 52.0  vbnc 53.5  vbn 55.0  cmc 56.5
+    bc_vss 81.5  outn 83.0  outp 84.5  bc_vss2 86.0  vbpc 87.5
+    pn 111.5  vbp 113.0  vdda_d 141.0  tail 142.5  vbp_e 144.0  vdda 172.0
 }
 set level(pp) $level(pn)
 set pair_bottom 10.0
-set row_b 41.0
-set row_c 72.0
-set row_d 99.0
+set row_b 58.0
+set row_c 89.0
+set row_d 114.5
+set row_e 145.5
 set edge 93.0
 
 # input pair: two rows, each holding one quadrant of both devices, crossed so that MINP (vgp, fn)
@@ -153,96 +155,109 @@ foreach s {-1 1} top {outn outp} bottom {outp outn} {
 # PMOS cascodes, each in its own well on its source
 set cell [ota_cell MPC]
 set to [dict create outn $level(outn) outp $level(outp) pn $level(pn) vbpc $level(vbpc)]
-twin $cell 23.6 [resting $cell $row_c] [alternate outn pn [fingers $cell]] vbpc pn $to \
+twin $cell 45.1 [resting $cell $row_c] [alternate outn pn [fingers $cell]] vbpc pn $to \
     {outn -1.0 pn 1.0} {vbpc 0} 2.0 {} 2.0
 
-# PMOS sources beside the tail, which straddles the axis
-set to [dict create pn $level(pn) vdda $level(vdda) vbp $level(vbp) tail $level(tail)]
+# PMOS sources either side of the tail line, the tail device above them in two halves
+set to [dict create pn $level(pn) vdda $level(vdda_d) vbp $level(vbp)]
 set cell [ota_cell MPS]
-twin $cell 51.8 [resting $cell $row_d] [alternate pn vdda [fingers $cell]] vbp vdda $to \
+twin $cell 30.7 [resting $cell $row_d] [alternate pn vdda [fingers $cell]] vbp vdda $to \
     {pn -1.0 vdda 1.0} {vbp 0} 2.0 {} 2.0
-set cell [ota_cell MT]
-place $cell 0 [resting $cell $row_d] [alternate tail vdda [fingers $cell]] vbp vdda $to \
-    {tail 0 vdda 1.0} {vbp {-2.0 2.0}} -1.0 {} -1.0
+set to [dict create tail $level(tail) vdda $level(vdda) vbp $level(vbp_e)]
+set cell [ota_cell MT top 2]
+twin $cell 36.4 [resting $cell $row_e] [alternate tail vdda [fingers $cell]] vbp vdda $to \
+    {tail -1.0 vdda 1.0} {vbp 0} 2.0 {} 2.0
+foreach s {-1 1} {
+    link [expr {$s * 63.0}] $level(vbp) vbp $level(vbp_e) vbp
+    link [expr {$s * 75.0}] $level(vdda_d) vdda $level(vdda) vdda
+}
 
-# common-mode loop: switches over their own clock lines at the outer ends, their capacitors
-# towards the axis
+# common-mode loop: one block at the left end of the pair's row, its two halves mirror images about
+# x = loop_axis, so that only the left edge brings clock lines up; its switches over those clock
+# lines, the capacitors above the switches' buses
+set loop_axis -58.0
 array set level {
-    p2b 11.0  p2 12.5  p1b 14.0  p1 15.5  rst 17.0  cm_vss 18.5  cm_vdda 20.0
-    sn 24.5  sm 26.0  cm_vbn 27.5  cm_vcm 27.5  cm_cmc 29.0  cm_outn 29.0
+    p2b 11.0  p2 13.5  p1b 16.0  p1 18.5  rst 21.0  cm_vss 22.5  cm_vdda 24.0
+    sn 28.3  sm 29.5  cm_vcm 30.7  cm_outn 31.9  cm_vbn 33.1  cm_cmc 34.3
 }
-set cm_bottom 21.0
+array set mirror_net {sn sp sm sq}
+set cm_bottom 25.0
+set cap_bottom 37.2
 set cmfb {
-    MCMN 86 {sm vbn}  p2  M4
-    MCMP 83 {sm vbn}  p2b M4
-    MCMN 80 {sm cmc}  p1  M8
-    MCMP 77 {sm cmc}  p1b M8
-    MCMN 74 {vcm sn}  p2  M3
-    MCMP 71 {vcm sn}  p2b M3
-    MCMN 68 {sn outn} p1  M7
-    MCMP 65 {sn outn} p1b M7
+    MCMN 1.5  {vcm sn}  p2  M3
+    MCMP 4.5  {vcm sn}  p2b M3
+    MCMN 7.5  {sn outn} p1  M7
+    MCMP 10.5 {sn outn} p1b M7
+    MCMN 13.5 {vbn sm}  p2  M4
+    MCMP 16.5 {vbn sm}  p2b M4
+    MCMN 19.5 {sm cmc}  p1  M8
+    MCMP 22.5 {sm cmc}  p1b M8
 }
+set to_loop [dict create sn $level(sn) sm $level(sm) sp $level(sn) sq $level(sm) vcm $level(cm_vcm) outn $level(cm_outn) \
+    outp $level(cm_outn) vbn $level(cm_vbn) cmc $level(cm_cmc) p1 $level(p1) p1b $level(p1b) \
+    p2 $level(p2) p2b $level(p2b) rst $level(rst) vss $level(cm_vss) vdda $level(cm_vdda)]
 foreach {key d columns gate name} $cmfb {
     set cell [ota_cell $key bottom]
     set body [expr {$key eq "MCMN" ? "vss" : "vdda"}]
-    set to [dict create $gate $level($gate) $body $level(cm_$body) sn $level(sn) sm $level(sm) \
-        vbn $level(cm_vbn) vcm $level(cm_vcm) cmc $level(cm_cmc) outn $level(cm_outn)]
     lassign $columns left right
-    twin $cell $d [resting $cell $cm_bottom] $columns $gate $body $to \
-        [list $left -0.7 $right 0.7] [list $gate 0] -0.8 {} -0.8
+    twin $cell $d [resting $cell $cm_bottom] [lreverse $columns] $gate $body $to_loop \
+        [list $right -0.7 $left 0.7] [list $gate 0] -0.8 {} -0.8 $loop_axis
 }
 set cell [ota_cell MR bottom]
-set to [dict create rst $level(rst) vss $level(cm_vss) vbn $level(cm_vbn) cmc $level(cm_cmc)]
-place $cell -89 [resting $cell $cm_bottom] {vbn cmc} rst vss $to {vbn -0.7 cmc 0.7} {rst 0} -0.8 {} -0.8
-set split_levels {11.0 12.5 14.0 15.5 17.0 18.5 20.0 24.5 26.0 27.5 29.0}
+set x_mr [expr {$loop_axis - 25.5}]
+place $cell $x_mr [resting $cell $cm_bottom] {vbn cmc} rst vss $to_loop {vbn -0.7 cmc 0.7} {rst 0} -0.8 {} -0.8
 
-# the loop's capacitors, their top plates on a bus and their bottom plates reached in metal3; the
-# contacts face the axis
+# the loop's capacitors above, top plates reached from below in metal4 past the bottom plates,
+# bottom plates in metal3 onto their edges, contacts facing outwards
 foreach s {-1 1} {
-    lassign $size(CS) w l
-    set x [expr {$s * 58.0}]
-    mim bq_ota_CS $w $l $x 24.0 [expr {-$s}]
-    lappend bus_points([other_side $s sn],$level(sn)) [expr {$x + $s * ($w / 2.0 - 0.5)}]
-    set xv [expr {$s * 61.3}]
-    lappend bus_points([other_side $s sm],$level(sm)) $xv
-    via3 $xv $level(sm)
-    wire m3 $xv $level(sm) [expr {$x + $s * ($w / 2.0 + 0.2)}] $level(sm) 0.4
+    foreach key {CS CC} offset {7.0 21.0} top {sn outn} bottom {sm cmc} {
+        lassign $size($key) w l
+        set top [other_side $s $top]
+        set bottom [other_side $s $bottom]
+        set x [expr {$loop_axis + $s * $offset}]
+        mim bq_ota_$key $w $l $x [expr {$cap_bottom + $l / 2.0 + 0.2}] $s
+        set y_via [expr {$cap_bottom - 1.7}]
+        link $x [dict get $to_loop $top] $top $y_via ""
+        wire m4 $x $y_via $x [expr {$cap_bottom + 1.0}] 0.6
+        set xb [expr {$x - $s * ($w / 2.0 - 0.5)}]
+        wire m3 $xb [dict get $to_loop $bottom] $xb [expr {$cap_bottom + 0.3}] 0.38
+        via3 $xb [dict get $to_loop $bottom]
+        lappend bus_points($bottom,[dict get $to_loop $bottom]) $xb
+    }
+}
 
-    lassign $size(CC) w l
-    set x [expr {$s * 46.0}]
-    set y [expr {$level(cm_outn) - $l / 2.0 + 0.2}]
-    mim bq_ota_CC $w $l $x $y [expr {-$s}]
-    lappend bus_points([other_side $s outn],$level(cm_outn)) [expr {$x + $s * ($w / 2.0 - 0.5)}]
-    # cmc in metal3 straight onto the bottom plate's edge beside its contacts
-    set xv [expr {$x - $s * ($w / 2.0 + 1.61)}]
-    wire m3 $xv $y $xv $level(cmc) 0.38
-    via3 $xv $level(cmc)
-    lappend bus_points(cmc,$level(cmc)) $xv
+# the loop's lines from the channels around it: bias and cmc from channel AB between its
+# capacitors, vcm from the input channel right of its clock lines, its outputs from channel BC
+# outside its capacitors
+link [expr {$loop_axis - 13.7}] $level(cm_vbn) vbn $level(vbn) vbn
+link [expr {$loop_axis - 13.0}] $level(cm_cmc) cmc $level(cmc) cmc
+link [expr {$loop_axis + 24.5}] $level(cm_vcm) vcm $level(vcm) vcm
+link [expr {$loop_axis - 28.5}] $level(cm_outn) outn $level(outn) outn
+link [expr {$loop_axis + 29.5}] $level(cm_outn) outp $level(outp) outp
 
-    # the loop's own lines from the channels around it
-    link [expr {$s * 89.7}] $level(cm_vbn) vbn $level(vbn) vbn
-    link [expr {$s * 88.3}] $level(cm_cmc) cmc $level(cmc) cmc
-    link [expr {$s * 62.5}] $level(cm_vcm) vcm $level(vcm) vcm
+foreach s {-1 1} {
+    # the outputs down to the input channel, the shields up to channel AB
     set out [other_side $s outn]
-    link [expr {$s * 52.2}] $level($out) $out $level(cm_outn) $out
-    link [expr {$s * 52.2}] $level(cm_outn) "" $level(out) $out
+    link [expr {$s * 18.0}] $level($out) $out $level(out) $out
+    link [expr {$s * 24.0}] $level(ab_vss1) vss $level(in_vss1) vss
+    via3 [expr {$s * 24.0}] $level(in_vss2)
+    lappend bus_points(vss,$level(in_vss2)) [expr {$s * 24.0}] [expr {$s * ($edge - 1.0)}]
+    lappend bus_points(vss,$level(in_vss1)) [expr {$s * ($edge - 1.0)}]
 
-    # supplies down the outer edges, and the input channel's shields
-    link [expr {$s * 91.5}] $level(bc_vss2) vss $level(cm_vss) vss
-    foreach y [list $level(bc_vss) $level(ab_vss2) $level(ab_vss1)] {
+    # vss and vdda along the edges
+    link [expr {$s * 91.5}] $level(bc_vss2) vss $level(ab_vss1) vss
+    foreach y [list $level(bc_vss) $level(ab_vss2)] {
         via3 [expr {$s * 91.5}] $y
         lappend bus_points(vss,$y) [expr {$s * 91.5}]
     }
-    link [expr {$s * 57.0}] $level(cm_vss) vss $level(in_vss1) vss
-    via3 [expr {$s * 57.0}] $level(in_vss2)
-    lappend bus_points(vss,$level(in_vss2)) [expr {$s * 57.0}]
-    link [expr {$s * 92.5}] $level(vdda) vdda $level(cm_vdda) vdda
+    link [expr {$s * 92.5}] $level(vdda) vdda $level(vdda_d) vdda
 }
+link -91.5 $level(ab_vss1) "" $level(cm_vss) vss
+link -92.5 $level(vdda_d) "" $level(cm_vdda) vdda
 
 # the loop's clock lines run out to the cell's edges, where the integrator's clock lines join them
 foreach net {p2b p2 p1b p1 rst} {
     lappend bus_points($net,$level($net)) [expr {-$edge + 0.3}]
-    if {$net ne "rst"} {lappend bus_points($net,$level($net)) [expr {$edge - 0.3}]}
 }
 draw_buses {p1 0.4 p1b 0.4 p2 0.4 p2b 0.4 rst 0.4}
 
@@ -250,7 +265,7 @@ save bq_ota
 
 # heights and ends for the integrator
 set pins [open bq_ota_pins.tcl w]
-foreach name {out vcm in_vss1 vgp vgn in_vss2 p2b p2 p1b p1 rst vdda vbp vbpc vbnc vbn} {
+foreach name {out vcm in_vss1 vgp vgn in_vss2 p2b p2 p1b p1 rst cm_vss cm_vdda vdda vbp vbpc vbnc vbn} {
     puts $pins "set ota_level($name) $level($name)"
 }
 puts $pins "set ota_edge $edge"

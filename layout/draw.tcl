@@ -215,24 +215,14 @@ proc connect {net x y to} {
     lappend bus_points($net,$to) $x
 }
 
-# every bus as long as its risers need; widths by net, 0.6 otherwise. A bus at a height listed in
-# split_levels is drawn as two, one on each side of the axis.
+# every bus as long as its risers need; widths by net, 0.6 otherwise
 proc draw_buses {{widths {}}} {
-    global bus_points split_levels
-    if {![info exists split_levels]} {set split_levels {}}
+    global bus_points
     foreach key [array names bus_points] {
         lassign [split $key ,] net y
         set width 0.6
         if {[dict exists $widths $net]} {set width [dict get $widths $net]}
-        set xs $bus_points($key)
-        if {[lsearch -real $split_levels $y] < 0} {
-            bus $y $xs $width
-            continue
-        }
-        set left [lmap x $xs {if {$x < 0} {set x} else continue}]
-        set right [lmap x $xs {if {$x > 0} {set x} else continue}]
-        if {[llength $left]} {bus $y $left $width}
-        if {[llength $right]} {bus $y $right $width}
+        bus $y $bus_points($key) $width
     }
 }
 
@@ -259,11 +249,11 @@ proc place {cell x y columns gates body to exits gate_exits body_exits {rows {}}
     foreach xe $xs {connect $body $xe $yb [dict get $to $body]}
 }
 
-# a device on the p half centred at x = -d and its mirror image at x = d, in the p half's nets and
-# offsets: columns and gates from left to right, exits and gate exits as offsets from the centre.
-# A mirrored net goes to its own bus where to names one, else to the same height.
-proc twin {cell d y columns gates body to exits gate_exits body_exits {rows {}} {body_via 0}} {
-    place $cell -$d $y $columns $gates $body $to $exits $gate_exits $body_exits $rows $body_via
+# a device on the p half centred d left of the axis and its mirror image d right of it, in the p
+# half's nets and offsets: columns and gates from left to right, exits and gate exits as offsets
+# from the centre. A mirrored net goes to its own bus where to names one, else to the same height.
+proc twin {cell d y columns gates body to exits gate_exits body_exits {rows {}} {body_via 0} {axis 0}} {
+    place $cell [expr {$axis - $d}] $y $columns $gates $body $to $exits $gate_exits $body_exits $rows $body_via
     set to_n {}
     dict for {net level} $to {
         if {![dict exists $to_n [other $net]]} {
@@ -276,7 +266,7 @@ proc twin {cell d y columns gates body to exits gate_exits body_exits {rows {}} 
     dict for {net offsets} $gate_exits {dict set gates_n [other $net] [lmap o $offsets {expr {-$o}}]}
     set rows_n {}
     dict for {net row} $rows {dict set rows_n [other $net] $row}
-    place $cell $d $y [lreverse [lmap net $columns {other $net}]] \
+    place $cell [expr {$axis + $d}] $y [lreverse [lmap net $columns {other $net}]] \
         [lreverse [lmap net $gates {other $net}]] [other $body] $to_n $exits_n $gates_n \
         [lmap o $body_exits {expr {-$o}}] $rows_n [expr {-$body_via}]
 }
@@ -293,7 +283,7 @@ proc link {x y1 net1 y2 net2} {
 }
 
 # a MIM capacitor from the kit's generator with its capacitor centred at (x, y), the bottom plate's
-# contact on side s (1 right, -1 left); returns the contact's x and the top of the bottom plate
+# contact on side s (1 right, -1 left)
 proc mim {cell w l x y s} {
     if {[lsearch [cellname list allcells] $cell] < 0} {
         set parent [cellname list self]
