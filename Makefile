@@ -6,7 +6,7 @@ JOBS ?= 4
 FILTER_BENCHES := tones hd3 settle offset power
 BLOCK_BENCHES := clocks startup ota_window loop noise
 
-.PHONY: netlist typ corners mc crossings sweep test layout extracted drc lvs pex compare model model-binary datasheet
+.PHONY: netlist typ corners mc crossings sweep test layout extracted drc lvs pex wiring compare model model-binary datasheet
 
 netlist: $(NETLISTS)
 
@@ -93,6 +93,10 @@ build/extracted/bq_int1_merged.spice: build/layout/bq_int1.gds layout/merge_fing
   spice/bq_int1.spice spice/bq_sc1.spice
 	signoff extract layout/bq_int1_magic.toml bq_int1
 	tclsh layout/merge_fingers.tcl build/extracted/bq_int1.spice $@
+
+# the wiring budgets of the drawn first integrator, from Magic's own extraction
+wiring: extracted
+	tclsh layout/wiring.tcl build/extracted/bq_int1.spice
 
 doc/bq_int1_layout.png: build/layout/bq_int1.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@

@@ -12,4 +12,6 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
-view.save_image(png, 1400, 380)
+box = view.active_cellview().layout().top_cell().dbbox()
+width = 640
+view.save_image(png, width, round(width * box.height() / box.width()))

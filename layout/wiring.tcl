@@ -154,6 +154,9 @@ proc wiring::status {value limit} {
     return [expr {abs($value) <= $limit ? "met" : "missed"}]
 }
 
+# the tests source this file for its procedures alone
+if {[file normalize [info script]] ne [file normalize $::argv0]} return
+
 meas::run "EXTRACTED_NETLIST" 1 {
     foreach row [wiring::budgets [wiring::capacitances [lindex $argv 0]]] {
         lassign $row quantity value limit
