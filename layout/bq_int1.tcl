@@ -235,8 +235,8 @@ mirrored Mnarrow n  67.2 {vcmi b4p}  p1n  vss
 set stack {
     Msb pl {a1p a1n a1p a1n a1p a1n} p2b vdda 0.6 3.8 7.8
     Msb pl {a4p a4n a4p a4n a4p a4n} p2b vdda 1.4 4.6 7.0
-    Ms  nl {a1p a1n}         p2  vss  2.2 5.4 6.2
-    Ms  nl {a4p a4n}         p2  vss  3.0 0.9 0
+    Ms  nl {a1p a1n}                 p2  vss  2.2 5.4 6.2
+    Ms  nl {a4p a4n}                 p2  vss  3.0 0.9 0
 }
 set level_top $row_bottom
 set previous ""

@@ -1,7 +1,7 @@
 # bq_ota and bq_cmfb as one Magic cell, bq_ota, for the integrators' scripts to place: the
 # folded-cascode OTA mirror-symmetric about x = 0 with its input pair at the bottom, and the
-# common-mode loop's halves at the bottom corners. Besides bq_ota.mag it writes bq_ota_pins.tcl,
-# the heights and ends of the wires that an integrator joins.
+# common-mode loop at the bottom left. Besides bq_ota.mag it writes bq_ota_pins.tcl, the heights
+# and ends of the wires that an integrator joins.
 # run from build/layout: magic -dnull -noconsole -rcfile sky130A.magicrc ../../layout/bq_ota.tcl
 
 source [file join [file dirname [info script]] draw.tcl]
@@ -117,12 +117,12 @@ foreach y [list $y_lower $y_upper] nets {{vgp fn vgn fp} {vgn fp vgp fn}} gate_x
     connect tail $xs $yb $level(tail)
 }
 # one well for both rows, which would otherwise stand closer than the well spacing
-set well [lindex [shapes $cell nwell] 0]
-foreach r [shapes $cell nwell] {
-    set well [list [expr {min([lindex $well 0], [lindex $r 0])}] [expr {min([lindex $well 1], [lindex $r 1])}] \
-        [expr {max([lindex $well 2], [lindex $r 2])}] [expr {max([lindex $well 3], [lindex $r 3])}]]
-}
-rect nwell [lindex $well 0] [expr {$y_lower + [lindex $well 3] - 0.5}] [lindex $well 2] [expr {$y_upper + [lindex $well 1] + 0.5}]
+set wells [shapes $cell nwell]
+set x1 [tcl::mathfunc::min {*}[lmap r $wells {lindex $r 0}]]
+set x2 [tcl::mathfunc::max {*}[lmap r $wells {lindex $r 2}]]
+set y1 [tcl::mathfunc::min {*}[lmap r $wells {lindex $r 1}]]
+set y2 [tcl::mathfunc::max {*}[lmap r $wells {lindex $r 3}]]
+rect nwell $x1 [expr {$y_lower + $y2 - 0.5}] $x2 [expr {$y_upper + $y1 + 0.5}]
 
 # sinks and NMOS cascodes, the output load across the outputs on the axis
 set to [dict create fn $level(fn) fp $level(fp) vss $level(bc_vss) cmc $level(cmc) vbn $level(vbn) \
@@ -183,6 +183,8 @@ array set level {
 array set mirror_net {sn sp sm sq}
 set cm_bottom 25.0
 set cap_bottom 37.2
+# each switch of the sn and sm half: its distance from loop_axis, its nets from the axis outwards,
+# its clock and its schematic name (the P device is the transmission gate's other half)
 set cmfb {
     MCMN 1.5  {vcm sn}  p2  M3
     MCMP 4.5  {vcm sn}  p2b M3
@@ -193,9 +195,10 @@ set cmfb {
     MCMN 19.5 {sm cmc}  p1  M8
     MCMP 22.5 {sm cmc}  p1b M8
 }
-set to_loop [dict create sn $level(sn) sm $level(sm) sp $level(sn) sq $level(sm) vcm $level(cm_vcm) outn $level(cm_outn) \
-    outp $level(cm_outn) vbn $level(cm_vbn) cmc $level(cm_cmc) p1 $level(p1) p1b $level(p1b) \
-    p2 $level(p2) p2b $level(p2b) rst $level(rst) vss $level(cm_vss) vdda $level(cm_vdda)]
+set to_loop [dict create sn $level(sn) sm $level(sm) sp $level(sn) sq $level(sm) vcm $level(cm_vcm) \
+    outn $level(cm_outn) outp $level(cm_outn) vbn $level(cm_vbn) cmc $level(cm_cmc) p1 $level(p1) \
+    p1b $level(p1b) p2 $level(p2) p2b $level(p2b) rst $level(rst) vss $level(cm_vss) \
+    vdda $level(cm_vdda)]
 foreach {key d columns gate name} $cmfb {
     set cell [ota_cell $key bottom]
     set body [expr {$key eq "MCMN" ? "vss" : "vdda"}]
@@ -255,7 +258,7 @@ foreach s {-1 1} {
 link -91.5 $level(ab_vss1) "" $level(cm_vss) vss
 link -92.5 $level(vdda_d) "" $level(cm_vdda) vdda
 
-# the loop's clock lines run out to the cell's edges, where the integrator's clock lines join them
+# the loop's clock lines run out to the cell's left edge, where the integrator's clock lines join them
 foreach net {p2b p2 p1b p1 rst} {
     lappend bus_points($net,$level($net)) [expr {-$edge + 0.3}]
 }
