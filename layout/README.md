@@ -46,7 +46,7 @@ two vss shields, so that each net has one shield and the other net as neighbours
 
 | group | arrangement |
 |---|---|
-| CA, C1, C4 | each column one capacitor, counted from the axis CA CA C1 C4 CA CA on both halves, so each capacitor's p and n units are mirror images and all three share the centroid on the axis; C1 and C4 sit in the middle of each half with CA either side, their spare unit a dummy at the top |
+| CA, C1, C4 | each column one capacitor, counted from the axis CA CA C1 C4 CA CA on both halves, so each capacitor's p and n units are mirror images and all three have their centroid on the axis; C1 and C4 sit in the middle of each half with CA either side. Their spare unit is a dummy at the top of the column, since their plates leave at the bottom, so their centroid lies half a row (5.8 um) below CA's |
 | dummy ring | one unit all round the array, each unit's plates shorted, tied to vss |
 | input pair MINP, MINN | a cross-coupled quad in two rows of 40 fingers of 7.5 um: MINP lower left and upper right, MINN lower right and upper left; both rows in one well on the tail |
 | sinks, cascodes, PMOS cascodes and sources | each device on the p half with its mirror image on the n half: MSNC, MSN, MCN, MPCN, MPSN left, their P twins right |
