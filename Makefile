@@ -6,7 +6,7 @@ JOBS ?= 4
 FILTER_BENCHES := tones hd3 settle offset power
 BLOCK_BENCHES := clocks startup ota_window loop noise
 
-.PHONY: netlist typ corners mc crossings sweep test layout extracted drc lvs pex compare model model-binary datasheet
+.PHONY: netlist typ corners mc crossings sweep test layout extracted drc lvs pex wiring compare model model-binary datasheet
 
 netlist: $(NETLISTS)
 
@@ -70,10 +70,14 @@ INT1 := signoff/bq_int1.toml
 
 layout: build/layout/bq_int1.gds
 
-# the script creates its cells afresh, so stale ones are removed first
-build/layout/bq_int1.gds: layout/bq_int1.tcl
+# the scripts create their cells afresh, so stale ones are removed first; bq_ota.tcl draws the
+# OTA cell that bq_int1.tcl places
+build/layout/bq_int1.gds: layout/bq_int1.tcl layout/bq_ota.tcl layout/draw.tcl
 	@mkdir -p build/layout
-	rm -f build/layout/*.mag build/layout/bq_int1.gds
+	rm -f build/layout/*.mag build/layout/bq_int1.gds build/layout/bq_ota_pins.tcl
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/bq_ota.tcl </dev/null >ota.log 2>&1
+	@tail -1 build/layout/ota.log
+	@test -s build/layout/bq_ota_pins.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/bq_int1.tcl </dev/null >magic.log 2>&1
 	@tail -1 build/layout/magic.log
 	@test -s $@
@@ -94,6 +98,10 @@ build/extracted/bq_int1_merged.spice: build/layout/bq_int1.gds layout/merge_fing
   spice/bq_int1.spice spice/bq_sc1.spice
 	signoff extract layout/bq_int1_magic.toml bq_int1
 	tclsh layout/merge_fingers.tcl build/extracted/bq_int1.spice $@
+
+# the wiring budgets of the drawn first integrator, from Magic's own extraction
+wiring: extracted
+	tclsh layout/wiring.tcl build/extracted/bq_int1.spice
 
 doc/bq_int1_layout.png: build/layout/bq_int1.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
