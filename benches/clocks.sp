@@ -32,48 +32,44 @@ rs11 s11 vddd11 1
 xd11 clksrc rstsrc clk_11 rst_n_11 vbclk_11 vdd clkdrive
 x11 vddd11 0 clk_11 rst_n_11 vdd vdd vbclk_11 p1_11 p1b_11 p1w_11 p1n_11 p2_11 p2b_11 p2e_11 rst_11 rstb_11 bq_clkgen
 
-* switch gates and wiring: each at least the gate load that bq_int1, bq_int2 and both bq_cmfb
-* put on the line, plus the drawn first integrator's extracted wiring, plus the wire estimate of
-* bq_filter. A charge integral over each line's full swing at tt gave p1 77, p1b 463, p1w 39,
-* p1n 15, p2 88, p2b 140, p2e 39, rst 10 and rstb 7 fF of gates. The extraction of bq_int1 adds
-* p1 114, p1b 131, p1w 86, p1n 49, p2 119, p2b 125, p2e 41, rst 67 and rstb 24 fF, and bq_filter
-* 40 fF on each phase line and 20 fF on each reset line.
-cp1_00 p1_00 0 0.25p
-cp1b_00 p1b_00 0 0.65p
-cp1w_00 p1w_00 0 0.17p
-cp1n_00 p1n_00 0 0.11p
-cp2_00 p2_00 0 0.25p
-cp2b_00 p2b_00 0 0.55p
-cp2e_00 p2e_00 0 0.12p
-crst_00 rst_00 0 0.1p
-crstb_00 rstb_00 0 0.1p
-cp1_01 p1_01 0 0.25p
-cp1b_01 p1b_01 0 0.65p
-cp1w_01 p1w_01 0 0.17p
-cp1n_01 p1n_01 0 0.11p
-cp2_01 p2_01 0 0.25p
-cp2b_01 p2b_01 0 0.55p
-cp2e_01 p2e_01 0 0.12p
-crst_01 rst_01 0 0.1p
-crstb_01 rstb_01 0 0.1p
-cp1_10 p1_10 0 0.25p
-cp1b_10 p1b_10 0 0.65p
-cp1w_10 p1w_10 0 0.17p
-cp1n_10 p1n_10 0 0.11p
-cp2_10 p2_10 0 0.25p
-cp2b_10 p2b_10 0 0.55p
-cp2e_10 p2e_10 0 0.12p
-crst_10 rst_10 0 0.1p
-crstb_10 rstb_10 0 0.1p
-cp1_11 p1_11 0 0.25p
-cp1b_11 p1b_11 0 0.65p
-cp1w_11 p1w_11 0 0.17p
-cp1n_11 p1n_11 0 0.11p
-cp2_11 p2_11 0 0.25p
-cp2b_11 p2b_11 0 0.55p
-cp2e_11 p2e_11 0 0.12p
-crst_11 rst_11 0 0.1p
-crstb_11 rstb_11 0 0.1p
+* line loads. cg is the gates of both integrators and both common-mode loops (a charge integral
+* over each line's swing at tt gave p1 77, p1b 463, p1w 39, p1n 15, p2 88, p2b 140, p2e 39, rst 10
+* and rstb 7 fF), the wire estimate of bq_filter (40 fF on each phase line, 20 fF on each reset
+* line) and margin. cw1 is the drawn first integrator's extracted wiring, cw2 the same again,
+* standing for the second integrator until that is drawn.
+.subckt lineload p1 p1b p1w p1n p2 p2b p2e rst rstb
+cgp1 p1 0 136f
+cw1p1 p1 0 49.2f
+cw2p1 p1 0 49.2f
+cgp1b p1b 0 519f
+cw1p1b p1b 0 63.5f
+cw2p1b p1b 0 63.5f
+cgp1w p1w 0 84f
+cw1p1w p1w 0 34.4f
+cw2p1w p1w 0 34.4f
+cgp1n p1n 0 61f
+cw1p1n p1n 0 27.6f
+cw2p1n p1n 0 27.6f
+cgp2 p2 0 131f
+cw1p2 p2 0 54.0f
+cw2p2 p2 0 54.0f
+cgp2b p2b 0 425f
+cw1p2b p2b 0 67.2f
+cw2p2b p2b 0 67.2f
+cgp2e p2e 0 79f
+cw1p2e p2e 0 15.2f
+cw2p2e p2e 0 15.2f
+cgrst rst 0 33f
+cw1rst rst 0 39.1f
+cw2rst rst 0 39.1f
+cgrstb rstb 0 76f
+cw1rstb rstb 0 11.1f
+cw2rstb rstb 0 11.1f
+.ends lineload
+xl00 p1_00 p1b_00 p1w_00 p1n_00 p2_00 p2b_00 p2e_00 rst_00 rstb_00 lineload
+xl01 p1_01 p1b_01 p1w_01 p1n_01 p2_01 p2b_01 p2e_01 rst_01 rstb_01 lineload
+xl10 p1_10 p1b_10 p1w_10 p1n_10 p2_10 p2b_10 p2e_10 rst_10 rstb_10 lineload
+xl11 p1_11 p1b_11 p1w_11 p1n_11 p2_11 p2b_11 p2e_11 rst_11 rstb_11 lineload
 
 .control
 set num_threads=1
