@@ -78,7 +78,7 @@ save clk_11 rst_n_11 s00
 + p1_01 p1b_01 p1w_01 p1n_01 p2_01 p2b_01 p2e_01 rst_01 rstb_01 i(vs01)
 + p1_10 p1b_10 p1w_10 p1n_10 p2_10 p2b_10 p2e_10 rst_10 rstb_10 i(vs10)
 + p1_11 p1b_11 p1w_11 p1n_11 p2_11 p2b_11 p2e_11 rst_11 rstb_11 i(vs11)
-option method=gear
+option method=gear reltol=1e-4
 tran 20p 455n
 
 * the last full period runs from the clk rise near 380 ns to the one near 442.5 ns; clk and

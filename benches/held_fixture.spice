@@ -42,13 +42,13 @@ xcmfb1 vdda 0 mid_p mid_n cmc1 vcm vbn p1 p1b p2 p2b rst bq_cmfb
 * the drawn first integrator's extracted capacitance on the nets this copy reaches, from
 * build/extracted/bq_int1.spice: what lies across CA stays across it,
 * and the rest of each net's total goes to ground; its inner nets (plates, OTA nodes) get none here
-cxcap vgp1 mid_n 234f
-cxcan vgn1 mid_p 237f
-cxvgp1 vgp1 0 186f
-cxvgn1 vgn1 0 209f
-cxoutp1 mid_p 0 466f
-cxoutn1 mid_n 0 467f
-cxcmc1 cmc1 0 279f
+cxcap vgp1 mid_n 242f
+cxcan vgn1 mid_p 242f
+cxvgp1 vgp1 0 82f
+cxvgn1 vgn1 0 82f
+cxoutp1 mid_p 0 326f
+cxoutn1 mid_n 0 328f
+cxcmc1 cmc1 0 108f
 
 * second integrator
 xsc2 vdda 0 mid_p mid_n vgp2 vgn2 outp outn vcm vcmi p1 p1b p1w p1n p2 p2b p2e rst rstb a3p a6p bq_sc2

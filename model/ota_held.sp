@@ -47,13 +47,13 @@ xota1 vdda 0 og1p og1n mid_p mid_n cmc1 vbp vbpc vbnc vbn bq_ota
 xcmfb1 vdda 0 mid_p mid_n cmc1 vcm vbn p1 p1b p2 p2b rst bq_cmfb
 
 * the drawn first integrator's extracted capacitance as benches/held_fixture.spice lumps it
-cxcap vgp1 mid_n 234f
-cxcan vgn1 mid_p 237f
-cxvgp1 vgp1 0 186f
-cxvgn1 vgn1 0 209f
-cxoutp1 mid_p 0 466f
-cxoutn1 mid_n 0 467f
-cxcmc1 cmc1 0 279f
+cxcap vgp1 mid_n 242f
+cxcan vgn1 mid_p 242f
+cxvgp1 vgp1 0 82f
+cxvgn1 vgn1 0 82f
+cxoutp1 mid_p 0 326f
+cxoutn1 mid_n 0 328f
+cxcmc1 cmc1 0 108f
 
 * second integrator
 xsc2 vdda 0 mid_p mid_n vgp2 vgn2 outp outn vcm vcmi p1 p1b p1w p1n p2 p2b p2e rst rstb a3p a6p bq_sc2

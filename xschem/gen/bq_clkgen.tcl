@@ -1,13 +1,13 @@
 # clock input
-inv ick clk ckb 1 4 "input buffer, sees the 100 ohm source"
+inv ick clk ckb 1 4 "input buffer, sees the 100 ohm source, pmos wide for the phase-1 end"
 inv ickb ckb ck 1 2 "drives both nors and the latches"
 
 # non-overlap pair, fed back from the last phase to fall
-nor2 nor1 ckb fb2 n1 2 2 "phase 1 start, held off by p2"
-nor2 nor2 ck fb1 n2 1 4 "phase 2 start, held off by p1"
+nor2 nor1 ckb fb2 n1 2 2 "phase 1 start, held off by p2, nmos wide for the phase-1 end"
+nor2 nor2 ck fb1 n2 1 4 "phase 2 start, held off by p1, pmos wide for a fast start"
 
 # phase 1 early edges
-inv a1 n1 n1b 1.5 6 "fans out to both early paths"
+inv a1 n1 n1b 1.5 6 "fans out to both early paths, pmos wide for the phase-1 end"
 inv wst n1b yw 2 4 "plain copy of the starved stage"
 note [fet p stp y n1b vddd 2 0.15 1] "fast rise so p1n rises with p1w"
 fet n stn y n1b ys 1 0.15 1
@@ -40,14 +40,14 @@ inv f5 f2 f5 0.42 0.84 "non-overlap delay"
 inv f6 f5 fb1 0.42 0.84 "non-overlap delay"
 
 # phase 2
-inv b1 n2 n2b 4 4 "predriver, also drives the p2b nand"
-driver de n2b p2e 2 8 2 "0.1 pf load"
+inv b1 n2 n2b 4 4 "predriver, also drives the p2b nand, nmos wide for a fast start"
+driver de n2b p2e 2 8 2 "0.1 pf load, rises fast, falls at the old rate"
 inv e1 n2b w1 0.42 0.84 "delay for the p2 lag" 1.2
 inv e2 w1 w2 0.42 0.84 "delay for the p2 lag" 0.5
-nand2 u2 n2b w2 u2 3 8 "on with n2b, off after w2"
-driver dpb u2 p2b 24 24 8 "0.55 pf load, the shorting and vcm pmos gates"
-nor2 v4 n2 w1 v4 2 4 "p2 rises straight from n2, falls after w1"
-driver dq v4 p2 4 16 4 "0.15 pf load, rises with p2b"
+nand2 u2 n2b w2 u2 3 8 "on with n2b, off after w2, pmos wide for a fast start"
+driver dpb u2 p2b 24 24 8 "0.55 pf load, the shorting and vcm pmos gates, nmos wide for a fast start"
+nor2 v4 n2 w1 v4 2 4 "p2 rises straight from n2, falls after w1, nmos wide for a fast start"
+driver dq v4 p2 4 16 4 "0.15 pf load, rises with p2b, pmos wide for a fast start"
 inv f3 p2b f3 0.42 0.84 "non-overlap delay, from the last phase-2 gate to open" 0.5
 inv f4 f3 f4 0.42 0.84 "non-overlap delay" 0.5
 inv f7 f4 fb2 0.42 0.84 "non-overlap delay"

@@ -22,3 +22,33 @@ The last step moves code 11 to 1.32 ns at tt and 2.21 ns at ss_cold (0.49 to 1.3
 codes at tt). The wide device's charge drains through the narrow one with a time constant of about 0.1 ns
 (about 2 kohm against 50 fF of bottom-plate node), so even code 00 leaves several time constants,
 and the review's hd3 runs at ss_cold read -60.35 dBc with code 00 against -60.08 dBc with code 11.
+
+## With both integrators' wiring
+
+Later changes moved code 11 back to 1.73 ns at tt and 2.65 ns at ss_cold, and phase 2 read 26.18 ns
+there. Loading each clock line with the first integrator's extracted wiring twice, once for itself
+and once for the second integrator, gave 25.956 ns with the first strip drawing's wiring, against
+the 26.5 ns that leaves 0.5 ns of margin. The p1 lag and non-overlap were again at their limits at
+ff_hot (0.502 and 0.742 ns), so the time could only come from gates that set how fast phase 2 starts
+without setting either interval.
+
+Each step below is the clocks testbench at ss_cold and ff_hot. The first three used a copy with only
+codes 00 and 11 and the strip drawing's wiring twice; the rest used the redrawn integrator's wiring
+twice (p1 49, p1b 63, p2 54, p2b 67 fF each time).
+
+| change | ph2_ns at ss_cold | clk rise to p2e off at ss_cold (ns) | at ff_hot |
+|---|---|---|---|
+| none | 25.956 | 0.700 | non-overlap 0.742, p1 lag 0.502 |
+| devices that start phase 2 doubled (nor2 pmos, b1 nmos, de and dq pmos, u2 pmos, dpb and v4 nmos) | 26.421 | 0.843 | non-overlap 0.589 |
+| devices that end it restored (nor2 nmos 1 um, b1 pmos 8 um) | 26.185 | 0.657 | non-overlap 0.615 |
+| redrawn wiring, first non-overlap inverter 0.35 um long | 26.454 | 0.592 | non-overlap 0.499, failing |
+| that inverter back at 0.5 um, b1 pmos 4 um | 26.438 | 0.643 | non-overlap 0.529 |
+| p2 and p2b predrivers doubled again, nor2 nmos 0.5 um | 26.651 | 0.821 | phase 1 26.86 ns at ss_cold |
+| the same with nor2 nmos 1 um | 26.487 | 0.671 | non-overlap 0.526 |
+| instead, the gates that end phase 1 skewed (ick pmos 4, nor1 nmos 2, a1 pmos 6 um) | 26.535 | 0.655 | non-overlap 0.530, p1 lag 0.552 |
+
+The last row is kept. It ends phase 1 0.1 ns sooner after the clk falling edge, and every early
+edge moves with it, so the gap, the p1 lag and the non-overlap are unchanged. The step that ended
+phase 2 later gained more, but left the ADC sampler 0.18 ns between p2e opening and its 1 ns
+connection limit, and was dropped. With the new bias the clocks testbench reads 26.541 ns at
+ss_cold (commit of this note's change).
