@@ -51,4 +51,4 @@ The last row is kept. It ends phase 1 0.1 ns sooner after the clk falling edge, 
 edge moves with it, so the gap, the p1 lag and the non-overlap are unchanged. The step that ended
 phase 2 later gained more, but left the ADC sampler 0.18 ns between p2e opening and its 1 ns
 connection limit, and was dropped. With the new bias the clocks testbench reads 26.541 ns at
-ss_cold (commit of this note's change).
+ss_cold on commit 085c4b8.
