@@ -40,7 +40,7 @@ ends), and the second integrator's settling at ff, 85 C, 1.62 V rose to 0.0349%.
 (12 uA, sources 0.30 mA, tail 0.72 mA) centres that balance: cmc_err_mv runs from -8.1 to 13.4 mV
 over every corner, crossing and supply end, and ota_window keeps at least 59 mV.
 
-The settle testbench, first integrator extracted:
+The settle testbench on commit bbfbcd0, first integrator extracted:
 
 | case | output common mode int1 / int2 (mV) | settling int1 / int2 (%) |
 |---|---|---|
