@@ -47,16 +47,58 @@ module bq_model (
         return sum;
     endfunction
 
-    // differential charge error of a pair sampling vs (fC), one side at +vs/2 and one at -vs/2
-    function automatic real injected(string cap, real vs);
-        string prefix = $sformatf("inj_%s_%s_b", cap, param_variant);
-        return poly(prefix, vs / 2.0) - poly(prefix, -vs / 2.0);
+    // tables of a capacitor pair's error against the differential voltage it samples, in the
+    // order c1, c3, c4, c6: C1's injected charge (fC) from the switch fit, and the error of the
+    // voltage that C3, C4 and C6 hold into phase 2 (V), fitted with the ota, its load and the
+    // output sampler moving that output while the switches open
+    localparam int TABLE_SIZE = 64;
+    real table_v [4][TABLE_SIZE];
+    real table_y [4][TABLE_SIZE];
+    integer table_n [4];
+    string table_name [4];
+
+    task automatic load_table(logic [1:0] index, string prefix, string column);
+        real size = p({prefix, "_n"});
+        if (size != $floor(size) || size < 3 || size > TABLE_SIZE)
+            $fatal(1, "%s_n is %f, not a count of 3 to %0d points", prefix, size, TABLE_SIZE);
+        table_n[index] = $rtoi(size);
+        table_name[index] = prefix;
+        for (int j = 0; j < table_n[index]; j++) begin
+            table_v[index][j] = p($sformatf("%s_v%0d", prefix, j));
+            table_y[index][j] = p($sformatf("%s_%s%0d", prefix, column, j));
+            if (j > 0 && table_v[index][j] <= table_v[index][j - 1])
+                $fatal(1, "%s: the signal does not rise from point %0d to %0d", prefix, j - 1, j);
+        end
+    endtask
+
+    // slope at point i from its neighbours, exact for a quadratic, one-sided at the ends
+    function automatic real table_slope(logic [1:0] index, integer i);
+        integer last = table_n[index] - 1;
+        integer k = i == 0 ? 1 : (i == last ? last - 1 : i);
+        real h0 = table_v[index][k] - table_v[index][k - 1];
+        real h1 = table_v[index][k + 1] - table_v[index][k];
+        real d0 = (table_y[index][k] - table_y[index][k - 1]) / h0;
+        real d1 = (table_y[index][k + 1] - table_y[index][k]) / h1;
+        if (i == 0) return ((2.0 * h0 + h1) * d0 - h0 * d1) / (h0 + h1);
+        if (i == last) return ((2.0 * h1 + h0) * d1 - h1 * d0) / (h0 + h1);
+        return (h1 * d0 + h0 * d1) / (h0 + h1);
     endfunction
 
-    // error of the voltage that a capacitor sampling an ota output holds into phase 2, fitted
-    // with the ota, its load and the output sampler moving that output while the switches open
-    function automatic real sampled_error(string cap, real vs);
-        return poly($sformatf("samp_%s_c", cap), vs);
+    // cubic Hermite interpolation between the fitted levels; a signal outside them stops the run
+    function automatic real lookup(logic [1:0] index, real x);
+        integer last = table_n[index] - 1;
+        integer i = 0;
+        real h, s;
+        if (x < table_v[index][0] || x > table_v[index][last])
+            $fatal(1, "%s: %f V lies outside the fitted %f to %f V", table_name[index], x,
+                   table_v[index][0], table_v[index][last]);
+        while (i < last - 1 && x > table_v[index][i + 1]) i++;
+        h = table_v[index][i + 1] - table_v[index][i];
+        s = (x - table_v[index][i]) / h;
+        return (2.0 * s * s * s - 3.0 * s * s + 1.0) * table_y[index][i]
+             + (s * s * s - 2.0 * s * s + s) * h * table_slope(index, i)
+             + (-2.0 * s * s * s + 3.0 * s * s) * table_y[index][i + 1]
+             + (s * s * s - s * s) * h * table_slope(index, i + 1);
     endfunction
 
     function automatic real inverse_gain(integer k, real vo);
@@ -152,6 +194,10 @@ module bq_model (
         cx1 = p("int1_cx_pf") / unit_pf;
         cx2 = p("int2_cx_pf") / unit_pf;
         period = 1.0 / fs;
+        load_table(0, {"inj_c1_", param_variant}, "q");
+        load_table(1, "samp_c3", "e");
+        load_table(2, "samp_c4", "e");
+        load_table(3, "samp_c6", "e");
 
         out_file = $fopen(out_path, "w");
         if (out_file == 0) $fatal(1, "cannot write %s", out_path);
@@ -168,10 +214,10 @@ module bq_model (
         vin = amplitude / 2.0 * $sin(6.283185307179586 * f_tone * t);
         if (n >= settle_periods)
             $fwrite(out_file, "%.12e %.12e %.12e\n", t, vin, v2);
-        q1 = c1 * vin + injected("c1", vin) / (unit_pf * 1e3) + ktc(c1);
-        q4 = c4 * (-v2 + sampled_error("c4", -v2)) + ktc(c4);
-        q3 = c3 * (v1 + sampled_error("c3", v1)) + ktc(c3);
-        q6 = -c6 * (v2 + sampled_error("c6", v2)) + ktc(c6);
+        q1 = c1 * vin + lookup(0, vin) / (unit_pf * 1e3) + ktc(c1);
+        q3 = c3 * (v1 + lookup(1, v1)) + ktc(c3);
+        q4 = c4 * (-v2 + lookup(2, -v2)) + ktc(c4);
+        q6 = -c6 * (v2 + lookup(3, v2)) + ktc(c6);
     end
 
     // phase 2: both integrators take their charge

@@ -36,15 +36,6 @@ namespace eval otafit {
 source [file join $otafit::here spice.tcl]
 source [file join $otafit::here polyfit.tcl]
 
-# vd = d0 + d1 vo + ... + d(ORDER+1) vo^(ORDER+1) by least squares, so that
-# 1/A(vo) = (vd - d0)/vo = d1 + d2 vo + ...; returns the 1/A coefficients and the
-# largest misfit of vd
-proc otafit::inverse_gain {vos vds order} {
-    set coefficients [polyfit::fit $vos $vds [expr {$order + 1}]]
-    set residual [polyfit::residual $coefficients $vos $vds]
-    return [list [lrange $coefficients 1 end] $residual]
-}
-
 # first time VALUES crosses LEVEL after START, interpolated
 proc otafit::crossing {times values level {start -1e300}} {
     set previous_time ""
@@ -272,23 +263,6 @@ foreach cap 3 6
   echo "r_c{$cap} = $&value"
 end
 
-* gain: the servo moves both outputs, the summing nodes are read at the ota inputs
-option reltol=1e-6 vntol=1e-9
-dc vsweep 0 0.5 0.05
-let vo1 = v(mid_p) - v(mid_n)
-let vd1 = v(og1p) - v(og1n)
-let vo2 = v(outp) - v(outn)
-let vd2 = v(og2p) - v(og2n)
-wrdata gain_up.txt vo1 vd1 vo2 vd2
-destroy all
-dc vsweep 0 -0.5 -0.05
-let vo1 = v(mid_p) - v(mid_n)
-let vd1 = v(og1p) - v(og1n)
-let vo2 = v(outp) - v(outn)
-let vd2 = v(og2p) - v(og2n)
-wrdata gain_down.txt vo1 vd1 vo2 vd2
-destroy all
-
 * capacitance at 1 MHz: into the summing nodes with the outputs grounded, then into the
 * outputs with the summing nodes grounded
 alter vunit acmag = 1
@@ -396,10 +370,6 @@ proc otafit::fit {dir} {
     }
     dict set checks sat_margin_mv $sat_margin_mv
 
-    # gain curve, both sweeps start at zero so that point is dropped from one
-    set up [spice::table [file join $dir gain_up.txt]]
-    set down [spice::table [file join $dir gain_down.txt]]
-
     # steps on one time axis; each less the run that steps nothing
     set tables {}
     for {set index 0} {$index < [llength $runs]} {incr index} {
@@ -434,32 +404,6 @@ proc otafit::fit {dir} {
 
     foreach k {1 2} {
         lassign [dict get $units $k] integrating sampling
-
-        # 1/A(vo)
-        set vos [concat [lreverse [lrange [column $down vo$k] 1 end]] [column $up vo$k]]
-        set vds [concat [lreverse [lrange [column $down vd$k] 1 end]] [column $up vd$k]]
-        if {[tcl::mathfunc::min {*}$vos] > -0.49 || [tcl::mathfunc::max {*}$vos] < 0.49} {
-            error "int$k: the gain sweep does not reach +/-0.49 V"
-        }
-        lassign [inverse_gain $vos $vds 4] inverse residual
-        set span [expr {[tcl::mathfunc::max {*}$vds] - [tcl::mathfunc::min {*}$vds]}]
-        if {$residual > 0.002 * $span} {
-            error "int$k: 1/A misfits the summing node by [expr {1e6 * $residual}] uV"
-        }
-        for {set j 0} {$j <= 4} {incr j} {
-            dict set parameters int${k}_inva_c$j [lindex $inverse $j]
-        }
-        set incremental {}
-        foreach vo $vos {
-            set slope 0.0
-            for {set j 0} {$j <= 4} {incr j} {
-                set slope [expr {$slope + ($j + 1) * [lindex $inverse $j] * pow($vo, $j)}]
-            }
-            lappend incremental [expr {-20 * log10($slope)}]
-        }
-        dict set checks int${k}_gain0_db [expr {-20 * log10([lindex $inverse 0])}]
-        dict set checks int${k}_gain_min_db [tcl::mathfunc::min {*}$incremental]
-        dict set checks int${k}_inva_fit_uv [expr {1e6 * $residual}]
 
         # gm ro: the cascoded sink and the cascoded source in parallel
         set down_ohm [expr {[set gm_ncas$k] / [set gds_ncas$k] / [set gds_fold$k]}]

@@ -2,7 +2,11 @@ package require Tcl 8.6
 
 namespace eval outfit {
     variable here [file dirname [file normalize [info script]]]
-    variable levels {-0.45 -0.3375 -0.225 -0.1125 0 0.1125 0.225 0.3375 0.45}
+    # 17 levels 62.5 mV apart over the outputs' reach in the ramp of model/ramp.sp
+    variable levels {}
+    for {set index 0} {$index <= 16} {incr index} {
+        lappend levels [expr {-0.5 + 0.0625 * $index}]
+    }
 }
 source [file join $outfit::here spice.tcl]
 source [file join $outfit::here polyfit.tcl]
@@ -63,7 +67,7 @@ destroy all
     return $body
 }
 
-proc outfit::fit {dir} {
+proc outfit::names {} {
     variable levels
     set names {}
     for {set index 0} {$index < [llength $levels]} {incr index} {
@@ -71,8 +75,16 @@ proc outfit::fit {dir} {
             lappend names level${index}_$name
         }
     }
+    return $names
+}
+
+proc outfit::fit {dir} {
     set log [spice::run $dir output_fit [deck]]
-    set figures [spice::figures $log $names]
+    return [parameters [spice::figures $log [names]]]
+}
+
+proc outfit::parameters {figures} {
+    variable levels
 
     # each capacitor's sampled voltage: C3 takes int1's output, C6 int2's, C4 int2's crossed
     set parameters {}
@@ -89,17 +101,23 @@ proc outfit::fit {dir} {
             lappend sampled $ideal
             lappend errors [expr {[dict get $figures level${index}_across[string index $cap 1]] - $ideal}]
         }
-        set coefficients [polyfit::fit $sampled $errors 4]
-        set misfit [polyfit::residual $coefficients $sampled $errors]
-        # at ss_cold the top-plate gates' dead zone near vcm leaves a step that a quartic follows
-        # to about 60 uV, so the model is approximate there
-        if {$misfit > 100e-6} {
-            error "$cap: the sampled error misfits by [expr {1e6 * $misfit}] uV"
+        set points [lsort -real -index 0 [lmap x $sampled y $errors {list $x $y}]]
+        dict set parameters samp_${cap}_n [llength $points]
+        set j 0
+        foreach point $points {
+            dict set parameters samp_${cap}_v$j [lindex $point 0]
+            dict set parameters samp_${cap}_e$j [lindex $point 1]
+            incr j
         }
+
+        # the quartic is a figure only; at ss_cold the top-plate gates' dead zone near vcm leaves
+        # a step in the error that it follows to about 60 uV, and the table follows it exactly
+        set coefficients [polyfit::fit $sampled $errors 4]
         for {set j 0} {$j <= 4} {incr j} {
             dict set parameters samp_${cap}_c$j [lindex $coefficients $j]
         }
-        dict set parameters samp_${cap}_fit_uv [expr {1e6 * $misfit}]
+        dict set parameters samp_${cap}_fit_uv \
+            [expr {1e6 * [polyfit::residual $coefficients $sampled $errors]}]
     }
     return $parameters
 }

@@ -1,4 +1,5 @@
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] hold.tcl]
 
 namespace eval swfit {
     variable period 62.5e-9
@@ -23,6 +24,14 @@ namespace eval swfit {
         g11 bq_swsplit 1 1
         single bq_swsingle 1 1
     }
+
+    # the gap code that every filter testbench runs, whose C1 error goes to the model as a table
+    variable model_variant g11
+
+    # sky130 nfet_01v8 near 27 C for the hand estimate of a switch's charge: oxide capacitance
+    # (4.15 nm) and a threshold with the body at vss and the source at vcmi
+    variable cox_ff_um2 8.3
+    variable vt 0.45
 
     # clock wiring: the clocks bench's loads less the gates of these eight branches, which the
     # deck holds itself (p1w 39, p1n 15, p1 77, p1b 463, p2 88, p2b 140, p2e 39 fF at tt)
@@ -187,9 +196,12 @@ proc swfit::body {variants {switch {}} {tmax 0.1e-9}} {
                     lappend lines "let x = 1e3" "let y = -1e3" \
                         "meas tran x find v(a${c}${s}_$v) at=\$&tq" \
                         "meas tran y find v(b${c}${s}_$v) at=\$&tq" \
+                        "echo \"vb_${v}_${c}${s}_$j = \$&y\"" \
                         "let x = x - y" "echo \"vq_${v}_${c}${s}_$j = \$&x\""
                 }
             }
+            lappend lines "let x = -1e3" "meas tran x find v(vcmi_$v) at=\$&tq" \
+                "echo \"vcmiq_${v}_$j = \$&x\""
             lappend lines "let t1 = 0" "meas tran t1 when v(p1_$v)=\$&vh fall=1 td=$td"
             lappend lines "let t2 = 0" "meas tran t2 when v(p1b_$v)=\$&vh rise=1 td=$td"
             lappend lines "let t3 = 0" "meas tran t3 when v(p2e_$v)=\$&vh rise=1 td=$td"
@@ -257,15 +269,79 @@ proc swfit::polynomial {us qs {bound 0.25}} {
     return [list $coefficients $misfit]
 }
 
+# the differential error of the pair against the differential signal 2u, rising, as
+# {signal charge} points for the model to interpolate
+proc swfit::table {us qs} {
+    set points {}
+    foreach {u q} [differential $us $qs] {
+        lappend points [list [expr {2.0 * $u}] $q]
+    }
+    set points [lsort -real -index 0 $points]
+    set previous ""
+    foreach point $points {
+        if {$previous ne "" && [lindex $point 0] <= $previous} {
+            error "two levels sample the same signal, [lindex $point 0] V"
+        }
+        set previous [lindex $point 0]
+    }
+    return $points
+}
+
+# mean charge (fC) that a pair's bottom-plate switch leaves on its own plate as it opens, the
+# plate against vcmi as p1n falls, so that vcmi's own kick from every switch is left out
+proc swfit::local_charge {figures variant cap units} {
+    set cunit [dict get $figures cunit_pf]
+    set sum 0.0
+    set count 0
+    for {set j 0} {$j < [llength [levels]]} {incr j} {
+        set vcmi [dict get $figures vcmiq_${variant}_$j]
+        foreach s {p n} {
+            set sum [expr {$sum + 1e3 * $units * $cunit * ($vcmi - [dict get $figures vb_${variant}_${cap}${s}_$j])}]
+            incr count
+        }
+    }
+    return [expr {$sum / $count}]
+}
+
+# W L Cox (Vgs - Vt) / 2 of the devices that CELL gates from its port gn, the last to open,
+# with the gate at vdd and the source at vcmi
+proc swfit::switch_estimate {netlist cell vdd vcmi} {
+    variable cox_ff_um2
+    variable vt
+    set inside 0
+    set area 0.0
+    foreach line [split $netlist \n] {
+        if {[regexp -nocase "^\\s*\\.subckt\\s+$cell\\s" $line]} {
+            set inside 1
+            continue
+        }
+        if {$inside && [regexp -nocase {^\s*\.ends} $line]} {
+            break
+        }
+        if {$inside && [regexp -nocase {^\s*x\S*\s+\S+\s+gn\s} $line]} {
+            if {![regexp -nocase {\sw=([0-9.eE+-]+)} $line -> width]
+                    || ![regexp -nocase {\sl=([0-9.eE+-]+)} $line -> length]} {
+                error "$cell: no W and L on '[string trim $line]'"
+            }
+            set area [expr {$area + $width * $length}]
+        }
+    }
+    if {$area == 0} {
+        error "the netlist has no device of $cell on gn"
+    }
+    return [expr {$area * $cox_ff_um2 * ($vdd - $vcmi - $vt) / 2}]
+}
+
 proc swfit::names {variants} {
     variable branches
     set names cunit_pf
     foreach {v cell gap1 gap0} $variants {
         lappend names gap_${v}_ns t2_${v}_ns
         for {set j 0} {$j < [llength [levels]]} {incr j} {
-            lappend names vcm_${v}_$j vcmi_${v}_$j
+            lappend names vcm_${v}_$j vcmi_${v}_$j vcmiq_${v}_$j
             foreach {c units wt wtb ws wsb wq wqb} $branches {
                 lappend names vq_${v}_${c}p_$j vq_${v}_${c}n_$j vc_${v}_${c}p_$j vc_${v}_${c}n_$j
+                lappend names vb_${v}_${c}p_$j vb_${v}_${c}n_$j
             }
         }
     }
@@ -280,6 +356,7 @@ proc swfit::simulate {dir name variants {switch {}} {tmax 0.1e-9}} {
 
 proc swfit::parameters {figures variants} {
     variable branches
+    variable model_variant
     set result {}
     foreach {v cell gap1 gap0} $variants {
         foreach {c units wt wtb ws wsb wq wqb} $branches {
@@ -291,6 +368,16 @@ proc swfit::parameters {figures variants} {
                 incr k
             }
             dict set result inj_${c}_${v}_fit_fc $misfit
+            if {$v eq $model_variant && $c eq "c1"} {
+                set points [table $us $qs]
+                dict set result inj_c1_${v}_n [llength $points]
+                set j 0
+                foreach point $points {
+                    dict set result inj_c1_${v}_v$j [lindex $point 0]
+                    dict set result inj_c1_${v}_q$j [lindex $point 1]
+                    incr j
+                }
+            }
         }
         dict set result clk_${v}_gap_ns [dict get $figures gap_${v}_ns]
         dict set result clk_${v}_t2_ns [dict get $figures t2_${v}_ns]
@@ -310,14 +397,34 @@ proc swfit::check_gaps {result} {
     }
 }
 
+# the charge that C1's switch leaves on its plate against W L Cox (Vgs - Vt) / 2 of the device
+# that opens last; vcmi is the mean over the levels
+proc swfit::switch_charge {figures variant cell netlist vdd} {
+    set vcmi 0.0
+    set count [llength [levels]]
+    for {set j 0} {$j < $count} {incr j} {
+        set vcmi [expr {$vcmi + [dict get $figures vcmi_${variant}_$j] / $count}]
+    }
+    set local [local_charge $figures $variant c1 5]
+    set estimate [switch_estimate $netlist $cell $vdd $vcmi]
+    hold::ratio "C1's switch charge at $variant (fC)" $local $estimate 0.25 2
+    return [dict create c1_switch_fc $local c1_switch_estimate_fc $estimate]
+}
+
 # one deck per variant, because five in one deck run twice as long as five alone
 proc swfit::fit {dir} {
     variable variants
+    variable model_variant
+    set netlist [spice::read_file $::env(SIGNOFF_NETLIST)]
     set result {}
     foreach {v cell gap1 gap0} $variants {
         set one [list $v $cell $gap1 $gap0]
         set figures [simulate $dir swfit_$v $one]
         set result [dict merge $result [parameters $figures $one]]
+        if {$v eq $model_variant} {
+            set result [dict merge $result \
+                [switch_charge $figures $v $cell $netlist $::env(SIGNOFF_VDD)]]
+        }
     }
     check_gaps $result
     return $result

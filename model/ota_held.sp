@@ -92,16 +92,15 @@ xadc outp outn ps psb pr adcref supa 0 bq_adcload
 * bench-only 1 Gohm holds, because with the clock stopped both loops are open at DC. Each
 * summing node pair is servoed so that the differential output meets its target (vt1, vt2).
 * Each cmc is held at vbn plus the output common mode's distance from vcm, the level at which
-* bq_cmfb's refresh capacitors settle. vsweep moves both targets together for the gain sweep.
+* bq_cmfb's refresh capacitors settle.
 * Over a 60 ns transient the holds move well under a femtocoulomb.
 vt1 t1 0 0
 vt2 t2 0 0
-vsweep sweep 0 0
-bvgp1 lvgp1 0 v = v(vcmi) - 0.5*(v(mid_p) - v(mid_n) - v(t1) - v(sweep))
-bvgn1 lvgn1 0 v = v(vcmi) + 0.5*(v(mid_p) - v(mid_n) - v(t1) - v(sweep))
+bvgp1 lvgp1 0 v = v(vcmi) - 0.5*(v(mid_p) - v(mid_n) - v(t1))
+bvgn1 lvgn1 0 v = v(vcmi) + 0.5*(v(mid_p) - v(mid_n) - v(t1))
 bcmc1 lcmc1 0 v = v(vbn) + 0.5*(v(mid_p) + v(mid_n)) - v(vcm)
-bvgp2 lvgp2 0 v = v(vcmi) - 0.5*(v(outp) - v(outn) - v(t2) - v(sweep))
-bvgn2 lvgn2 0 v = v(vcmi) + 0.5*(v(outp) - v(outn) - v(t2) - v(sweep))
+bvgp2 lvgp2 0 v = v(vcmi) - 0.5*(v(outp) - v(outn) - v(t2))
+bvgn2 lvgn2 0 v = v(vcmi) + 0.5*(v(outp) - v(outn) - v(t2))
 bcmc2 lcmc2 0 v = v(vbn) + 0.5*(v(outp) + v(outn)) - v(vcm)
 va1p la1p 0 0.9
 rvgp1 vgp1 lvgp1 1g noisy=0

@@ -1,7 +1,7 @@
 package require Tcl 8.6
 
 set model_dir [file dirname [file normalize [info script]]]
-foreach file {spice.tcl polyfit.tcl fit_switch.tcl fit_ota.tcl fit_output.tcl} {
+foreach file {spice.tcl polyfit.tcl hold.tcl fit_switch.tcl fit_ota.tcl fit_output.tcl fit_ramp.tcl} {
     source [file join $model_dir $file]
 }
 source [file join $model_dir .. meas measlib.tcl]
@@ -28,6 +28,29 @@ proc runner::units {} {
             dict set result [string tolower $name]_units $count
         }
     }
+    return $result
+}
+
+# every fitted ota parameter against its hand estimate: the DC gain against gm ro at the held
+# operating point, the time constant against the load over beta gm, the slew rate against the
+# tail current over the load, the MIM unit against 2 fF/um2 on 100 um2
+proc runner::estimates {ota ramp params} {
+    set result {}
+    foreach k {1 2} {
+        set gain_db [dict get $ramp int${k}_gain0_db]
+        set gmro_db [dict get $ota int${k}_gmro_db]
+        hold::ratio "int$k DC gain (times)" [expr {pow(10, $gain_db / 20)}] \
+            [expr {pow(10, $gmro_db / 20)}] 0.5 2
+        hold::ratio "int$k time constant (ns)" [dict get $params int${k}_tau_ns] \
+            [dict get $ota int${k}_tau_gm_ns] 0.5 2
+        hold::ratio "int$k slew rate (V/ns)" [dict get $params int${k}_sr_vpns] \
+            [dict get $ota int${k}_sr_tail_vpns] 0.3 1.2
+        foreach name [list int${k}_gmro_db int${k}_tau_gm_ns int${k}_sr_tail_vpns] {
+            dict set result $name [dict get $ota $name]
+        }
+    }
+    set result [dict merge $result $ramp]
+    hold::ratio "MIM unit (pF)" [dict get $params mim_unit_pf] 0.2 0.8 1.25
     return $result
 }
 
@@ -58,12 +81,14 @@ proc runner::run {dir} {
     variable fs
     variable noise_scale
 
-    # fits on transistors at this corner
+    # fits on transistors at this corner: the switches, the held integrators, then the running
+    # filter for the gain curves and what it adds to each capacitor's table
     set params [dict merge [swfit::fit [file join $dir switch]] [otafit::fit [file join $dir ota]] \
-        [outfit::fit [file join $dir output]]]
-    set params [dict merge $params [units]]
-    dict set params fs_hz $fs
+        [outfit::fit [file join $dir output]] [units]]
     dict set params unit_pf [dict get $params mim_unit_pf]
+    set params [dict merge $params [rampfit::fit [file join $dir ramp] $params]]
+    set params [dict merge $params [estimates $otafit::checks $rampfit::checks $params]]
+    dict set params fs_hz $fs
     dict set params temp_c $::env(SIGNOFF_TEMP)
     dict set params noise_scale $noise_scale
     dict set params seed 1

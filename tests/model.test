@@ -63,4 +63,85 @@ test model-2.2 {the same seed gives the same record} -body {
     expr {$first eq $second}
 } -result 1
 
+# |H| of the charge-balance biquad at f, from its capacitor ratios
+proc response_db {f k1 k4 c3 c6} {
+    set w [expr {2 * acos(-1) * $f / 16e6}]
+    set re [expr {cos(2 * $w) - (2 - $c6) * cos($w) + 1 - $c6 + $k4 * $c3}]
+    set im [expr {sin(2 * $w) - (2 - $c6) * sin($w)}]
+    expr {20 * log10($k1 * $c3 / hypot($re, $im))}
+}
+
+# a table of N points from -SPAN to SPAN of the function BODY of x
+proc table {prefix column span count body} {
+    set result [dict create ${prefix}_n $count]
+    for {set j 0} {$j < $count} {incr j} {
+        set x [expr {-$span + 2.0 * $span * $j / ($count - 1)}]
+        dict set result ${prefix}_v$j $x
+        dict set result ${prefix}_$column$j [apply [list x $body] $x]
+    }
+    return $result
+}
+
+test model-3.1 {the ratio formula gives the ideal model's response} -body {
+    list [format %.3f [response_db 187.5e3 [expr {5 / 24.0}] [expr {5 / 24.0}] [expr {10 / 18.0}] [expr {10 / 18.0}]]] \
+        [format %.3f [response_db 1e6 [expr {5 / 24.0}] [expr {5 / 24.0}] [expr {10 / 18.0}] [expr {10 / 18.0}]]]
+} -result {-0.028 -3.254}
+
+# C1's charge error of k vs fC scales the input by 1 + k / (5 units x 0.2 pF x 1e3)
+test model-3.2 {a linear C1 table of +50 and -50 fC/V moves the gain by 20 log 1.05 and 20 log 0.95} -body {
+    set params [dict merge $ideal {amplitude_vppd 0.08}]
+    set flat [gain_at [run_model c1_flat $params] 3]
+    lmap slope {50 -50} {
+        set gain [gain_at [run_model c1_linear [dict merge $params \
+            [table inj_c1_g11 q 1 5 "expr {$slope * \$x}"]]] 3]
+        format %.3f [expr {$gain - $flat}]
+    }
+} -result {0.424 -0.446}
+
+# errors of the voltage that C3, C4 and C6 hold: 10% on C4 lowers k4, on C3 raises c3, on C6 raises c6
+test model-3.3 {a 10% sampled error on C4, C3 or C6 gives the response of the changed ratio} -body {
+    set k [expr {5 / 24.0}]
+    set c [expr {10 / 18.0}]
+    set params [dict merge $ideal {amplitude_vppd 0.08 tone_hz 1e6}]
+    set result {}
+    foreach cap {c4 c3 c6} ratios [list [list $k [expr {1.1 * $k}] $c $c] \
+            [list $k $k [expr {1.1 * $c}] $c] [list $k $k $c [expr {1.1 * $c}]]] {
+        set model [gain_at [run_model samp_$cap [dict merge $params \
+            [table samp_$cap e 1 5 {expr {0.1 * $x}}]]] 16]
+        lappend result [expr {abs($model - [response_db 1e6 {*}$ratios]) < 0.01}]
+    }
+    set result
+} -result {1 1 1}
+
+# a cubic error a vs^3 fC on C1, tabled at 17 levels over +/-0.5 V as the switch fit gives it,
+# makes a third harmonic of a A^2 / (4 x 1000 fC/V) at the input, A = 0.412 V, shaped by the
+# filter's response at 562.5 kHz against 187.5 kHz: -80 dBc at the input for a = 2.3566
+test model-3.4 {a cubic C1 table of 2.3566 and 4.7132 fC/V3 gives HD3 of -80 and -74 dBc at the input} -body {
+    set k [expr {5 / 24.0}]
+    set c [expr {10 / 18.0}]
+    set shape [expr {[response_db 562.5e3 $k $k $c $c] - [response_db 187.5e3 $k $k $c $c]}]
+    lmap a {2.3566 4.7132} {
+        set hd3 [dict get [meas::dft_hd3 [run_model c1_cubic [dict merge $ideal \
+            [table inj_c1_g11 q 0.5 17 "expr {$a * \$x ** 3}"]]]] hd3_dbc]
+        format %.1f [expr {$hd3 - $shape}]
+    }
+} -result {-80.0 -74.0}
+
+test model-3.5 {a signal outside a table stops the model} -body {
+    support::failure {run_model narrow [dict merge $ideal [table samp_c6 e 0.3 5 {expr {0}}]]}
+} -match glob -result {*samp_c6: * V lies outside the fitted -0.3* to 0.3* V*}
+
+test model-3.6 {a table whose signal does not rise stops the model} -body {
+    set params [dict merge $ideal [table samp_c3 e 1 5 {expr {0}}]]
+    dict set params samp_c3_v3 -0.2
+    support::failure {run_model unordered $params}
+} -match glob -result {*samp_c3: the signal does not rise from point 2 to 3*}
+
+test model-3.7 {a missing table point and a count that is not one stop the model} -body {
+    set missing [dict remove $ideal inj_c1_g11_q1]
+    set fraction [dict merge $ideal {samp_c4_n 2.5}]
+    list [support::failure {run_model missing_point $missing}] \
+        [support::failure {run_model fraction $fraction}]
+} -match glob -result {{*parameter inj_c1_g11_q1 is missing*} {*samp_c4_n is 2.5*, not a count*}}
+
 cleanupTests

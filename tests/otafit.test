@@ -6,21 +6,6 @@ proc near {a b tolerance} {
     expr {abs($a - $b) <= $tolerance * abs($b)}
 }
 
-# summing node of an ota with 1/A = c0 + c2 vo^2 + c4 vo^4 and an input offset
-proc summing_node {vos offset coefficients} {
-    lmap vo $vos {
-        expr {$offset + $vo * [polyfit::value $coefficients $vo]}
-    }
-}
-
-proc levels {} {
-    set vos {}
-    for {set i -10} {$i <= 10} {incr i} {
-        lappend vos [expr {0.05 * $i}]
-    }
-    return $vos
-}
-
 # output of a step that settles as e0 exp(-t/tau) from START, with a kick before it
 proc linear_step {start initial step tau e0} {
     set times {}
@@ -61,32 +46,6 @@ proc slewing_step {start step rate tau e0} {
     }
     list $times $values
 }
-
-test otafit-gain-1.1 {1/A comes back from the summing node, offset removed} -body {
-    set vos [levels]
-    lassign [otafit::inverse_gain $vos [summing_node $vos 1e-4 {2.5e-4 0 6e-5 0 2e-4}] 4] \
-        inverse residual
-    lassign $inverse c0 c1 c2 c3 c4
-    list [near $c0 2.5e-4 1e-9] [expr {abs($c1) < 1e-12}] [near $c2 6e-5 1e-7] \
-        [expr {abs($c3) < 1e-12}] [near $c4 2e-4 1e-6] [expr {$residual < 1e-15}]
-} -result {1 1 1 1 1 1}
-
-test otafit-gain-1.2 {a gain of 4000 is 2.5e-4, a gain of 2000 5e-4} -body {
-    set vos [levels]
-    lmap gain {4000 2000} {
-        format %.3e [lindex [otafit::inverse_gain $vos [lmap vo $vos {expr {$vo / $gain}}] 4] 0 0]
-    }
-} -result {2.500e-04 5.000e-04}
-
-test otafit-gain-1.3 {an odd term, from an asymmetric output, is kept with its sign} -body {
-    set vos [levels]
-    lassign [otafit::inverse_gain $vos [summing_node $vos 0 {2.5e-4 -3e-5}] 4] inverse
-    format %.2e [lindex $inverse 1]
-} -result {-3.00e-05}
-
-test otafit-gain-2.1 {five points cannot fix a 1/A of order 4} -body {
-    otafit::inverse_gain {-0.2 -0.1 0 0.1 0.2} {-1 -0.5 0 0.5 1} 4
-} -returnCodes error -match glob -result {*cannot fix*}
 
 test otafit-crossing-1.1 {rising and falling edges, interpolated} -body {
     list [otafit::crossing {0 1 2 3} {0 0 1.8 1.8} 0.9] [otafit::crossing {0 1 2 3} {1.8 1.8 1.8 0} 0.45]

@@ -78,4 +78,61 @@ test swfit-pwl {each level starts in the middle of the phase 2 before its sample
     list [llength $points] [near [lindex $points 2] 1.277e-6 1e-15] [lindex $points 5]
 } -result {70 1 -0.25}
 
+test swfit-table {the pair's error as a rising table in the differential signal 2u} -body {
+    lassign [swfit::charges [synthetic c1 5] t c1 5] us qs
+    set points [swfit::table $us $qs]
+    set first [lindex $points 0]
+    set last [lindex $points end]
+    # q(u) - q(-u) = 4u - 6u^3, so 2x - 0.75x^3 in x = 2u
+    list [llength $points] [near [lindex $first 0] -0.5 1e-12] [near [lindex $first 1] -0.90625 1e-9] \
+        [near [lindex $last 0] 0.5 1e-12] [near [lindex $last 1] 0.90625 1e-9] \
+        [expr {[lsort -real -index 0 $points] eq $points}]
+} -result {17 1 1 1 1 1}
+
+test swfit-table-repeated {two readings at one signal fail} -body {
+    swfit::table {0.1 -0.1 0.1 -0.1 0.2 -0.2} {1 1 1 1 1 1}
+} -returnCodes error -match glob -result {two levels sample the same signal, 0.2 V}
+
+# bottom plates 0.66 fC of five 0.2 pF units below vcmi on the p side, 1.32 fC on the n side
+proc plates {} {
+    set figures [dict create cunit_pf 0.2]
+    for {set j 0} {$j < 17} {incr j} {
+        dict set figures vcmiq_t_$j [expr {0.089 + 1e-4 * $j}]
+        dict set figures vb_t_c1p_$j [expr {0.089 + 1e-4 * $j - 0.66 / 1e3}]
+        dict set figures vb_t_c1n_$j [expr {0.089 + 1e-4 * $j - 1.32 / 1e3}]
+    }
+    return $figures
+}
+
+test swfit-local-charge {charge left on the plate against vcmi, mean of both sides} -body {
+    format %.4f [swfit::local_charge [plates] t c1 5]
+} -result 0.9900
+
+test swfit-local-charge-missing {a plate reading the deck did not print is an error} -body {
+    set figures [plates]
+    dict unset figures vb_t_c1n_16
+    swfit::local_charge $figures t c1 5
+} -returnCodes error -match glob -result {*vb_t_c1n_16*}
+
+set cells {
+.subckt bq_swsplit a b gw gn vss
+XMwide a gw b vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMnarrow a gn b vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+.ends bq_swsplit
+.subckt bq_swsingle a b gw gn vss
+XMsingle a gn b vss sky130_fd_pr__nfet_01v8 l=0.15 w=5.5 nf=2 ad=1.6 as=1.6 pd=11.58 ps=11.58
+.ends bq_swsingle
+}
+
+# 1.5 x 0.15 um x 8.3 fF/um2 x (1.8 - 0.09 - 0.45 V) / 2, and the 5.5 um single switch
+test swfit-switch-estimate {W L Cox (Vgs - Vt) / 2 of the device on gn of each cell} -body {
+    list [format %.4f [swfit::switch_estimate $cells bq_swsplit 1.8 0.09]] \
+        [format %.4f [swfit::switch_estimate $cells bq_swsingle 1.62 0.081]]
+} -result {1.1765 3.7285}
+
+test swfit-switch-estimate-missing {a cell with no device on gn, or one without W, fails} -body {
+    list [catch {swfit::switch_estimate $cells bq_nothing 1.8 0.09} first] $first \
+        [catch {swfit::switch_estimate [string map {w=1.5 {}} $cells] bq_swsplit 1.8 0.09} second] $second
+} -result {1 {the netlist has no device of bq_nothing on gn} 1 {bq_swsplit: no W and L on 'XMnarrow a gn b vss sky130_fd_pr__nfet_01v8 l=0.15  nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58'}}
+
 cleanupTests
