@@ -21,8 +21,9 @@ module bq_model (
     // capacitors in units as well
     real c1, c4, ca, c3, c6, cb, cp1, cp2, cx1, cx2, unit_pf;
 
-    // state: differential outputs of the two integrators, and each capacitor's sampled charge
-    real v1, v2, vin;
+    // state: differential outputs of the two integrators and their values before the last
+    // phase 2, and each capacitor's sampled charge
+    real v1, v2, v1_last, v2_last, vin;
     real q1, q4, q3, q6;
 
     // noise
@@ -47,17 +48,17 @@ module bq_model (
         return sum;
     endfunction
 
-    // tables of a capacitor pair's error against the differential voltage it samples, in the
-    // order c1, c3, c4, c6: C1's injected charge (fC) from the switch fit, and the error of the
-    // voltage that C3, C4 and C6 hold into phase 2 (V), fitted with the ota, its load and the
-    // output sampler moving that output while the switches open
+    // tables of an error against the differential voltage it is taken at, in the order c1, c3,
+    // c4, c6, out: C1's injected charge (fC), the error of the voltage that C3, C4 and C6 hold
+    // into phase 2 (V), with the ota, its load and the output sampler moving that output while
+    // the switches open, and the error of int2's output as read at the end of phase 1 (V)
     localparam int TABLE_SIZE = 64;
-    real table_v [4][TABLE_SIZE];
-    real table_y [4][TABLE_SIZE];
-    integer table_n [4];
-    string table_name [4];
+    real table_v [5][TABLE_SIZE];
+    real table_y [5][TABLE_SIZE];
+    integer table_n [5];
+    string table_name [5];
 
-    task automatic load_table(logic [1:0] index, string prefix, string column);
+    task automatic load_table(logic [2:0] index, string prefix, string column);
         real size = p({prefix, "_n"});
         if (size != $floor(size) || size < 3 || size > TABLE_SIZE)
             $fatal(1, "%s_n is %f, not a count of 3 to %0d points", prefix, size, TABLE_SIZE);
@@ -72,7 +73,7 @@ module bq_model (
     endtask
 
     // slope at point i from its neighbours, exact for a quadratic, one-sided at the ends
-    function automatic real table_slope(logic [1:0] index, integer i);
+    function automatic real table_slope(logic [2:0] index, integer i);
         integer last = table_n[index] - 1;
         integer k = i == 0 ? 1 : (i == last ? last - 1 : i);
         real h0 = table_v[index][k] - table_v[index][k - 1];
@@ -84,8 +85,13 @@ module bq_model (
         return (h1 * d0 + h0 * d1) / (h0 + h1);
     endfunction
 
+    // what an error adds for the slope s of the voltage it is taken at: s (d0 + d1 x + d2 x^2)
+    function automatic real lag(string what, real x, real s);
+        return s * (p({"lag_", what, "_d0"}) + x * (p({"lag_", what, "_d1"}) + x * p({"lag_", what, "_d2"})));
+    endfunction
+
     // cubic Hermite interpolation between the fitted levels; a signal outside them stops the run
-    function automatic real lookup(logic [1:0] index, real x);
+    function automatic real lookup(logic [2:0] index, real x);
         integer last = table_n[index] - 1;
         integer i = 0;
         real h, s;
@@ -198,31 +204,42 @@ module bq_model (
         load_table(1, "samp_c3", "e");
         load_table(2, "samp_c4", "e");
         load_table(3, "samp_c6", "e");
+        load_table(4, "read_out", "e");
 
         out_file = $fopen(out_path, "w");
         if (out_file == 0) $fatal(1, "cannot write %s", out_path);
         $fwrite(out_file, "time vin vout\n");
         v1 = 0.0;
         v2 = 0.0;
+        v1_last = 0.0;
+        v2_last = 0.0;
         n = 0;
         done = 0;
     end
 
-    // phase 1: every pair samples its input; int2's output is read at the end of it
+    // phase 1: every pair samples its input; int2's output is read at the end of it. C1 tracks
+    // the input, so its lag goes with the input's slope about the sample; the others go with
+    // the step that their output took in the last phase 2.
     always @(posedge clk) begin
+        real slope;
         t = n * period;
         vin = amplitude / 2.0 * $sin(6.283185307179586 * f_tone * t);
+        slope = amplitude / 4.0 * ($sin(6.283185307179586 * f_tone * (t + period))
+                                   - $sin(6.283185307179586 * f_tone * (t - period)));
         if (n >= settle_periods)
-            $fwrite(out_file, "%.12e %.12e %.12e\n", t, vin, v2);
-        q1 = c1 * vin + lookup(0, vin) / (unit_pf * 1e3) + ktc(c1);
-        q3 = c3 * (v1 + lookup(1, v1)) + ktc(c3);
-        q4 = c4 * (-v2 + lookup(2, -v2)) + ktc(c4);
-        q6 = -c6 * (v2 + lookup(3, v2)) + ktc(c6);
+            $fwrite(out_file, "%.12e %.12e %.12e\n", t, vin,
+                    v2 + lookup(4, v2) + lag("out", v2, v2 - v2_last));
+        q1 = c1 * vin + (lookup(0, vin) + lag("c1", vin, slope)) / (unit_pf * 1e3) + ktc(c1);
+        q3 = c3 * (v1 + lookup(1, v1) + lag("c3", v1, v1 - v1_last)) + ktc(c3);
+        q4 = c4 * (-v2 + lookup(2, -v2) + lag("c4", -v2, v2_last - v2)) + ktc(c4);
+        q6 = -c6 * (v2 + lookup(3, v2) + lag("c6", v2, v2 - v2_last)) + ktc(c6);
     end
 
     // phase 2: both integrators take their charge
     always @(negedge clk) begin
         real v1_final, v2_final;
+        v1_last = v1;
+        v2_last = v2;
         v1_final = transfer(1, ca + cx1, cp1, c1 + c4, v1, q1 + q4 + ktc(c1) + ktc(c4));
         v2_final = transfer(2, cb + cx2, cp2, c3 + c6, v2, q3 + q6 + ktc(c3) + ktc(c6));
         v1 = settle(1, v1, v1_final);

@@ -16,7 +16,8 @@ source [file join $outfit::here polyfit.tcl]
 # C3 (from int1), C4 and C6 (from int2) are read across their plates as p1n falls, which is the
 # charge they take into phase 2. The switch testbench's stiff source gets the sign of their
 # cubic error wrong, because the output sampler's and the gates' edges move the ota outputs
-# while the bottom-plate switches open.
+# while the bottom-plate switches open. int2's output is also read 0.2 ns before the clk falling
+# edge, where the hd3 testbench and an ADC take it; it is not quite the level held in phase 2.
 proc outfit::deck {} {
     variable levels
     set fixture [spice::read_file model/ota_held.sp]
@@ -46,6 +47,7 @@ let vo2 = v(outp) - v(outn)
 let low = 0.05 * vsupply
 meas tran held1 find vo1 at=0.9n
 meas tran held2 find vo2 at=0.9n
+meas tran read2 find vo2 at=32.05n
 meas tran tsample when v(p1n)=$&low fall=1 td=30n
 let vc3 = v(a3p) - v(xsc2.b3p) - v(xsc2.a3n) + v(xsc2.b3n)
 let vc4 = v(a4p) - v(xsc1.b4p) - v(xsc1.a4n) + v(xsc1.b4n)
@@ -55,12 +57,13 @@ meas tran across4 find vc4 at=$&tsample
 meas tran across6 find vc6 at=$&tsample
 echo "level%d_held1 = $&held1"
 echo "level%d_held2 = $&held2"
+echo "level%d_read2 = $&read2"
 echo "level%d_across3 = $&across3"
 echo "level%d_across4 = $&across4"
 echo "level%d_across6 = $&across6"
 echo "level%d_tsample = $&tsample"
 destroy all
-} $level $level $index $index $index $index $index $index]
+} $level $level $index $index $index $index $index $index $index]
         incr index
     }
     append body ".endc\n"
@@ -71,7 +74,7 @@ proc outfit::names {} {
     variable levels
     set names {}
     for {set index 0} {$index < [llength $levels]} {incr index} {
-        foreach name {held1 held2 across3 across4 across6 tsample} {
+        foreach name {held1 held2 read2 across3 across4 across6 tsample} {
             lappend names level${index}_$name
         }
     }
@@ -86,9 +89,15 @@ proc outfit::fit {dir} {
 proc outfit::parameters {figures} {
     variable levels
 
-    # each capacitor's sampled voltage: C3 takes int1's output, C6 int2's, C4 int2's crossed
+    # each capacitor's sampled voltage: C3 takes int1's output, C6 int2's, C4 int2's crossed;
+    # the output as read against the level it held
     set parameters {}
-    foreach {cap k sign} {c3 1 1 c4 2 -1 c6 2 1} {
+    foreach {k sign reading prefix} {
+        1 1 across3 samp_c3
+        2 -1 across4 samp_c4
+        2 1 across6 samp_c6
+        2 1 read2 read_out
+    } {
         set sampled {}
         set errors {}
         for {set index 0} {$index < [llength $levels]} {incr index} {
@@ -99,14 +108,14 @@ proc outfit::parameters {figures} {
             }
             set ideal [expr {$sign * $held}]
             lappend sampled $ideal
-            lappend errors [expr {[dict get $figures level${index}_across[string index $cap 1]] - $ideal}]
+            lappend errors [expr {[dict get $figures level${index}_$reading] - $ideal}]
         }
         set points [lsort -real -index 0 [lmap x $sampled y $errors {list $x $y}]]
-        dict set parameters samp_${cap}_n [llength $points]
+        dict set parameters ${prefix}_n [llength $points]
         set j 0
         foreach point $points {
-            dict set parameters samp_${cap}_v$j [lindex $point 0]
-            dict set parameters samp_${cap}_e$j [lindex $point 1]
+            dict set parameters ${prefix}_v$j [lindex $point 0]
+            dict set parameters ${prefix}_e$j [lindex $point 1]
             incr j
         }
 
@@ -114,9 +123,9 @@ proc outfit::parameters {figures} {
         # a step in the error that it follows to about 60 uV, and the table follows it exactly
         set coefficients [polyfit::fit $sampled $errors 4]
         for {set j 0} {$j <= 4} {incr j} {
-            dict set parameters samp_${cap}_c$j [lindex $coefficients $j]
+            dict set parameters ${prefix}_c$j [lindex $coefficients $j]
         }
-        dict set parameters samp_${cap}_fit_uv \
+        dict set parameters ${prefix}_fit_uv \
             [expr {1e6 * [polyfit::residual $coefficients $sampled $errors]}]
     }
     return $parameters

@@ -17,13 +17,19 @@ namespace eval rampfit {
     variable gain_misfit 0.005
     variable error_misfit 50e-6
 
-    # capacitor, integrator, what it samples and with which sign, its table and column; every
-    # filter testbench runs at gap code 11
-    variable capacitors {
-        c1 bq_int1 vin 1 inj_c1_g11 q
-        c3 bq_int2 vo1 1 samp_c3 e
-        c4 bq_int1 vo2 -1 samp_c4 e
-        c6 bq_int2 vo2 1 samp_c6 e
+    # capacitor and its integrator
+    variable capacitors {c1 bq_int1 c3 bq_int2 c4 bq_int1 c6 bq_int2}
+
+    # reading, what it takes and with which sign, its table and column, and the slope it lags
+    # by: each capacitor's charge, and int2's output as read at the end of phase 1. C1 tracks the
+    # input through phase 1, so its slope is the input's about the sample; the others take an
+    # output that stepped in the phase 2 before. Every filter testbench runs at gap code 11.
+    variable errors {
+        c1 vin 1 inj_c1_g11 q central
+        c3 vo1 1 samp_c3 e last
+        c4 vo2 -1 samp_c4 e last
+        c6 vo2 1 samp_c6 e last
+        out vo2 1 read_out e last
     }
 
     # figures that show what the fit found, filled by parameters
@@ -134,24 +140,51 @@ proc rampfit::lookup {points x} {
         + (-2 * $s ** 3 + 3 * $s ** 2) * [lindex $ys $i+1] + ($s ** 3 - $s ** 2) * $h * $m1}]
 }
 
-# what the running filter adds to a table: the error e read in the filter less the table's,
-# e - table(x) = c0 + c1 x + c2 x^2 + c3 x^3 + s (d0 + d1 x + d2 x^2), s = (x[n+1] - x[n-1]) / 2.
-# The s terms take up what depends on the slope (C1's tracking lag, what an output's last step
-# leaves) and stay out of the model. Returns {c0 c1 c2 c3} and the largest misfit.
-proc rampfit::correction {xs es points} {
+# the slope of a series of readings at each one: the central difference, or the step from the
+# reading before; the first and the last reading have none
+proc rampfit::slopes {xs kind} {
+    set result {}
+    for {set n 1} {$n < [llength $xs] - 1} {incr n} {
+        switch -- $kind {
+            central {lappend result [expr {([lindex $xs $n+1] - [lindex $xs $n-1]) / 2.0}]}
+            last {lappend result [expr {[lindex $xs $n] - [lindex $xs $n-1]}]}
+            default {error "no slope of kind $kind"}
+        }
+    }
+    return $result
+}
+
+# what the running filter adds to a table: the error e read in the filter less the table's is a
+# table on the same levels, interpolated as the model does, plus a lag s (d0 + d1 x + d2 x^2) in
+# the slope s from slopes. Returns the table's corrections, {d0 d1 d2} and the largest misfit.
+proc rampfit::correction {xs es points kind} {
     if {[llength $xs] != [llength $es]} {
         error "[llength $xs] levels and [llength $es] errors"
     }
+    # the interpolation is linear in the table's values, so each level's own table of one at that
+    # level and zero elsewhere gives its column
+    set count [llength $points]
+    set units {}
+    for {set j 0} {$j < $count} {incr j} {
+        set unit {}
+        set k 0
+        foreach point $points {
+            lappend unit [list [lindex $point 0] [expr {$k == $j ? 1.0 : 0.0}]]
+            incr k
+        }
+        lappend units $unit
+    }
     set rows {}
     set ys {}
-    for {set n 1} {$n < [llength $xs] - 1} {incr n} {
-        set x [lindex $xs $n]
-        set s [expr {([lindex $xs $n+1] - [lindex $xs $n-1]) / 2.0}]
-        lappend rows [list 1.0 $x [expr {$x ** 2}] [expr {$x ** 3}] $s [expr {$s * $x}] [expr {$s * $x ** 2}]]
-        lappend ys [expr {[lindex $es $n] - [lookup $points $x]}]
+    foreach x [lrange $xs 1 end-1] e [lrange $es 1 end-1] s [slopes $xs $kind] {
+        set row [lmap unit $units {lookup $unit $x}]
+        lappend row $s [expr {$s * $x}] [expr {$s * $x ** 2}]
+        lappend rows $row
+        lappend ys [expr {$e - [lookup $points $x]}]
     }
     set solution [solve $rows $ys]
-    return [list [lrange $solution 0 3] [misfit $rows $ys $solution]]
+    return [list [lrange $solution 0 $count-1] [lrange $solution $count end] \
+        [misfit $rows $ys $solution]]
 }
 
 # the text of one subcircuit
@@ -203,7 +236,7 @@ proc rampfit::deck {netlist} {
 
     # an integrator that the cells leave out comes from the deck's own includes, as a schematic
     set body [spice::body model/ramp.sp]
-    foreach {cap cell sampled sign table column} $capacitors {
+    foreach {cap cell} $capacitors {
         lassign [plates "$netlist\n$body" $cell $cap] top_p bottom_p top_n bottom_n
         lappend nodes $top_p $bottom_p $top_n $bottom_n
         lappend lets "$cap = v($top_p) - v($bottom_p) - v($top_n) + v($bottom_n)"
@@ -225,40 +258,52 @@ proc rampfit::column {table name} {
 }
 
 # one reading a period from the simulator's own points: the end of phase 2 where clk starts to
-# rise through 5% of vdd, and each capacitor's charge where p1n falls through 5% of vdd, as the
-# switch fit reads it. Each charge reading from START on is paired with the end of the phase 2
-# before it; returns a list of dicts.
+# rise through 5% of vdd, int2's output 0.2 ns before clk starts to fall (through 95% of vdd),
+# where the hd3 testbench reads it, and each capacitor's charge where p1n falls through 5% of
+# vdd, as the switch fit reads it. Each charge reading from START on is paired with the end of
+# the phase 2 and the output read before it; returns a list of dicts.
 proc rampfit::periods {table vdd start} {
     variable capacitors
     set times [column $table time]
     set clocks [column $table clk]
     set narrows [column $table p1n]
     set ends {vo1 vd1 vo2 vd2 cm1 cm2 sum1 sum2}
-    set charges vin
-    foreach {cap -> -> -> -> ->} $capacitors {
-        lappend charges $cap
-    }
+    set charges [concat vin [dict keys $capacitors]]
     foreach name [concat $ends $charges] {
         set values($name) [column $table $name]
     }
-    set level [expr {0.05 * $vdd}]
+    set low [expr {0.05 * $vdd}]
+    set high [expr {0.95 * $vdd}]
     set last ""
+    set read ""
     set result {}
     for {set i 1} {$i < [llength $times]} {incr i} {
         set j [expr {$i - 1}]
-        if {[lindex $clocks $j] < $level && [lindex $clocks $i] >= $level} {
-            set s [expr {($level - [lindex $clocks $j]) / ([lindex $clocks $i] - [lindex $clocks $j])}]
+        if {[lindex $clocks $j] < $low && [lindex $clocks $i] >= $low} {
+            set s [expr {($low - [lindex $clocks $j]) / ([lindex $clocks $i] - [lindex $clocks $j])}]
             set last {}
             foreach name $ends {
                 dict set last $name [expr {[lindex $values($name) $j]
                     + $s * ([lindex $values($name) $i] - [lindex $values($name) $j])}]
             }
+            set read ""
         }
-        if {[lindex $narrows $j] > $level && [lindex $narrows $i] <= $level && $last ne ""
+        if {[lindex $clocks $j] > $high && [lindex $clocks $i] <= $high} {
+            set s [expr {($high - [lindex $clocks $j]) / ([lindex $clocks $i] - [lindex $clocks $j])}]
+            set moment [expr {[lindex $times $j] + $s * ([lindex $times $i] - [lindex $times $j]) - 0.2e-9}]
+            set k $j
+            while {$k > 0 && [lindex $times $k] > $moment} {
+                incr k -1
+            }
+            set s [expr {($moment - [lindex $times $k]) / ([lindex $times $k+1] - [lindex $times $k])}]
+            set read [expr {[lindex $values(vo2) $k] + $s * ([lindex $values(vo2) $k+1] - [lindex $values(vo2) $k])}]
+        }
+        if {[lindex $narrows $j] > $low && [lindex $narrows $i] <= $low && $last ne "" && $read ne ""
                 && [lindex $times $i] >= $start} {
-            set s [expr {($level - [lindex $narrows $j]) / ([lindex $narrows $i] - [lindex $narrows $j])}]
+            set s [expr {($low - [lindex $narrows $j]) / ([lindex $narrows $i] - [lindex $narrows $j])}]
             set reading $last
             dict set reading time [expr {[lindex $times $j] + $s * ([lindex $times $i] - [lindex $times $j])}]
+            dict set reading out $read
             foreach name $charges {
                 dict set reading $name [expr {[lindex $values($name) $j]
                     + $s * ([lindex $values($name) $i] - [lindex $values($name) $j])}]
@@ -287,7 +332,7 @@ proc rampfit::parameters {readings params} {
     variable reach
     variable gain_misfit
     variable error_misfit
-    variable capacitors
+    variable errors
     variable checks
     set checks {}
     if {[llength $readings] < 30} {
@@ -327,28 +372,33 @@ proc rampfit::parameters {readings params} {
 
     # C1's table is charge in fC, the others are volts
     set charge [expr {[dict get $params c1_units] * [dict get $params unit_pf] * 1e3}]
-    foreach {cap cell sampled sign table column} $capacitors {
+    foreach {cap sampled sign table column kind} $errors {
         set xs [lmap value $series($sampled) {expr {$sign * $value}}]
-        set es [lmap x $xs across $series($cap) {expr {$across - $x}}]
+        set es [lmap x $xs reading $series($cap) {expr {$reading - $x}}]
         set scale [expr {$cap eq "c1" ? $charge : 1.0}]
         set points [lmap point [points $params $table $column] {
             list [lindex $point 0] [expr {[lindex $point 1] / $scale}]
         }]
-        lassign [correction $xs $es $points] coefficients worst
+        lassign [correction $xs $es $points $kind] corrections lag worst
         if {$worst > $error_misfit} {
             error "$cap: the ramp's error misfits by [format %.3g [expr {1e6 * $worst}]] uV"
         }
         dict set result ${table}_n [llength $points]
+        set levels {}
+        set values {}
         set j 0
-        foreach point $points {
-            set x [lindex $point 0]
-            dict set result ${table}_v$j $x
-            dict set result ${table}_$column$j \
-                [expr {$scale * ([lindex $point 1] + [polyfit::value $coefficients $x])}]
+        foreach point $points correction $corrections {
+            set value [expr {$scale * ([lindex $point 1] + $correction)}]
+            dict set result ${table}_v$j [lindex $point 0]
+            dict set result ${table}_$column$j $value
+            lappend levels [lindex $point 0]
+            lappend values $value
             incr j
         }
-        dict set checks ramp_${cap}_offset [expr {$scale * [lindex $coefficients 0]}]
-        dict set checks ramp_${cap}_cubic [expr {$scale * [lindex $coefficients 3]}]
+        foreach d $lag k {0 1 2} {
+            dict set result lag_${cap}_d$k [expr {$scale * $d}]
+        }
+        dict set checks ramp_${cap}_c3 [lindex [polyfit::fit $levels $values 4] 3]
         dict set checks ramp_${cap}_fit_uv [expr {1e6 * $worst}]
     }
     return $result

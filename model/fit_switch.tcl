@@ -183,7 +183,8 @@ proc swfit::body {variants {switch {}} {tmax 0.1e-9}} {
         # the second adds the top plate's jump through the bottom node's parasitic capacitance.
         # The single switch's heavier p1n lets p1b reach 20% of vdd first at ff_hot, so the gate
         # counts as holding while p1b is under a quarter of vdd and p1 above three quarters.
-        lappend lines "let vl = v(vdd)\[0\] * 0.05" "let vg = v(vdd)\[0\] * 0.25"
+        lappend lines "let vl = v(vdd)\[0\] * 0.05" "let vg = v(vdd)\[0\] * 0.25" \
+            "let vt = v(vdd)\[0\] * 0.95"
         for {set j 0} {$j < $count} {incr j} {
             set td [format %.5g [expr {$start + ($warmup + $j) * $period}]]
             lappend lines "let tq = 0" "meas tran tq when v(p1n_$v)=\$&vl fall=1 td=$td"
@@ -196,12 +197,20 @@ proc swfit::body {variants {switch {}} {tmax 0.1e-9}} {
                     lappend lines "let x = 1e3" "let y = -1e3" \
                         "meas tran x find v(a${c}${s}_$v) at=\$&tq" \
                         "meas tran y find v(b${c}${s}_$v) at=\$&tq" \
-                        "echo \"vb_${v}_${c}${s}_$j = \$&y\"" \
                         "let x = x - y" "echo \"vq_${v}_${c}${s}_$j = \$&x\""
                 }
             }
-            lappend lines "let x = -1e3" "meas tran x find v(vcmi_$v) at=\$&tq" \
-                "echo \"vcmiq_${v}_$j = \$&x\""
+
+            # C1's bottom plates as p1n starts to fall and once it is off, for the charge that
+            # the switch leaves on them
+            lappend lines "let tp = 0" "meas tran tp when v(p1n_$v)=\$&vt fall=1 td=$td" \
+                "if tp = 0" "let bad = bad + 1" "end"
+            foreach s {p n} {
+                foreach {name moment} {vbs tp vbe tq} {
+                    lappend lines "let y = -1e3" "meas tran y find v(bc1${s}_$v) at=\$&$moment" \
+                        "echo \"${name}_${v}_c1${s}_$j = \$&y\""
+                }
+            }
             lappend lines "let t1 = 0" "meas tran t1 when v(p1_$v)=\$&vh fall=1 td=$td"
             lappend lines "let t2 = 0" "meas tran t2 when v(p1b_$v)=\$&vh rise=1 td=$td"
             lappend lines "let t3 = 0" "meas tran t3 when v(p2e_$v)=\$&vh rise=1 td=$td"
@@ -287,16 +296,17 @@ proc swfit::table {us qs} {
     return $points
 }
 
-# mean charge (fC) that a pair's bottom-plate switch leaves on its own plate as it opens, the
-# plate against vcmi as p1n falls, so that vcmi's own kick from every switch is left out
-proc swfit::local_charge {figures variant cap units} {
+# mean charge (fC) that C1's bottom-plate switch leaves on its plates as p1n falls: each plate
+# from where p1n starts to fall to where it is off. vcmi moves with the plate until the switch
+# is off, so this holds some of the kick that every switch gives vcmi as well.
+proc swfit::local_charge {figures variant units} {
     set cunit [dict get $figures cunit_pf]
     set sum 0.0
     set count 0
     for {set j 0} {$j < [llength [levels]]} {incr j} {
-        set vcmi [dict get $figures vcmiq_${variant}_$j]
         foreach s {p n} {
-            set sum [expr {$sum + 1e3 * $units * $cunit * ($vcmi - [dict get $figures vb_${variant}_${cap}${s}_$j])}]
+            set sum [expr {$sum + 1e3 * $units * $cunit * ([dict get $figures vbs_${variant}_c1${s}_$j]
+                - [dict get $figures vbe_${variant}_c1${s}_$j])}]
             incr count
         }
     }
@@ -338,10 +348,12 @@ proc swfit::names {variants} {
     foreach {v cell gap1 gap0} $variants {
         lappend names gap_${v}_ns t2_${v}_ns
         for {set j 0} {$j < [llength [levels]]} {incr j} {
-            lappend names vcm_${v}_$j vcmi_${v}_$j vcmiq_${v}_$j
+            lappend names vcm_${v}_$j vcmi_${v}_$j
             foreach {c units wt wtb ws wsb wq wqb} $branches {
                 lappend names vq_${v}_${c}p_$j vq_${v}_${c}n_$j vc_${v}_${c}p_$j vc_${v}_${c}n_$j
-                lappend names vb_${v}_${c}p_$j vb_${v}_${c}n_$j
+            }
+            foreach s {p n} {
+                lappend names vbs_${v}_c1${s}_$j vbe_${v}_c1${s}_$j
             }
         }
     }
@@ -405,7 +417,7 @@ proc swfit::switch_charge {figures variant cell netlist vdd} {
     for {set j 0} {$j < $count} {incr j} {
         set vcmi [expr {$vcmi + [dict get $figures vcmi_${variant}_$j] / $count}]
     }
-    set local [local_charge $figures $variant c1 5]
+    set local [local_charge $figures $variant 5]
     set estimate [switch_estimate $netlist $cell $vdd $vcmi]
     hold::ratio "C1's switch charge at $variant (fC)" $local $estimate 0.25 2
     return [dict create c1_switch_fc $local c1_switch_estimate_fc $estimate]

@@ -63,12 +63,23 @@ test model-2.2 {the same seed gives the same record} -body {
     expr {$first eq $second}
 } -result 1
 
-# |H| of the charge-balance biquad at f, from its capacitor ratios
-proc response_db {f k1 k4 c3 c6} {
+# |H| of the charge-balance biquad at f, from its capacitor ratios; C6's sample may lag by d
+# times the step of the output before it: k1 c3 / ((z - 1)(z - 1 + c6 (1 + d) - c6 d / z) + k4 c3)
+proc response_db {f k1 k4 c3 c6 {d 0}} {
     set w [expr {2 * acos(-1) * $f / 16e6}]
-    set re [expr {cos(2 * $w) - (2 - $c6) * cos($w) + 1 - $c6 + $k4 * $c3}]
-    set im [expr {sin(2 * $w) - (2 - $c6) * sin($w)}]
+    set zr [expr {cos($w)}]
+    set zi [expr {sin($w)}]
+    # second factor: z - 1 + c6 (1 + d) - c6 d (cos w - j sin w)
+    set br [expr {$zr - 1 + $c6 * (1 + $d) - $c6 * $d * $zr}]
+    set bi [expr {$zi + $c6 * $d * $zi}]
+    set re [expr {($zr - 1) * $br - $zi * $bi + $k4 * $c3}]
+    set im [expr {($zr - 1) * $bi + $zi * $br}]
     expr {20 * log10($k1 * $c3 / hypot($re, $im))}
+}
+
+proc phase_at {table bin} {
+    lassign [meas::dft_bin [meas::column $table vout] $bin] real imaginary
+    expr {atan2($imaginary, $real) * 180 / acos(-1)}
 }
 
 # a table of N points from -SPAN to SPAN of the function BODY of x
@@ -126,6 +137,32 @@ test model-3.4 {a cubic C1 table of 2.3566 and 4.7132 fC/V3 gives HD3 of -80 and
         format %.1f [expr {$hd3 - $shape}]
     }
 } -result {-80.0 -74.0}
+
+test model-3.8 {an output read 10% high raises the response by 20 log 1.1 and leaves the loop alone} -body {
+    set params [dict merge $ideal {amplitude_vppd 0.08 tone_hz 1e6}]
+    set flat [gain_at [run_model read_flat $params] 16]
+    set read [gain_at [run_model read_high [dict merge $params [table read_out e 1 5 {expr {0.1 * $x}}]]] 16]
+    format %.3f [expr {$read - $flat}]
+} -result 0.828
+
+# 500 fC/V of lag on C1's 1 pF adds half the input's central difference, A sin(wT) cos(wt): at
+# 1 MHz the input leads by atan(0.5 sin(2 pi / 16)) = 10.83 deg, and lags as much for -500
+test model-3.9 {a lag on C1 in the input's slope shifts the phase by atan(d sin wT)} -body {
+    set params [dict merge $ideal {amplitude_vppd 0.08 tone_hz 1e6}]
+    set flat [phase_at [run_model lag_flat $params] 16]
+    lmap d {500 -500} {
+        format %.2f [expr {[phase_at [run_model lag_c1 [dict merge $params [list lag_c1_d0 $d]]] 16] - $flat}]
+    }
+} -result {10.83 -10.83}
+
+test model-3.10 {a lag of 0.1 of the output's last step on C6 gives the response of the changed recursion} -body {
+    set k [expr {5 / 24.0}]
+    set c [expr {10 / 18.0}]
+    set params [dict merge $ideal {amplitude_vppd 0.08 tone_hz 1e6 lag_c6_d0 0.1}]
+    set model [gain_at [run_model lag_c6 $params] 16]
+    list [expr {abs($model - [response_db 1e6 $k $k $c $c 0.1]) < 0.01}] \
+        [expr {abs($model - [response_db 1e6 $k $k $c $c]) > 0.05}]
+} -result {1 1}
 
 test model-3.5 {a signal outside a table stops the model} -body {
     support::failure {run_model narrow [dict merge $ideal [table samp_c6 e 0.3 5 {expr {0}}]]}

@@ -15,6 +15,7 @@ proc readings {} {
     foreach level $outfit::levels {
         dict set figures level${index}_held1 $level
         dict set figures level${index}_held2 $level
+        dict set figures level${index}_read2 [expr {$level - 1e-4 * $level ** 3}]
         dict set figures level${index}_tsample 32.5e-9
         foreach cap {3 4 6} sign {1 -1 1} {
             set x [expr {$sign * $level}]
@@ -30,7 +31,7 @@ test outfit-levels {seventeen levels from -0.5 to 0.5 V} -body {
         [near [lindex $outfit::levels 8] 0 1e-12] [near [lindex $outfit::levels end] 0.5 1e-12]
 } -result {17 1 1 1}
 
-test outfit-table {each capacitor's error as a rising table in the voltage it samples} -body {
+test outfit-table {each capacitor's error, and the output's as read, as a rising table in the voltage taken} -body {
     set parameters [outfit::parameters [readings]]
     set result {}
     foreach cap {c3 c4 c6} {
@@ -40,8 +41,10 @@ test outfit-table {each capacitor's error as a rising table in the voltage it sa
             [near [dict get $parameters samp_${cap}_e16] [expr {0.5e-3 + 2e-3 * 0.5 ** 3}] 1e-12] \
             [near [dict get $parameters samp_${cap}_c3] 2e-3 1e-9]
     }
-    set result
-} -result {17 1 1 1 1 17 1 1 1 1 17 1 1 1 1}
+    lappend result [dict get $parameters read_out_n] \
+        [near [dict get $parameters read_out_e0] [expr {1e-4 * 0.5 ** 3}] 1e-12] \
+        [near [dict get $parameters read_out_c3] -1e-4 1e-9]
+} -result {17 1 1 1 1 17 1 1 1 1 17 1 1 1 1 17 1 1}
 
 test outfit-held-off {an integrator held away from its level fails} -body {
     set figures [readings]
@@ -55,8 +58,8 @@ test outfit-missing {a reading the deck did not print fails} -body {
     outfit::parameters $figures
 } -returnCodes error -match glob -result {*level5_across6*}
 
-test outfit-names {every level has its six readings} -body {
+test outfit-names {every level has its seven readings} -body {
     llength [outfit::names]
-} -result 102
+} -result 119
 
 cleanupTests

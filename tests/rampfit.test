@@ -94,33 +94,46 @@ test rampfit-lookup-2.1 {a level outside the table fails} -body {
     rampfit::lookup {{-0.5 0} {0 0} {0.5 0}} 0.51
 } -returnCodes error -result {0.51 V lies outside the table's -0.5 to 0.5 V}
 
-test rampfit-correction-1.1 {what the filter adds to a table comes back, apart from its slope terms} -body {
-    set xs [cycle 0.47 40]
+test rampfit-slopes {the central difference about each reading, or the step into it} -body {
+    lmap kind {central last} {lmap slope [rampfit::slopes {0 0.1 0.3 0.6} $kind] {format %.3f $slope}}
+} -result {{0.150 0.250} {0.100 0.200}}
+
+test rampfit-slopes-2.1 {an unknown kind of slope fails} -body {
+    rampfit::slopes {0 0.1 0.3} forward
+} -returnCodes error -result {no slope of kind forward}
+
+# the filter adds 1e-3 + 2e-4 x - 3e-4 x^2 to a table and lags by 2 ns at 62.5 ns a period
+proc lagged {xs} {
     set es {}
-    set n 0
-    foreach x $xs {
-        # a 2 ns lag at 62.5 ns a period, in the central difference of the cycle
-        set s [expr {($n == 0 || $n == [llength $xs] - 1) ? 0 :
-            ([lindex $xs $n+1] - [lindex $xs $n-1]) / 2.0}]
-        lappend es [expr {1.4e-3 - 1.5e-4 * $x + 4.5e-4 * $x ** 3 - 0.032 * $s * (1 - 0.06 * $x ** 2)}]
-        incr n
+    set slopes [concat 0 [rampfit::slopes $xs central] 0]
+    foreach x $xs s $slopes {
+        lappend es [expr {1e-3 + 2e-4 * $x - 3e-4 * $x ** 2 + $s * (-0.032 + 0.002 * $x ** 2)}]
     }
-    lassign [rampfit::correction $xs $es [flat_table 0.5 17]] coefficients misfit
-    lassign $coefficients c0 c1 c2 c3
-    list [near $c0 1.4e-3 1e-6] [near $c1 -1.5e-4 1e-5] [expr {abs($c2) < 1e-9}] [near $c3 4.5e-4 1e-5] \
-        [expr {$misfit < 1e-12}]
-} -result {1 1 1 1 1}
+    return $es
+}
+
+test rampfit-correction-1.1 {what the filter adds to a table comes back at each level, and its lag} -body {
+    set xs [cycle 0.47 40]
+    lassign [rampfit::correction $xs [lagged $xs] [flat_table 0.5 17] central] corrections lag misfit
+    set result {}
+    foreach j {2 8 12} {
+        set x [expr {-0.5 + 0.0625 * $j}]
+        lappend result [near [lindex $corrections $j] [expr {1e-3 + 2e-4 * $x - 3e-4 * $x ** 2}] 1e-6]
+    }
+    lassign $lag d0 d1 d2
+    list {*}$result [near $d0 -0.032 1e-6] [expr {abs($d1) < 1e-9}] [near $d2 0.002 1e-4] [expr {$misfit < 1e-10}]
+} -result {1 1 1 1 1 1 1}
 
 test rampfit-correction-1.2 {the table's own error is taken off, so a reading on the table adds nothing} -body {
     set points [lmap j {0 1 2 3 4 5 6 7 8} {set x [expr {-0.5 + 0.125 * $j}]; list $x [expr {2e-3 * $x - 5e-4 * $x ** 2}]}]
     set xs [cycle 0.47 40]
-    set es [lmap x $xs {expr {2e-3 * $x - 5e-4 * $x ** 2 + 1e-4 * $x ** 3}}]
-    lassign [rampfit::correction $xs $es $points] coefficients
-    lmap value $coefficients {format %.2e [expr {abs($value) < 1e-12 ? 0 : $value}]}
-} -result {0.00e+00 0.00e+00 0.00e+00 1.00e-04}
+    set es [lmap x $xs {expr {2e-3 * $x - 5e-4 * $x ** 2}}]
+    lassign [rampfit::correction $xs $es $points last] corrections lag
+    expr {max([tcl::mathfunc::max {*}[lmap value [concat $corrections $lag] {expr {abs($value)}}]], 0) < 1e-12}
+} -result 1
 
 test rampfit-correction-2.1 {errors and levels of unequal length fail} -body {
-    rampfit::correction {0 0.1} {0} [flat_table 0.5 17]
+    rampfit::correction {0 0.1} {0} [flat_table 0.5 17] last
 } -returnCodes error -result {2 levels and 1 errors}
 
 set netlists {
@@ -168,17 +181,23 @@ proc raw_table {name periods {drop ""}} {
     return [spice::table [support::write_table $name $columns $rows]]
 }
 
-test rampfit-periods-1.1 {one reading a period from the start, each with the phase 2 before it} -body {
+test rampfit-periods-1.1 {one reading a period from the start, each with the phase 2 and the output read before it} -body {
     set readings [rampfit::periods [raw_table raw_ok.txt 45] 1.8 2.5e-6]
-    set first [lindex $readings 0]
-    set x [expr {0.47 * cos(2 * acos(-1) * ([dict get $first time] - 2.5e-6) / 2.5e-6)}]
+    # the tenth, where the cosine is steepest, tells the instants apart
+    set reading [lindex $readings 10]
+    set time [dict get $reading time]
+    set x [expr {0.47 * cos(2 * acos(-1) * ($time - 2.5e-6) / 2.5e-6)}]
     # on the 0.25 ns grid clk passes 5% of vdd 0.0125 ns into its period and p1n 33.4875 ns
-    set t2 [expr {[dict get $first time] - 33.475e-9}]
+    set t2 [expr {$time - 33.475e-9}]
     set x2 [expr {0.47 * cos(2 * acos(-1) * ($t2 - 2.5e-6) / 2.5e-6)}]
-    list [llength $readings] [expr {[dict get $first time] >= 2.5e-6}] \
-        [near [dict get $first c1] [expr {1.001 * $x}] 1e-4] [near [dict get $first vo2] $x2 1e-5] \
-        [near [dict get $first cm1] -2.7e-3 1e-9]
-} -result {43 1 1 1 1}
+    # clk passes 95% of vdd 31.2625 ns into its period, so the output is read at 31.0625 ns,
+    # 2.425 ns before the p1n reading
+    set t1 [expr {$time - 2.425e-9}]
+    set x1 [expr {0.47 * cos(2 * acos(-1) * ($t1 - 2.5e-6) / 2.5e-6)}]
+    list [llength $readings] [expr {[dict get [lindex $readings 0] time] >= 2.5e-6}] \
+        [near [dict get $reading c1] [expr {1.001 * $x}] 1e-6] [near [dict get $reading vo2] $x2 1e-6] \
+        [near [dict get $reading out] $x1 1e-6] [near [dict get $reading cm1] -2.7e-3 1e-9]
+} -result {43 1 1 1 1 1}
 
 test rampfit-periods-2.1 {a missing column fails} -body {
     rampfit::periods [raw_table raw_short.txt 2 c4] 1.8 2.5e-6
@@ -189,20 +208,22 @@ test rampfit-table-2.1 {a garbled ramp table fails} -body {
 } -returnCodes error -match glob -result {*'nan5' is not a number}
 
 # readings of a filter whose integrators have a gain of 4000 and whose capacitors hold exactly
-# what they sample, plus 3e-4 x^3 on C4
+# what they sample, plus 3e-4 x^3 on C4 (4.6875e-6 V at 0.25 V); the output reads 1.1e-4 x^3
+# low (1.71875e-6 V high at -0.25 V)
 proc readings {peak {gain 4000}} {
     set result {}
     foreach x [cycle $peak 40] {
         lappend result [dict create time 3e-6 vin $x vo1 [expr {-$x}] vd1 [expr {-$x / $gain}] \
             vo2 $x vd2 [expr {$x / $gain}] cm1 -2.7e-3 cm2 -3.2e-3 sum1 13e-3 sum2 9e-3 \
-            c1 $x c3 [expr {-$x}] c4 [expr {-$x + 3e-4 * (-$x) ** 3}] c6 $x]
+            c1 $x c3 [expr {-$x}] c4 [expr {-$x + 3e-4 * (-$x) ** 3}] c6 $x \
+            out [expr {$x - 1.1e-4 * $x ** 3}]]
     }
     return $result
 }
 
 proc tables {} {
     set params [dict create c1_units 5 unit_pf 0.2]
-    foreach {table column} {inj_c1_g11 q samp_c3 e samp_c4 e samp_c6 e} {
+    foreach {table column} {inj_c1_g11 q samp_c3 e samp_c4 e samp_c6 e read_out e} {
         dict set params ${table}_n 17
         set j 0
         foreach point [flat_table 0.5 17] {
@@ -214,13 +235,14 @@ proc tables {} {
     return $params
 }
 
-test rampfit-parameters-1.1 {1/A of each integrator, and C4's table takes the cubic it holds} -body {
+test rampfit-parameters-1.1 {1/A of each integrator, C4's table takes the cubic it holds, the output's its read} -body {
     set result [rampfit::parameters [readings 0.47] [tables]]
     list [format %.3e [dict get $result int1_inva_c0]] [format %.3e [dict get $result int2_inva_c0]] \
         [format %.2f [dict get $rampfit::checks int1_gain0_db]] \
-        [format %.3e [dict get $result samp_c4_e16]] [format %.3e [dict get $result samp_c6_e16]] \
-        [format %.3e [dict get $rampfit::checks ramp_c4_cubic]] [dict get $result inj_c1_g11_n]
-} -result {2.500e-04 2.500e-04 72.04 3.750e-05 0.000e+00 3.000e-04 17}
+        [format %.3e [dict get $result samp_c4_e12]] [format %.1e [dict get $result samp_c6_e12]] \
+        [format %.1e [dict get $rampfit::checks ramp_c4_c3]] [dict get $result inj_c1_g11_n] \
+        [format %.2e [dict get $result read_out_e4]] [expr {abs([dict get $result lag_c4_d0]) < 1e-9}]
+} -result {2.500e-04 2.500e-04 72.04 4.686e-06 0.0e+00 3.0e-04 17 1.72e-06 1}
 
 test rampfit-parameters-1.2 {C1's table is charge: 1 mV held on five 0.2 pF units is 1 fC} -body {
     set readings [lmap reading [readings 0.47] {dict set reading c1 [expr {[dict get $reading c1] + 1e-3}]}]

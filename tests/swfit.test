@@ -93,26 +93,28 @@ test swfit-table-repeated {two readings at one signal fail} -body {
     swfit::table {0.1 -0.1 0.1 -0.1 0.2 -0.2} {1 1 1 1 1 1}
 } -returnCodes error -match glob -result {two levels sample the same signal, 0.2 V}
 
-# bottom plates 0.66 fC of five 0.2 pF units below vcmi on the p side, 1.32 fC on the n side
+# C1's bottom plates fall by 1.6 fC on five 0.2 pF units on the p side and 0.8 fC on the n side
+# while p1n falls
 proc plates {} {
     set figures [dict create cunit_pf 0.2]
     for {set j 0} {$j < 17} {incr j} {
-        dict set figures vcmiq_t_$j [expr {0.089 + 1e-4 * $j}]
-        dict set figures vb_t_c1p_$j [expr {0.089 + 1e-4 * $j - 0.66 / 1e3}]
-        dict set figures vb_t_c1n_$j [expr {0.089 + 1e-4 * $j - 1.32 / 1e3}]
+        foreach s {p n} drop {1.6 0.8} {
+            dict set figures vbs_t_c1${s}_$j [expr {0.09 + 1e-4 * $j}]
+            dict set figures vbe_t_c1${s}_$j [expr {0.09 + 1e-4 * $j - $drop / 1e3}]
+        }
     }
     return $figures
 }
 
-test swfit-local-charge {charge left on the plate against vcmi, mean of both sides} -body {
-    format %.4f [swfit::local_charge [plates] t c1 5]
-} -result 0.9900
+test swfit-local-charge {charge left on C1's plates as p1n falls, mean of both sides} -body {
+    format %.4f [swfit::local_charge [plates] t 5]
+} -result 1.2000
 
 test swfit-local-charge-missing {a plate reading the deck did not print is an error} -body {
     set figures [plates]
-    dict unset figures vb_t_c1n_16
-    swfit::local_charge $figures t c1 5
-} -returnCodes error -match glob -result {*vb_t_c1n_16*}
+    dict unset figures vbe_t_c1n_16
+    swfit::local_charge $figures t 5
+} -returnCodes error -match glob -result {*vbe_t_c1n_16*}
 
 set cells {
 .subckt bq_swsplit a b gw gn vss
