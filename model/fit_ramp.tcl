@@ -7,8 +7,9 @@ namespace eval rampfit {
     # 1/A to order 4 in the output, so the summing node to order 5
     variable order 4
 
-    # the cosine of model/ramp.sp starts here; the charges read before it are left out
-    variable start 2.5e-6
+    # the cosine of model/ramp.sp starts at 2.5 us; at ff_hot the common modes still move by a few
+    # millivolts in the first periods after, so the readings start three periods later
+    variable start 2.7e-6
 
     # each integrator's output must reach this far both ways (full scale is 0.412 V in the hd3
     # testbench); the summing node must be followed to a fraction of its span, and each
@@ -75,10 +76,10 @@ proc rampfit::misfit {rows ys solution} {
     return $worst
 }
 
-# the summing node vd = d0 + d1 vo + ... + d(order+1) vo^(order+1) + g (vo - previous vo), where
-# g takes up what the last step leaves unsettled, so that the rising and the falling halves
-# agree. 1/A(vo) = (vd - d0 - g step)/vo = d1 + d2 vo + ...; returns the 1/A coefficients, g and
-# the largest misfit of vd.
+# the summing node vd = d0 + d1 vo + ... + d(order+1) vo^(order+1) + s (g0 + g1 vo + g2 vo^2), where
+# s is the last step of the output and the g terms take up what it leaves unsettled, so that the
+# rising and the falling halves agree. 1/A(vo) = d1 + d2 vo + ...; returns the 1/A coefficients,
+# {g0 g1 g2} and the largest misfit of vd.
 proc rampfit::inverse_gain {vos vds order} {
     if {[llength $vos] != [llength $vds]} {
         error "[llength $vos] outputs and [llength $vds] summing-node values"
@@ -92,14 +93,15 @@ proc rampfit::inverse_gain {vos vds order} {
             for {set j 0} {$j <= $order + 1} {incr j} {
                 lappend row [expr {pow($vo, $j)}]
             }
-            lappend row [expr {$vo - $previous}]
+            set s [expr {$vo - $previous}]
+            lappend row $s [expr {$s * $vo}] [expr {$s * $vo ** 2}]
             lappend rows $row
             lappend ys $vd
         }
         set previous $vo
     }
     set solution [solve $rows $ys]
-    return [list [lrange $solution 1 end-1] [lindex $solution end] [misfit $rows $ys $solution]]
+    return [list [lrange $solution 1 end-3] [lrange $solution end-2 end] [misfit $rows $ys $solution]]
 }
 
 # the model's interpolation: cubic Hermite between the points, the slope at each point from its
@@ -349,7 +351,7 @@ proc rampfit::parameters {readings params} {
         if {[tcl::mathfunc::min {*}$vos] > -$reach || [tcl::mathfunc::max {*}$vos] < $reach} {
             error "int$k: the ramp does not reach +/-$reach V"
         }
-        lassign [inverse_gain $vos $vds $order] inverse step worst
+        lassign [inverse_gain $vos $vds $order] inverse lag worst
         set span [expr {[tcl::mathfunc::max {*}$vds] - [tcl::mathfunc::min {*}$vds]}]
         if {$worst > $gain_misfit * $span} {
             error "int$k: 1/A misfits the summing node by [format %.3g [expr {1e6 * $worst}]] uV"
@@ -362,7 +364,7 @@ proc rampfit::parameters {readings params} {
         }
         dict set checks int${k}_gain0_db [expr {-20 * log10([lindex $inverse 0])}]
         dict set checks int${k}_inva_fit_uv [expr {1e6 * $worst}]
-        dict set checks int${k}_inva_step $step
+        dict set checks int${k}_inva_lag [lindex $lag 0]
         foreach name {cm sum} {
             set values $series($name$k)
             dict set checks int${k}_${name}_mv \

@@ -14,14 +14,14 @@ proc cycle {peak count} {
     return $result
 }
 
-# summing node of an ota with 1/A given by COEFFICIENTS, an input offset, and STEP times the
-# last change of the output left unsettled
-proc summing_node {vos offset coefficients {step 0}} {
+# summing node of an ota with 1/A given by COEFFICIENTS, an input offset, and (STEP + CURVE vo^2)
+# times the last change of the output left unsettled
+proc summing_node {vos offset coefficients {step 0} {curve 0}} {
     set result {}
     set previous [lindex $vos 0]
     foreach vo $vos {
         lappend result [expr {$offset + $vo * [polyfit::value $coefficients $vo]
-            + $step * ($vo - $previous)}]
+            + ($step + $curve * $vo ** 2) * ($vo - $previous)}]
         set previous $vo
     }
     return $result
@@ -37,12 +37,14 @@ proc flat_table {span count} {
 
 test rampfit-inverse-1.1 {1/A, the offset and the unsettled step come back from a cycle} -body {
     set vos [cycle 0.47 40]
-    lassign [rampfit::inverse_gain $vos [summing_node $vos 4e-7 {2.5e-4 -1e-6 6e-5 2e-6 2e-4} 3.7e-6] 4] \
-        inverse step misfit
+    lassign [rampfit::inverse_gain $vos [summing_node $vos 4e-7 {2.5e-4 -1e-6 6e-5 2e-6 2e-4} 3.7e-6 -2e-5] 4] \
+        inverse lag misfit
     lassign $inverse c0 c1 c2 c3 c4
+    lassign $lag g0 g1 g2
     list [near $c0 2.5e-4 1e-6] [near $c1 -1e-6 1e-4] [near $c2 6e-5 1e-5] [near $c3 2e-6 1e-3] \
-        [near $c4 2e-4 1e-4] [near $step 3.7e-6 1e-6] [expr {$misfit < 1e-12}]
-} -result {1 1 1 1 1 1 1}
+        [near $c4 2e-4 1e-4] [near $g0 3.7e-6 1e-6] [expr {abs($g1) < 1e-12}] [near $g2 -2e-5 1e-6] \
+        [expr {$misfit < 1e-12}]
+} -result {1 1 1 1 1 1 1 1 1}
 
 test rampfit-inverse-1.2 {a gain of 4000 is 2.5e-4, a gain of 2000 5e-4} -body {
     set vos [cycle 0.47 40]
@@ -54,13 +56,13 @@ test rampfit-inverse-1.2 {a gain of 4000 is 2.5e-4, a gain of 2000 5e-4} -body {
 test rampfit-inverse-1.3 {the unsettled step keeps its sign either way, and leaves 1/A alone} -body {
     set vos [cycle 0.47 40]
     lmap step {2e-6 -2e-6} {
-        lassign [rampfit::inverse_gain $vos [summing_node $vos 0 {2.5e-4 0 6e-5} $step] 4] inverse fitted
-        list [format %.2e $fitted] [format %.3e [lindex $inverse 2]]
+        lassign [rampfit::inverse_gain $vos [summing_node $vos 0 {2.5e-4 0 6e-5} $step] 4] inverse lag
+        list [format %.2e [lindex $lag 0]] [format %.3e [lindex $inverse 2]]
     }
 } -result {{2.00e-06 6.000e-05} {-2.00e-06 6.000e-05}}
 
-test rampfit-inverse-2.1 {seven points cannot fix six terms and the step} -body {
-    set vos {0 0.1 0.2 0.3 0.2 0.1 0}
+test rampfit-inverse-2.1 {nine points cannot fix six terms and the lag} -body {
+    set vos {0 0.1 0.2 0.3 0.4 0.3 0.2 0.1 0}
     rampfit::inverse_gain $vos [summing_node $vos 0 {2.5e-4}] 4
 } -returnCodes error -match glob -result {*cannot fix*}
 
