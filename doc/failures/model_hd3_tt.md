@@ -32,21 +32,80 @@ transistors' harmonic near 8 degrees, an expansion of the output.
    was not the same mechanism. Taken through a whole phase 1 (the sampler connecting from its
    reset level, then opening), -93.7 dBc, 3.1 dB, again near 158 degrees.
 3. C3, C4 and C6 read across their plates as p1n falls in that whole-phase-1 held testbench, in
-   place of the switch testbench's figures for them. The switch testbench's stiff source gives C6
-   a cubic error of +3.8e-4 V/V3 with the kick added, the held integrators -4.35e-4: when the
-   OTA output moves while the bottom-plate switches open, the charge they leave differs. The model
-   then reads -95.0 dBc near -9 degrees, the transistors' sign, and hd3_err_db is 4.4 dB (figures
-   from the model run on the parameters of build/signoff/model_a1 and build/signoff/outfit3). After the bias's start-up fix and the switch fit's
-   supply ramp, `make model` on commit e8f7e55 reads -94.3 against -90.6 dBc at tt, 3.7 dB, and
-   -88.0 against -85.0 dBc at ff_hot, 3.0 dB (doc/runs/model.csv). This is the model kept.
+   place of the switch testbench's figures for them. The model then read -95.0 dBc near -9 degrees,
+   the transistors' sign, and hd3_err_db was 4.4 dB. `make model` on commit e8f7e55 read -94.3
+   against -90.6 dBc at tt (3.65 dB), -77.0 against -63.3 dBc at ss_cold (13.7 dB) and -88.0
+   against -85.0 dBc at ff_hot (3.0 dB).
+4. The gain curves and what the drawn integrator does to each capacitor's error, taken from the
+   running filter; every error a table on the levels of its block fit. This is the model kept:
+   the model bench on commit 1a0e43a reads -90.14 against -90.62 dBc at tt (0.47 dB, harmonic at
+   24 against 8 degrees), -60.25 against -63.27 dBc at ss_cold (3.02 dB, 136 against 140 degrees)
+   and -86.05 against -84.96 dBc at ff_hot (1.10 dB, -156 against -154 degrees)
+   (doc/runs/model.csv).
+
+## The fourth attempt
+
+model/ramp.sp runs the filter as the hd3 testbench does, first integrator extracted, with
++0.48 V differential at the input until the common modes have settled from reset and then one
+400 kHz cosine cycle, so that every level is passed rising and falling. model/fit_ramp.tcl reads
+each period at the end of phase 2 (each summing node against its output), where p1n falls (what
+C1, C3, C4 and C6 hold) and 0.2 ns before the clk falling edge (the output as the testbench reads
+it). It costs about 2.4 CPU-minutes at tt and the output fit's 17 levels another 0.5; the DC
+sweep of the held OTA fit is gone.
+
+The gain curve from the running filter is the held sweep's. At tt 1/A at zero output is 2.547e-4
+(71.9 dB) for the first integrator, against 2.557e-4 from the sweep (e8f7e55) and 71.9 dB from
+gm ro at the held operating point. In the transistors' own hd3 run (a copy of the testbench with
+the plates and summing nodes saved, on the circuit of 96a4b99 at tt) the summing nodes' third
+harmonic at the end of phase 2 is 1.82 and 1.76 uV within 3 degrees of the output's cube, where
+the fitted curves give 1.85 uV at 0 degrees. So the transistors do show the OTA's compression, and the agreement of attempt 3 without
+it was a cancellation.
+
+What the capacitors hold in the running filter is not what the block fits give. Along the
+transistors' own hd3 trajectory at tt, the third harmonic of each error read across the plates
+against the tables predicting it:
+
+| capacitor | running filter (uV, deg) | held integrators alone | with the ramp's correction |
+|---|---|---|---|
+| C3 | 3.23 at -142 | 2.72 at -145 | 2.80 at -139 |
+| C4 | 1.47 at -168 | 5.18 at 13 | 1.71 at -167 |
+| C6 | 6.12 at -168 | 8.00 at -167 | 5.95 at -168 |
+
+C4 lies in the drawn integrator, whose clock lines couple to its plates, and the held integrators
+lump only the summing-node, output and cmc capacitance of the extraction, so they get C4's cubic
+error with the wrong sign. The ramp also finds an offset of 1.41 fC in C1's pair, which matches
+the extraction's p1n wiring to the two bottom plates (2.47 against 1.63 fF, 1.5 fC at 1.8 V), and
+a cubic term in C1's table of 0.77 fC/V3 of the differential signal, against 0.27 from the switch
+testbench.
+
+The testbench reads the output while it is held at the end of phase 1, and there its cubic term
+is 1.1e-4 V/V3 lower than that of the level it took in phase 2 (1.06e-4 in the hd3 run), most
+likely what the OTA has not yet recovered of the output sampler's connection 1 ns into phase 1.
+The third harmonic of the transistors' output is -89.4 dBc at the end of phase 2 and -90.6 dBc as
+read, so the model's output is now read through a table of its own.
+
+Each table (C1's from the switch testbench, C3, C4, C6 and the output's from the held integrators,
+17 levels each) gets what the ramp adds to it: a correction at each level, interpolated as the
+model interpolates, plus a lag in the slope of what is sampled (C1 tracks the input, the others
+take an output that stepped in the phase 2 before). The model applies the lag as well. With the
+tables alone and the gain curve from the ramp (uncommitted, on 96a4b99) the model read -93.4 dBc
+at -9 degrees, 2.8 dB.
+
+Two versions of the ramp fit failed on the way. A cubic correction in place of the table could
+not follow the errors at ss_cold, where the top-plate gates' dead zone leaves a dip of 0.6 mV in
+C4's error near 0.13 V (misfits of 146 uV on C1 and 215 uV on C4); the table follows it to 14 uV.
+And at ff_hot the output common modes still moved by about 10 mV in the first periods of the
+cycle, which left 3 uV of hysteresis in the summing node; the readings now start three periods in,
+and the gain fit's lag follows the output level.
 
 ## What is left
 
-The remaining gap is about the OTA gain curve's share. Without the sampler both the model and the
-transistors are near -100 dBc, but the model's harmonic sits at 173 degrees (the OTA's compression)
-and the transistors' at 82 degrees (the switches). Taking the curvature of 1/A out of the model
-gives -99.2 dBc at 54 degrees without the sampler and -89.6 dBc at 8 degrees with it, within 2.3
-and 1.0 dB of the transistors. That was a diagnosis only; the model keeps the fitted gain curve,
-because nothing yet shows why the transistors would not see it. The gain curve is fitted with the
-clock stopped, the summing nodes servoed and each cmc held at a computed level, which may not be
-the state of the running filter. The row stays in signoff/pending with its best figure.
+At tt the harmonic's magnitude agrees within 0.5 dB but its phase is 16 degrees off, about 3.5 uV
+across the 12.8 uV harmonic. Without C1's lag term the model reads -90.62 dBc at 16 degrees, so
+about 8 degrees come from it. The ramp finds that lag with a slope twice that of the 187.5 kHz
+tone, and a lag that grows with the square of the slope would be overstated. C1's error is not
+read in the transistors' hd3 run, so its table is not checked against the running filter the way
+C3, C4 and C6 are. At ss_cold the model is 3.0 dB above the transistors with the phase within 4
+degrees, from 13.7 dB. The ramp's dynamic terms at 400 kHz fold into its static correction
+wherever they depend on the square of the slope, which a single cycle cannot tell apart from the
+level.

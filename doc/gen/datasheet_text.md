@@ -160,24 +160,21 @@ figures come from {{run bq_int1}}.
 ## Model
 
 The behavioural model (model/bq_model.sv, run in Verilator) takes one step a phase. In phase 1
-each capacitor samples its input with its charge error: C1 from the switch testbench, as a
-polynomial in the input in the form of Boujelben, Dallet and Marchegay ("Charge Injection
-Phenomena in the S2I Cell Applied to Second Order Sigma Delta Modulator", section 3), and C3, C4
-and C6 from the two integrators held in phase 1 and taken through a whole phase 1 with the output
-sampler and the real clock edges. In phase 2 each integrator's charge balance is solved with the
-OTA's fitted gain curve and summing-node capacitance, and the output settles with a start delay,
-slewing and a time constant. Noise is seeded white kT/C of every sampling capacitor at the end of
-both phases, scaled by the noise estimate's total over its kT/C part at tt. The parameters are
-fitted at each corner on transistors (the switches and OTAs as schematics, with the first
-integrator's extracted capacitance in the held integrators). The figures below come from the
-model, except transistor_hd3_dbc, the transistors' own hd3 run (first integrator extracted) that
-the model is held to.
+each capacitor samples its input with its error, each a table on 17 levels of the voltage it
+samples, interpolated between them: C1's charge from the switch testbench, and C3, C4 and C6 from
+the two integrators held in phase 2 and taken through a whole phase 1 with the output sampler
+and the real clock edges. Each table then takes what the running filter adds to it, read in a
+slow full-scale cycle of the whole filter with the first integrator extracted, with a lag in the
+slope of what is sampled. In phase 2 each integrator's charge balance is solved with the OTA's gain
+curve, read from the same cycle, and its summing-node capacitance, and the output settles with a
+start delay, slewing and a time constant. The output is read at the end of phase 1 through a table
+of its own. Noise is seeded white kT/C of every sampling capacitor at the end of both phases,
+scaled by the noise estimate's total over its kT/C part at tt. The parameters are fitted at each
+corner on transistors. The figures below come from the model, except transistor_hd3_dbc, the
+transistors' own hd3 run (first integrator extracted) that the model is held to.
 
-The model's HD3 is 3.7 dB below the transistors' at tt and 3.0 dB below at ff_hot, with the
-harmonic's phase within 19 and 6 degrees of theirs, so the row model_hd3 (at most 3 dB at tt)
-stays open. Without the fitted gain
-curve's curvature the model agrees within about 1 dB, and nothing yet shows why the transistors
-would not see that curvature.
+The model's HD3 is within 0.5 dB of the transistors' at tt, 3.0 dB at ss_cold and 1.1 dB at
+ff_hot, with the harmonic's phase within 16, 4 and 3 degrees of theirs.
 
 {{model_table}}
 
