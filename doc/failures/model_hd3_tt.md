@@ -98,6 +98,11 @@ And at ff_hot the output common modes still moved by about 10 mV in the first pe
 cycle, which left 3 uV of hysteresis in the summing node; the readings now start three periods in,
 and the gain fit's lag follows the output level.
 
+With the OTA's PMOS output devices at half the current density (a copy of the project with that
+change, the first integrator as its schematic because its layout still holds the old devices) the
+fits run at all three corners, and at tt the model reads -91.99 against -92.84 dBc (0.85 dB,
+0 against 2 degrees).
+
 ## What is left
 
 At tt the harmonic's magnitude agrees within 0.5 dB but its phase is 16 degrees off, about 3.5 uV
