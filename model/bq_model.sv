@@ -21,8 +21,9 @@ module bq_model (
     // capacitors in units as well
     real c1, c4, ca, c3, c6, cb, cp1, cp2, cx1, cx2, unit_pf;
 
-    // state: differential outputs of the two integrators, and each capacitor's sampled charge
-    real v1, v2, vin;
+    // state: differential outputs of the two integrators and their values before the last
+    // phase 2, and each capacitor's sampled charge
+    real v1, v2, v1_last, v2_last, vin;
     real q1, q4, q3, q6;
 
     // noise
@@ -47,16 +48,63 @@ module bq_model (
         return sum;
     endfunction
 
-    // differential charge error of a pair sampling vs (fC), one side at +vs/2 and one at -vs/2
-    function automatic real injected(string cap, real vs);
-        string prefix = $sformatf("inj_%s_%s_b", cap, param_variant);
-        return poly(prefix, vs / 2.0) - poly(prefix, -vs / 2.0);
+    // tables of an error against the differential voltage it is taken at, in the order c1, c3,
+    // c4, c6, out: C1's injected charge (fC), the error of the voltage that C3, C4 and C6 hold
+    // into phase 2 (V), with the ota, its load and the output sampler moving that output while
+    // the switches open, and the error of int2's output as read at the end of phase 1 (V)
+    localparam int TABLE_SIZE = 64;
+    real table_v [5][TABLE_SIZE];
+    real table_y [5][TABLE_SIZE];
+    integer table_n [5];
+    string table_name [5];
+
+    task automatic load_table(logic [2:0] index, string prefix, string column);
+        real size = p({prefix, "_n"});
+        if (size != $floor(size) || size < 3 || size > TABLE_SIZE)
+            $fatal(1, "%s_n is %f, not a count of 3 to %0d points", prefix, size, TABLE_SIZE);
+        table_n[index] = $rtoi(size);
+        table_name[index] = prefix;
+        for (int j = 0; j < table_n[index]; j++) begin
+            table_v[index][j] = p($sformatf("%s_v%0d", prefix, j));
+            table_y[index][j] = p($sformatf("%s_%s%0d", prefix, column, j));
+            if (j > 0 && table_v[index][j] <= table_v[index][j - 1])
+                $fatal(1, "%s: the signal does not rise from point %0d to %0d", prefix, j - 1, j);
+        end
+    endtask
+
+    // slope at point i from its neighbours, exact for a quadratic, one-sided at the ends
+    function automatic real table_slope(logic [2:0] index, integer i);
+        integer last = table_n[index] - 1;
+        integer k = i == 0 ? 1 : (i == last ? last - 1 : i);
+        real h0 = table_v[index][k] - table_v[index][k - 1];
+        real h1 = table_v[index][k + 1] - table_v[index][k];
+        real d0 = (table_y[index][k] - table_y[index][k - 1]) / h0;
+        real d1 = (table_y[index][k + 1] - table_y[index][k]) / h1;
+        if (i == 0) return ((2.0 * h0 + h1) * d0 - h0 * d1) / (h0 + h1);
+        if (i == last) return ((2.0 * h1 + h0) * d1 - h1 * d0) / (h0 + h1);
+        return (h1 * d0 + h0 * d1) / (h0 + h1);
     endfunction
 
-    // error of the voltage that a capacitor sampling an ota output holds into phase 2, fitted
-    // with the ota, its load and the output sampler moving that output while the switches open
-    function automatic real sampled_error(string cap, real vs);
-        return poly($sformatf("samp_%s_c", cap), vs);
+    // what an error adds for the slope s of the voltage it is taken at: s (d0 + d1 x + d2 x^2)
+    function automatic real lag(string what, real x, real s);
+        return s * (p({"lag_", what, "_d0"}) + x * (p({"lag_", what, "_d1"}) + x * p({"lag_", what, "_d2"})));
+    endfunction
+
+    // cubic Hermite interpolation between the fitted levels; a signal outside them stops the run
+    function automatic real lookup(logic [2:0] index, real x);
+        integer last = table_n[index] - 1;
+        integer i = 0;
+        real h, s;
+        if (x < table_v[index][0] || x > table_v[index][last])
+            $fatal(1, "%s: %f V lies outside the fitted %f to %f V", table_name[index], x,
+                   table_v[index][0], table_v[index][last]);
+        while (i < last - 1 && x > table_v[index][i + 1]) i++;
+        h = table_v[index][i + 1] - table_v[index][i];
+        s = (x - table_v[index][i]) / h;
+        return (2.0 * s * s * s - 3.0 * s * s + 1.0) * table_y[index][i]
+             + (s * s * s - 2.0 * s * s + s) * h * table_slope(index, i)
+             + (-2.0 * s * s * s + 3.0 * s * s) * table_y[index][i + 1]
+             + (s * s * s - s * s) * h * table_slope(index, i + 1);
     endfunction
 
     function automatic real inverse_gain(integer k, real vo);
@@ -152,31 +200,46 @@ module bq_model (
         cx1 = p("int1_cx_pf") / unit_pf;
         cx2 = p("int2_cx_pf") / unit_pf;
         period = 1.0 / fs;
+        load_table(0, {"inj_c1_", param_variant}, "q");
+        load_table(1, "samp_c3", "e");
+        load_table(2, "samp_c4", "e");
+        load_table(3, "samp_c6", "e");
+        load_table(4, "read_out", "e");
 
         out_file = $fopen(out_path, "w");
         if (out_file == 0) $fatal(1, "cannot write %s", out_path);
         $fwrite(out_file, "time vin vout\n");
         v1 = 0.0;
         v2 = 0.0;
+        v1_last = 0.0;
+        v2_last = 0.0;
         n = 0;
         done = 0;
     end
 
-    // phase 1: every pair samples its input; int2's output is read at the end of it
+    // phase 1: every pair samples its input; int2's output is read at the end of it. C1 tracks
+    // the input, so its lag goes with the input's slope about the sample; the others go with
+    // the step that their output took in the last phase 2.
     always @(posedge clk) begin
+        real slope;
         t = n * period;
         vin = amplitude / 2.0 * $sin(6.283185307179586 * f_tone * t);
+        slope = amplitude / 4.0 * ($sin(6.283185307179586 * f_tone * (t + period))
+                                   - $sin(6.283185307179586 * f_tone * (t - period)));
         if (n >= settle_periods)
-            $fwrite(out_file, "%.12e %.12e %.12e\n", t, vin, v2);
-        q1 = c1 * vin + injected("c1", vin) / (unit_pf * 1e3) + ktc(c1);
-        q4 = c4 * (-v2 + sampled_error("c4", -v2)) + ktc(c4);
-        q3 = c3 * (v1 + sampled_error("c3", v1)) + ktc(c3);
-        q6 = -c6 * (v2 + sampled_error("c6", v2)) + ktc(c6);
+            $fwrite(out_file, "%.12e %.12e %.12e\n", t, vin,
+                    v2 + lookup(4, v2) + lag("out", v2, v2 - v2_last));
+        q1 = c1 * vin + (lookup(0, vin) + lag("c1", vin, slope)) / (unit_pf * 1e3) + ktc(c1);
+        q3 = c3 * (v1 + lookup(1, v1) + lag("c3", v1, v1 - v1_last)) + ktc(c3);
+        q4 = c4 * (-v2 + lookup(2, -v2) + lag("c4", -v2, v2_last - v2)) + ktc(c4);
+        q6 = -c6 * (v2 + lookup(3, v2) + lag("c6", v2, v2 - v2_last)) + ktc(c6);
     end
 
     // phase 2: both integrators take their charge
     always @(negedge clk) begin
         real v1_final, v2_final;
+        v1_last = v1;
+        v2_last = v2;
         v1_final = transfer(1, ca + cx1, cp1, c1 + c4, v1, q1 + q4 + ktc(c1) + ktc(c4));
         v2_final = transfer(2, cb + cx2, cp2, c3 + c6, v2, q3 + q6 + ktc(c3) + ktc(c6));
         v1 = settle(1, v1, v1_final);
