@@ -36,8 +36,8 @@ namespace eval swfit {
     # clock wiring: the clocks bench's loads less the gates of these eight branches, which the
     # deck holds itself (p1w 39, p1n 15, p1 77, p1b 463, p2 88, p2b 140, p2e 39 fF at tt)
     variable clock_loads {
-        p1 0.173p p1b 0.187p p1w 0.131p p1n 0.095p p2 0.162p p2b 0.41p p2e 0.081p
-        rst 0.1p rstb 0.1p
+        p1 0.157p p1b 0.183p p1w 0.114p p1n 0.101p p2 0.151p p2b 0.419p p2e 0.070p
+        rst 0.111p rstb 0.098p
     }
 }
 
