@@ -6,7 +6,10 @@ locked limits and by working concrete cases. Neither review simulated a circuit.
 findings are R1 to R9, the second review's cases are S1 to S4. A third review read the
 transistor-level filter at commit 9325a00 and reran some of its testbenches outside the project;
 its findings are L1 to L4. Work on the behavioural model, which fits block testbenches at every
-corner, found M1 to M3 in the circuit and its testbenches. Each row gives the failing case, its
+corner, found M1 to M3 in the circuit and its testbenches. A fourth review ran the filter with the
+first drawn integrator (commit 96a4b99) whole on a clean clone, read its netlists, extraction and
+layout, and ran copies of the extraction with chosen wiring capacitors edited through the hd3
+testbench at ss_cold; its findings are N1 to N7. Each row gives the failing case, its
 severity, the fix, and the bench, row or test that covers it now.
 
 .. list-table::
@@ -179,3 +182,69 @@ severity, the fix, and the bench, row or test that covers it now.
        interface's. The model takes the errors of C3, C4 and C6 from the held integrators with the
        sampler, and the datasheet and README state the cause.
      - model testbench (rows model_hd3, sndr); doc/failures/model_hd3_tt.md
+   * - N1
+     - At ff, 85 C, 1.62 V with low resistors and capacitors the OTA's output stack left saturation
+       over vcm +/- 0.25 V (PMOS cascode -119 mV, NMOS cascode -31 mV) and the second integrator
+       settled to 0.262%. The two PMOS devices' margins summed to 32 mV there, so no cascode bias
+       or vcm alone could pass every corner.
+     - high
+     - PMOS sources and cascodes at half the current density (600/2 and 960/1.5 um), vbpc from an
+       lvt replica at the cascode's density above a res_high_po that carries the beta multiplier's
+       current, so the sources' drain-source voltage tracks their saturation voltage, and vbnc from
+       a replica on a vdda divider, which makes the low-side margins equal.
+     - ota_window testbench at every corner at 1.62 and 1.98 V (row ota_saturation, at least
+       30 mV); make crossings (doc/runs/crossings.csv); planted fault ota_cascode_bias
+   * - N2
+     - The drawn first integrator was a strip whose script shared track rows among nets by their
+       spans. Its summing nodes carried 0.43 pF, its outputs 0.7 pF, its p/n pairs differed by up to
+       36%, and 228 fF between the clock lines and other nets cost 7 dB of HD3 at ss_cold.
+     - high
+     - Redrawn as mirror images about one axis: the array in the middle with a dummy ring, the OTA
+       and its common-mode loop one cell (layout/bq_ota.tcl) above it with the input pair a
+       cross-coupled quad on the axis, the switches at the array's edge, the clock lines on their
+       own side with supply lines between them and the plates and bias lines. Every wire is placed
+       by the scripts. The outputs, C1's bottom plates' clock coupling and p1 against p1b stay over
+       their budgets by what the devices themselves bring (layout/README.md).
+     - make wiring (tests/wiring.test); hd3 testbench at every corner with the first integrator
+       extracted, and at ss_cold as schematic (README); lvs with the planted fault
+       crossed_c1_switches
+   * - N3
+     - With the first integrator's extracted clock wiring counted again for a drawn second
+       integrator, phase 2 at ss_cold with code 11 was 25.956 ns against 26 ns.
+     - high
+     - The clocks testbench loads every line with the first integrator's extracted wiring twice.
+       bq_clkgen's gates that start phase 2, and those that end phase 1 at its input, are skewed
+       toward those edges, and the redrawn integrator halves the wiring; phase 2 is 26.54 ns at
+       ss_cold.
+     - clocks testbench at every corner (rows clk_phase2, clk_nonoverlap, clk_p1_lag), make
+       crossings (doc/failures/bq_clkgen_phase2_margin.md)
+   * - N4
+     - The integrators' settle rows run a testbench that also runs bq_bias and bq_clkgen, so in
+       kind analog they cannot be signed off until those are drawn.
+     - high
+     - Not fixed yet. bq_bias and bq_clkgen are to be drawn by short scripts of their own, with
+       configurations of their own.
+     - signoff/pending (bq_int1:spec:settle_int1, with its figures)
+   * - N5
+     - The held loop and noise testbenches break the loop and hold nodes inside the integrators,
+       which the extracted cell does not offer.
+     - high
+     - They keep the leaf schematics with the drawn integrator's extracted capacitance lumped on
+       the nets that it reaches, recomputed from the redrawn integrator (242 fF across CA, 82 fF on
+       each summing node, 326 and 328 fF on the outputs, 108 fF on cmc), as is the model's held
+       fixture.
+     - loop and noise testbenches (rows loop_hold, loop_saturation, noise_hold, noise_saturation)
+   * - N6
+     - Running the block configuration after bluquad.toml would take CI past 30 minutes.
+     - medium
+     - make test runs signoff/bq_int1.toml beside signoff/bluquad.toml and prints its log after.
+     - CI wall and CPU time, recorded in the README
+   * - N7
+     - The model missed its agreement at tt by 3.65 dB after three attempts and was 13.7 dB off at
+       ss_cold.
+     - medium
+     - The gain curves and what the running filter does to every capacitor's error come from the
+       filter with the drawn integrator over a slow full-scale cycle (model/ramp.sp), and every
+       error is a table in the signal.
+     - model testbench (row model_hd3), make model (doc/runs/model.csv,
+       doc/failures/model_hd3_tt.md)
