@@ -184,7 +184,7 @@ proc swfit::body {variants {switch {}} {tmax 0.1e-9}} {
         # The single switch's heavier p1n lets p1b reach 20% of vdd first at ff_hot, so the gate
         # counts as holding while p1b is under a quarter of vdd and p1 above three quarters.
         lappend lines "let vl = v(vdd)\[0\] * 0.05" "let vg = v(vdd)\[0\] * 0.25" \
-            "let vt = v(vdd)\[0\] * 0.95"
+            "let vt = v(vdd)\[0\] * 0.95" "let vb = v(vdd)\[0\] * 0.15"
         for {set j 0} {$j < $count} {incr j} {
             set td [format %.5g [expr {$start + ($warmup + $j) * $period}]]
             lappend lines "let tq = 0" "meas tran tq when v(p1n_$v)=\$&vl fall=1 td=$td"
@@ -202,11 +202,14 @@ proc swfit::body {variants {switch {}} {tmax 0.1e-9}} {
             }
 
             # C1's bottom plates as p1n starts to fall and once it is off, for the charge that
-            # the switch leaves on them
+            # the switch leaves on them. The second reading is at 15% of vdd, below vcmi plus a
+            # threshold at every corner, because at ff_hot the top-plate gates already start to
+            # open as p1n reaches 5% and the plate has begun its jump.
             lappend lines "let tp = 0" "meas tran tp when v(p1n_$v)=\$&vt fall=1 td=$td" \
-                "if tp = 0" "let bad = bad + 1" "end"
+                "let tb = 0" "meas tran tb when v(p1n_$v)=\$&vb fall=1 td=$td" \
+                "if tp = 0 or tb = 0" "let bad = bad + 1" "end"
             foreach s {p n} {
-                foreach {name moment} {vbs tp vbe tq} {
+                foreach {name moment} {vbs tp vbe tb} {
                     lappend lines "let y = -1e3" "meas tran y find v(bc1${s}_$v) at=\$&$moment" \
                         "echo \"${name}_${v}_c1${s}_$j = \$&y\""
                 }
