@@ -40,7 +40,10 @@ count of units.
 
 The ideal response is -0.03 dB at 187.5 kHz and -3.23 dB at 1 MHz relative to it. The OTA inputs
 sit at vcmi (0.05 vdda) and the outputs at vcm (0.47 vdda). Each OTA carries 0.5 pF across its
-outputs, which lowers the broadband noise that the switched capacitors sample.
+outputs, which lowers the broadband noise that the switched capacitors sample. Its PMOS current
+sources and cascodes run at a low current density, and their gate biases follow the sources'
+saturation voltage, so every output device stays saturated over vcm +/- 0.25 V at 1.62 V and at
+1.98 V at every corner (row ota_saturation).
 
 ## Pins
 
@@ -68,8 +71,8 @@ that stage, so only p1n moves with the code.
 | p2e | virtual-ground switches | falls first |
 | p2, p2b | top-plate and shorting transmission gates | fall at least 0.3 ns after p2e |
 
-The gap runs from 0.62 ns (code 00) to 1.69 ns (code 11) at tt, 0.94 ns to 2.61 ns at ss_cold
-and 0.46 ns to 1.25 ns at ff_hot (clk_*_gap_ns in the model record below, from one clock generator
+The gap runs from 0.66 ns (code 00) to 1.73 ns (code 11) at tt, 0.99 ns to 2.65 ns at ss_cold
+and 0.49 ns to 1.27 ns at ff_hot (clk_*_gap_ns in the model record below, from one clock generator
 with its own bias cell). Every testbench runs at code 11, the shortest transfer phase. The clock rows of the
 sign-off table give the smallest gap step ({{value clk_gap_order ff_hot}} ns at ff_hot), the
 non-overlap ({{value clk_nonoverlap ff_hot}} ns at ff_hot) and the shortest phase 2
@@ -130,7 +133,7 @@ the wide device's gate is moved from p1w to p1n.
 HD3 with the single switch minus HD3 with the split switch is {{compare_delta hd3_dbc}} dB. The
 difference is small because at tt the output sampler's opening makes most of the third harmonic
 (see Distortion). By the switch testbench alone, C1's cubic term would give about -100 dBc with the
-split switch and about -89 dBc with one switch. The comparison runs at tt alone, and the hd3 row
+split switch and about -88 dBc with one switch. The comparison runs at tt alone, and the hd3 row
 is decided at ss_cold, where it was not run.
 
 {{image doc/compare.png settling error, HD3 and output level for the split and the single switch}}
@@ -173,8 +176,8 @@ scaled by the noise estimate's total over its kT/C part at tt. The parameters ar
 corner on transistors. The figures below come from the model, except transistor_hd3_dbc, the
 transistors' own hd3 run (first integrator extracted) that the model is held to.
 
-The model's HD3 is within 0.5 dB of the transistors' at tt, 3.0 dB at ss_cold and 1.1 dB at
-ff_hot, with the harmonic's phase within 16, 4 and 3 degrees of theirs.
+The model's HD3 is within 0.6 dB of the transistors' at tt, 0.1 dB at ss_cold and 2.2 dB at
+ff_hot.
 
 {{model_table}}
 
@@ -195,9 +198,10 @@ of the worst corner, {{value hd3 ss_cold}} dBc at ss_cold.
 The hd3 testbench runs with reltol=1e-4. At the default tolerance the tt figure fell from -98.5
 to -90.9 dBc as the maximum step went from 1 to 0.0625 ns. With reltol=1e-4 it reads -90.6 dBc at
 0.5 ns and -90.7 dBc at 0.25 ns, ff_hot -85.0 and -84.9 dBc, and ss_cold -63.3 dBc at 0.5 ns
-(signoff sim runs outside CI, commits adc0625 and before). At tt the third harmonic is made by the
-output sampler opening with the clk falling edge: without the sampler the tt figure is -101.5 dBc,
-and with the sampler opening 3 ns earlier -102.2 dBc.
+(signoff sim runs outside CI, commits adc0625 and before, on the circuit before the first
+integrator was redrawn). On that circuit the third harmonic at tt was made by the output sampler
+opening with the clk falling edge: without the sampler the tt figure was -101.5 dBc, and with the
+sampler opening 3 ns earlier -102.2 dBc.
 
 ## Noise
 
