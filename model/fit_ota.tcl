@@ -331,13 +331,6 @@ destroy all
     return $body
 }
 
-proc otafit::column {table name} {
-    if {![dict exists $table $name]} {
-        error "no column $name"
-    }
-    return [dict get $table $name]
-}
-
 proc otafit::fit {dir} {
     variable units
     variable runs
@@ -376,24 +369,24 @@ proc otafit::fit {dir} {
         lappend tables [spice::table [file join $dir step$index.txt]]
     }
     set base [lindex $tables 0]
-    set times [column $base time]
+    set times [spice::column $base time]
     foreach table $tables {
-        if {[column $table time] ne $times} {
+        if {[spice::column $table time] ne $times} {
             error "the step runs do not share one time axis"
         }
-        if {[tcl::mathfunc::max {*}[column $table v(rst)]] > 0.1 * $vdd} {
+        if {[tcl::mathfunc::max {*}[spice::column $table v(rst)]] > 0.1 * $vdd} {
             error "reset rose during a step run"
         }
     }
     foreach table $tables run $runs {
         foreach k {1 2} target [lrange $run 1 2] {
-            set level [lindex [column $table vo$k] 0]
+            set level [lindex [spice::column $table vo$k] 0]
             if {abs($level - $target) > 0.005} {
                 error "int$k starts a step run at $level V instead of $target V"
             }
         }
     }
-    set start [crossing $times [column $base v(p2e)] [expr {$vdd / 2}]]
+    set start [crossing $times [spice::column $base v(p2e)] [expr {$vdd / 2}]]
     dict set checks p2e_rise_ns [expr {1e9 * $start}]
     dict set checks c_unit_pf [expr {1e12 * $c_unit}]
     set parameters [dict create mim_unit_pf [expr {1e12 * $c_unit}]]
@@ -432,7 +425,7 @@ proc otafit::fit {dir} {
         # settling, each run less the one that does not step
         set fits {}
         foreach index [dict get $used $k] {
-            set values [lmap value [column [lindex $tables $index] vo$k] zero [column $base vo$k] {
+            set values [lmap value [spice::column [lindex $tables $index] vo$k] zero [spice::column $base vo$k] {
                 expr {$value - $zero}
             }]
             if {[catch {settling $times $values $start $band} fit]} {

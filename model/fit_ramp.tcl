@@ -252,13 +252,6 @@ proc rampfit::deck {netlist} {
     return $body
 }
 
-proc rampfit::column {table name} {
-    if {![dict exists $table $name]} {
-        error "no column $name"
-    }
-    return [dict get $table $name]
-}
-
 # one reading a period from the simulator's own points: the end of phase 2 where clk starts to
 # rise through 5% of vdd, int2's output 0.2 ns before clk starts to fall (through 95% of vdd),
 # where the hd3 testbench reads it, and each capacitor's charge where p1n falls through 5% of
@@ -266,13 +259,13 @@ proc rampfit::column {table name} {
 # the phase 2 and the output read before it; returns a list of dicts.
 proc rampfit::periods {table vdd start} {
     variable capacitors
-    set times [column $table time]
-    set clocks [column $table clk]
-    set narrows [column $table p1n]
+    set times [spice::column $table time]
+    set clocks [spice::column $table clk]
+    set narrows [spice::column $table p1n]
     set ends {vo1 vd1 vo2 vd2 cm1 cm2 sum1 sum2}
     set charges [concat vin [dict keys $capacitors]]
     foreach name [concat $ends $charges] {
-        set values($name) [column $table $name]
+        set values($name) [spice::column $table $name]
     }
     set low [expr {0.05 * $vdd}]
     set high [expr {0.95 * $vdd}]

@@ -82,6 +82,14 @@ proc spice::table {path} {
     return $columns
 }
 
+# one column of such a table
+proc spice::column {table name} {
+    if {![dict exists $table $name]} {
+        error "no column $name"
+    }
+    return [dict get $table $name]
+}
+
 # subcircuits that the cells netlist defines
 proc spice::defined {path} {
     set names {}

@@ -149,7 +149,7 @@ test otafit-spread-1.1 {largest relative distance from the mean} -body {
 } -result 0.100
 
 test otafit-column-1.1 {a missing column fails} -body {
-    otafit::column {time {0 1}} vo1
+    spice::column {time {0 1}} vo1
 } -returnCodes error -result {no column vo1}
 
 cleanupTests
