@@ -29,19 +29,28 @@ switched-capacitor network (spice/bq_sc1.spice, spice/bq_sc2.spice), one folded-
 C6 10. The ideal response is -0.03 dB at 187.5 kHz and -3.23 dB at 1 MHz relative to it.
 
 The OTA inputs sit at vcmi (0.05 vdda), low enough for the pfet_01v8 input pair's tail to stay
-saturated at ss_cold, and the outputs at vcm (0.47 vdda). Each OTA draws 1.37 mA at tt and carries
+saturated at ss_cold, and the outputs at vcm (0.47 vdda). Each OTA draws 1.36 mA at tt and carries
 0.5 pF across its outputs, which lowers the broadband noise that the switched capacitors sample.
+Its PMOS current sources (600/2 um) and cascodes (960/1.5 um) run at a low current density. The
+cascodes' gate bias vbpc is an lvt replica at the cascodes' own density above a res_high_po that
+carries the beta multiplier's current, so the sources keep I times R across them, which follows
+their saturation voltage over process and temperature. vbnc comes from a replica on a vdda divider
+that leaves the NMOS cascodes and sinks equal margins. Every output device stays saturated over
+vcm +/- 0.25 V at both supply ends at every corner and crossed corner, by at least 59 mV.
+
 The bottom-plate switches (bq_swsplit) are a 4 um and a 1.5 um nfet_01v8 on p1w and p1n. The
 top-plate transmission gates are lvt devices whose pmos is six times as wide as the nmos, which
 keeps their resistance flat near vcm at 1.62 V and -40 C. In phase 2 the input-side plates of each
 pair are shorted together, and those of C4, C3 and C6 are also tied to vcm, which holds the summing
-nodes' common mode. The gap between p1w and p1n falling is set by gap1 gap0 from 0.62 ns (00) to
-1.69 ns (11) at tt, 0.94 to 2.61 ns at ss_cold. Every testbench runs at code 11, the shortest
+nodes' common mode. The gap between p1w and p1n falling is set by gap1 gap0 from 0.66 ns (00) to
+1.73 ns (11) at tt, 0.99 to 2.65 ns at ss_cold. Every testbench runs at code 11, the shortest
 transfer phase.
 
-The first integrator is drawn (layout/bq_int1.tcl, described in layout/README.md), and every
-filter testbench simulates its extracted netlist. The second integrator, the bias and the clock
-generator are still schematics with estimated wire loads.
+The first integrator is drawn by layout/bq_ota.tcl (the OTA and its common-mode loop, one cell that
+the second integrator can place too) and layout/bq_int1.tcl (the capacitor array, switches and
+clock lines around it), described in layout/README.md. Every filter testbench simulates its
+extracted netlist. The second integrator, the bias and the clock generator are still schematics
+with estimated wire loads.
 
 ## Pins and timing
 
@@ -137,32 +146,42 @@ where that was run.
 ### Mismatch
 
 `make mc` runs the offset testbench over 100 fixed seeds at tt, outside CI, with the first integrator
-extracted, and records the result in doc/runs/mc.csv. On commit fcfb6e7 it gave a sigma of
-1.99 mV, with samples from -5.34 to 5.60 mV (CI's 30 samples then: 1.95 mV). It took 10.3 minutes
-on 6 cores and 57 CPU-minutes. By hand, each 300/0.35 um input device has a threshold sigma of about
-0.58 mV (5.9 mV um over the square root of 105 um2), so the pair alone gives 0.8 mV at OTA1's input
-and 1.6 mV at the output, which sees twice OTA1's offset. The rest comes from the folding sinks and
-the switches, which were not separated.
+extracted, and records the result in doc/runs/mc.csv. On commit 4c1da99 it gave a sigma of
+1.62 mV, with samples from -4.65 to 4.75 mV, in 18 minutes on 4 cores beside other runs. By hand,
+each 300/0.35 um input device has a threshold sigma of about 0.58 mV (5.9 mV um over the square
+root of 105 um2), so the pair alone gives 0.8 mV at OTA1's input and 1.6 mV at the output, which
+sees twice OTA1's offset. That is nearly all of the figure.
 
 ### Crossed corners
 
 `make crossings` runs each block's shortest testbench at the crossings of the specification's ranges
-(benches/crossings.toml): startup for bq_bias, clocks for bq_clkgen, ota_window for bq_ota, loop for
-the integrators and their common-mode loops, and settle for the whole filter with the first
-integrator extracted, and records the figures in doc/runs/crossings.csv. Run on commit 05428b9:
+(benches/crossings.toml): startup for bq_bias, clocks for bq_clkgen, ota_window for bq_ota at 1.62
+and 1.98 V, loop for the integrators and their common-mode loops, and settle for the whole filter
+with the first integrator extracted, and records the figures in doc/runs/crossings.csv. Run on
+commit c2ab734, whose circuits are those of bbfbcd0:
 
 | crossing | process, temperature, supply, resistors and capacitors | startup (us) | clocks, tightest row | OTA saturation margin (mV) | loop: worst phase margin, differential / common mode (deg); held level (mV) | settling int1 / int2 (%) |
 |---|---|---|---|---|---|---|
-| ss_cold_hv | ss, -40 C, 1.98 V, high | 0 | phase 2 27.38 ns | 100.9 | 75.5 / 93.1; 2.6 | 0.0030 / 0.0011 |
-| ff_hot_lv | ff, 85 C, 1.62 V, low | 0 | phase 2 28.31 ns | -119.3, missed | 76.4 / 100.4; 9.7 | 0.0313 / 0.2622, missed |
-| ss_cold_rc_low | ss, -40 C, 1.62 V, low | 0 | phase 2 27.39 ns | 118.1 | 73.7 / 96.7; 14.5 | 0.0078 / 0.0193 |
-| ff_hot_rc_high | ff, 85 C, 1.98 V, high | 0 | p1 lag 0.5186 ns | 113.8 | 76.7 / 93.7; 7.7 | 0.0054 / 0.0032 |
+| ss_cold_hv | ss, -40 C, 1.98 V, high | 0 | p1 lag 0.629 ns | 67.0 | 75.3 / 95.6; 2.2 | 0.0006 / 0 |
+| ff_hot_lv | ff, 85 C, 1.62 V, low | 0 | non-overlap 0.722 ns | 59.5 | 72.7 / 104.5; 9.2 | 0.0042 / 0.0190 |
+| ss_cold_rc_low | ss, -40 C, 1.62 V, low | 0 | phase 1 27.38 ns | 72.7 | 73.1 / 102.2; 4.8 | 0.0018 / 0.0097 |
+| ff_hot_rc_high | ff, 85 C, 1.98 V, high | 0 | p1 lag 0.502 ns | 89.8 | 75.9 / 95.9; 7.7 | 0.0006 / 0.0011 |
 
-At ff_hot_lv the OTA's PMOS output devices leave saturation at the high end of the output window,
-and the second integrator misses its settling limit. The case is listed in signoff/pending
-(doc/failures/ota_headroom_ff_hot_lv.md). The p1-lag stage of bq_clkgen was lengthened so that the
-lag holds at ff_hot_rc_high, where it had fallen to 0.494 ns once the clocks testbench gave each
-generator its own drive.
+Every row is met at every crossing. At ff_hot_lv, where the first output stack left saturation
+(-119 mV) and the second integrator settled to 0.262%, the output devices keep 59.5 mV and the
+second integrator settles to 0.019% (doc/failures/ota_headroom_ff_hot_lv.md). The p1 lag at
+ff_hot_rc_high is 2 ps above its 0.5 ns limit. A longer lag chain would take about twice that
+from phase 2 at ss_cold, which keeps 41 ps above the 26.5 ns that the plan asks for. The record's
+netlist column is written by `signoff sim` and reads schematic on every row; the settle rows
+simulate the first integrator extracted (bq_int1 is not among the cells that the run names as
+schematics).
+
+A first run of the crossings with the redrawn integrator met every row but read 0.023% and 0.063%
+for the settling at ss_cold_rc_low, against 0.0012% and 0.0032% for the same circuit as schematic.
+The drawing put the OTA's tail and PMOS sources in 24 um fingers while their bias replica had
+9.6 um fingers, and the kit's models scale with the finger width, so the mirror was off its ratio
+and the first integrator's common mode drifted through every phase. The replica is now one 24 um
+finger (doc/failures/vbp_replica_finger_width.md).
 
 ### Run time
 
@@ -176,15 +195,18 @@ allows 8 minutes for one transient.
 ## Model
 
 model/bq_model.sv is a real-number SystemVerilog model of the filter, run in Verilator
-(model/main.cpp), one step a phase. In phase 1 every capacitor samples its input with its charge
-error, and in phase 2 each integrator's charge balance is solved with its OTA's gain curve and
+(model/main.cpp), one step a phase. In phase 1 every capacitor samples its input with its error,
+and in phase 2 each integrator's charge balance is solved with its OTA's gain curve and
 summing-node capacitance, after which the output settles with a start delay, slewing and a time
-constant over the transfer phase. The capacitors' errors are polynomials in the signal, in the
-form of Boujelben, Dallet and Marchegay ("Charge Injection Phenomena in the S2I Cell Applied to
-Second Order Sigma Delta Modulator", section 3). Noise is seeded white kT/C of every sampling
-capacitor at the end of both phases, scaled by the noise estimate's total over its kT/C part at tt
-(101.9 over 70.7 uV, the noise testbench of the CI run of e40ca1d). With that scale set to one the
-model's noise is within 0.3 dB of the estimate's kT/C part (tests/model.test).
+constant over the transfer phase. The output is read at the end of phase 1 through a table of its
+own. Each error is a table on 17 levels of the voltage sampled, interpolated by cubic Hermite
+segments, with a lag in the slope of what is sampled. An earlier version took the polynomial form
+of Boujelben, Dallet and Marchegay ("Charge Injection Phenomena in the S2I Cell Applied to Second
+Order Sigma Delta Modulator", section 3), which could not follow the step that the top-plate gates'
+dead zone leaves at ss_cold. Noise is seeded white kT/C of every sampling capacitor at the end of
+both phases, scaled by the noise estimate's total over its kT/C part at tt (101.9 over 70.7 uV,
+the noise testbench of the CI run of e40ca1d). With that scale set to one the model's noise is
+within 0.3 dB of the estimate's kT/C part (tests/model.test).
 
 The testbench `model` (model/run_model.tcl) fits every parameter at its corner on transistors,
 through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, then runs the model and the transistors' own hd3
@@ -192,123 +214,113 @@ testbench:
 
 | fit | testbench | parameters |
 |---|---|---|
-| model/fit_switch.tcl | bq_bias, the real bq_clkgen at each gap code and the eight sampling branches of both integrators, the input stepped to 17 levels | C1's charge error per gap code and for bq_swsingle, clk_*_gap_ns, clk_*_t2_ns |
-| model/fit_ota.tcl | both integrators held in phase 2 with the clock stopped (model/ota_held.sp), a DC sweep of the output, an AC run and charge steps through a real clock edge | 1/A against the output, summing-node capacitance, start delay, slew rate and time constant |
-| model/fit_output.tcl | the same held integrators taken from phase 2 through one whole phase 1, with the output sampler connecting and opening as in the filter | the error that C3, C4 and C6 hold into phase 2, against the voltage they sample |
+| model/fit_switch.tcl | bq_bias, the real bq_clkgen at each gap code and the eight sampling branches of both integrators, the input stepped to 17 levels | C1's charge error at code 11 as a table, clk_*_gap_ns, clk_*_t2_ns |
+| model/fit_ota.tcl | both integrators held in phase 2 with the clock stopped (model/ota_held.sp), an AC run and charge steps through a real clock edge | summing-node capacitance, start delay, slew rate and time constant |
+| model/fit_output.tcl | the same held integrators taken from phase 2 through one whole phase 1, with the output sampler connecting and opening as in the filter | the errors that C3, C4 and C6 hold, and the output as read, as tables over +/- 0.5 V |
+| model/fit_ramp.tcl | the whole filter with the first integrator extracted (model/ramp.sp), one 400 kHz full-scale cosine cycle after the common modes settle | each OTA's 1/A against its output (summing node against output at the end of phase 2), and what the running filter adds to every table, as a correction at each level and a lag |
 
-The switch, OTA and output-sampler fits simulate schematics, with the first integrator's
-extracted capacitance lumped in the held integrators; the transistor hd3 run simulates the first
-integrator extracted. The whole testbench takes about 10 CPU-minutes at tt, most of it the
-transistors' hd3 run.
+Each fitted figure is held against a hand estimate, and the testbench fails outside its band: the
+DC gain against gm ro, the time constant against C over beta gm (0.4 to 2.5 times), the slew rate
+against the tail current over the load, the MIM unit against 0.2 pF, and C1's switch charge
+against W L Cox (Vgs - Vt) / 2 of the narrow device. The switch, OTA and output fits simulate
+schematics, with the first integrator's extracted capacitance lumped in the held integrators; the
+ramp fit and the transistor hd3 run simulate the first integrator extracted. At tt the whole
+testbench takes about 16 CPU-minutes, 9 of them the transistors' hd3 run and 2.4 the ramp.
 
 `make model` runs it at tt, ss_cold and ff_hot and writes doc/runs/model.csv (every fitted
 parameter and figure at each corner) and doc/runs/model_response.csv (the model's frequency
-response at tt). From the make model run on commit e8f7e55:
+response at tt). From the make model run on commit 3299fc5:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| model HD3 (dBc), model | -94.3 | -77.0 | -88.0 |
-| transistor HD3 (dBc), int1 extracted | -90.6 | -63.3 | -85.0 |
-| hd3_err_db (dB) | 3.65 | 13.69 | 3.00 |
-| in-band SNDR at -1 dBFS (dB), model | 67.7 | 69.0 | 66.4 |
-| OTA DC gain at zero output, 1/c0 (dB) | 71.8 | 72.2 | 69.9 |
-| 1/A curvature c2 (1/V2) | 6.35e-05 | 3.74e-05 | 1.47e-04 |
-| time constant int1 / int2 (ns) | 0.80 / 1.69 | 1.68 / 2.42 | 0.53 / 1.25 |
-| slew rate int1 / int2 (V/ns) | 0.106 / 0.120 | 0.095 / 0.075 | 0.169 / 0.186 |
-| start delay int1 / int2 (ns) | 1.60 / 1.29 | 1.92 / 1.70 | 1.32 / 1.03 |
-| summing-node capacitance int1 / int2 (pF) | 0.815 / 0.653 | 0.826 / 0.664 | 0.815 / 0.653 |
-| C1 cubic charge error at code 11, 2 b3 (fC/V3) | 2.16 | -24.01 | -0.34 |
-| C6 sampled error, cubic term (V/V3) | -4.35e-04 | -2.71e-03 | -2.37e-04 |
-| gap at code 11 (ns) | 1.69 | 2.61 | 1.25 |
+| model HD3 (dBc), model | -91.15 | -70.27 | -93.43 |
+| transistor HD3 (dBc), int1 extracted | -91.79 | -70.33 | -91.24 |
+| hd3_err_db (dB) | 0.64 | 0.06 | 2.19 |
+| in-band SNDR at -1 dBFS (dB), model | 67.9 | 66.7 | 66.6 |
+| OTA1 DC gain at zero output, from the ramp (dB) | 70.6 | 70.7 | 68.4 |
+| gm ro estimate (dB) | 70.7 | 70.7 | 68.5 |
+| time constant int1 / int2 (ns) | 0.61 / 1.57 | 1.55 / 2.35 | 0.37 / 1.11 |
+| C over beta gm estimate int1 / int2 (ns) | 1.09 / 1.68 | 1.37 / 2.14 | 0.84 / 1.27 |
+| slew rate int1 / int2 (V/ns) | 0.122 / 0.125 | 0.103 / 0.076 | 0.217 / 0.198 |
+| start delay int1 / int2 (ns) | 1.80 / 1.51 | 1.99 / 1.71 | 1.47 / 1.34 |
+| summing-node capacitance int1 / int2 (pF) | 0.699 / 0.652 | 0.712 / 0.665 | 0.698 / 0.651 |
+| C1 switch charge at code 11, fitted / estimate (fC) | 1.38 / 1.17 | 1.22 / 1.02 | 1.57 / 1.33 |
+| gap at code 11 (ns) | 1.73 | 2.65 | 1.27 |
 | MIM unit (pF) | 0.206 | 0.234 | 0.180 |
 
-The switch, OTA and output fits simulate schematics; the transistor HD3 is the first integrator
-extracted. SNDR uses the tt noise scale at every corner. The ss_cold C1 term is large because the
-top-plate gates' dead zone near vcm leaves a step in the error that the quartic follows only
-roughly.
+The row model_hd3 (at most 3 dB at tt) is met, after four recorded attempts
+(doc/failures/model_hd3_tt.md): 6.0, 1.2 with the harmonic's sign wrong, and 3.65 dB for the
+first three, and the fourth, which fits the gain curves and what the running filter does to each
+capacitor's error from the whole filter. That attempt found, on transistors outside CI, that the
+OTA's gain compression is real (the summing nodes' third harmonic in the hd3 run matches the
+fitted curves), that the held integrators give C4's cubic error with the wrong sign because they
+lump the extraction without its clock-to-plate coupling, that the drawn integrator nearly triples
+C1's cubic error against the switch testbench, and that the output as read at the end of phase 1
+has a smaller cubic term than the level reached in phase 2. The fitted time constants lie between
+0.45 and 1.13 times the C over beta gm estimate, because the start delay takes up part of the
+early response; this was not separated further.
 
-### HD3 at tt, model against transistors
-
-The transistors' figure is converged in time step (see below). Where it comes from was found on
-transistors at tt, each a full hd3 run outside CI on commits 7f37d07 to 191acc9, whose circuits
-and hd3 testbench (with reltol=1e-4) are the same, the first integrator extracted unless said:
-
-| change | HD3 (dBc) |
-|---|---|
-| none | -90.6 |
-| first integrator as schematic | -94.4 |
-| no output sampler | -101.5 |
-| output sampler reset to vcm in place of 0.9 V | -90.9 |
-| output sampler opening 3 ns before the clk falling edge | -102.2 |
-
-So at tt the third harmonic is made by the output sampler opening with the clk falling edge, about
-2.3 ns before p1n falls. It kicks the second integrator's output, and what the OTA has not yet
-recovered is held on C4 and C6. The switch testbench, with a stiff source in place of the OTA,
-gets the sign of that error wrong, which is why C3, C4 and C6 take theirs from the held integrators.
-The row model_hd3 (at most 3 dB at tt) is missed after three recorded attempts, listed in
-doc/failures/model_hd3_tt.md, and stays in signoff/pending. The model kept reads 3.7 dB below
-the transistors at tt and 3.0 dB below at ff_hot, with the harmonic's phase (bin 9 against the cube
-of bin 3) within 19 and 6 degrees of theirs. In a diagnosis on the parameters of the third attempt,
-the model without the curvature of the fitted gain curve agreed within about 1 dB, with and
-without the sampler, and nothing yet shows why the transistors would not see that curvature. At ss_cold the model misses the transistors'
--63 dBc by far, because the top-plate gates' dead zone leaves a step in the errors that a quartic
-follows to about 60 uV only.
+The model's response at 1 MHz relative to 187.5 kHz reads -3.73 dB, against -3.24 dB on
+transistors. The model puts the 242 fF that Magic extracts across CA's units in parallel with CA,
+but not the matching part across C1's and C4's units, so its k1 and k4 are about 5% low. This was
+already in the record of e8f7e55 and is not yet mended.
 
 The planted fault tests/faults/narrow_switch_wide.patch draws the narrow device of bq_swsplit as
-wide as the wide one. On commit d6abe37, outside CI, it moved the fitted cubic term of C1's
-differential charge error at code 11 from 2.0 to 4.1 fC/V3, the cubic term of C6's sampled error
-from -4.35e-4 to -2.16e-4 V/V3, and the model's HD3 at tt from -94.6 to -94.1 dBc, all from the
-fits on the patched cell (the model run without the transistor hd3 run, which refuses the patched
-cell because the drawn integrator no longer matches its schematic). The project's row split_cubic
-on the switch fit (swfit testbench, about 2.5 CPU-minutes at tt) catches it.
+wide as the wide one. On a copy of commit dfacf3d, outside CI, it moved the swfit testbench's
+cubic term of C1's differential charge error at code 11 to 4.05 fC/V3 (limit 3) and the model's
+HD3 at tt from -92.72 to -91.73 dBc, with the first integrator as schematic and no transistor run.
+The project's row split_cubic on the switch fit (swfit testbench, about 2.7 CPU-minutes at tt)
+catches it.
 
 ## The split switch against one switch
 
 `make compare` (doc/gen/compare.tcl) copies the netlists into build/compare/, puts one bq_swsingle
 of the summed width (a 5.5 um nfet_01v8 on p1n) in place of every bq_swsplit, moves the extracted
 first integrator's four W=4 gates from p1w to p1n, and reruns the settle and hd3 testbenches at tt
-for both variants (hd3 with reltol=1e-5). On commit e8f7e55, with uncommitted changes that commit
-05428b9 holds and that touch neither circuits nor testbenches (doc/runs/compare.csv):
+for both variants (hd3 with reltol=1e-5). On commit 3299fc5, with uncommitted records and text
+only (doc/runs/compare.csv):
 
 | switch | settling int1 / int2 (%) | HD3 (dBc) | output (Vppd) |
 |---|---|---|---|
-| split, 4.0/1.5 um | 0.0024 / 0.0011 | -90.73 | 0.820 |
-| single, 5.5 um | 0.0006 / 0.0011 | -90.44 | 0.820 |
+| split, 4.0/1.5 um | 0.0006 / 0 | -91.88 | 0.820 |
+| single, 5.5 um | 0.0006 / 0.0011 | -89.86 | 0.820 |
 
-The two differ by 0.3 dB of HD3 at tt because the output sampler makes most of the third harmonic
-there. The switch testbench alone shows the difference that the split makes (below).
+The split switch gains 2.0 dB of HD3 at tt. On the circuit before this round the two differed by
+0.3 dB, when the output sampler's opening made most of the third harmonic at tt; where the
+harmonic comes from on the present circuit was not traced. The switch testbench alone shows the
+difference that the split makes (below).
 
 `make sweep` runs the switch testbench at tt at every gap code and four split ratios of the same
 summed width (model/gap_sweep.tcl, model/gap_sweep.toml, outside CI), writes doc/runs/gap_sweep.csv
 and plots it to doc/gap_sweep.png. The cubic term of C1's differential charge error, in fC/V3,
-schematic switches, on commit d6abe37:
+schematic switches, on commit 4c1da99:
 
 | wide/narrow (um) | code 00 | code 01 | code 10 | code 11 |
 |---|---|---|---|---|
-| 4.0/1.5, drawn | 5.01 | 3.63 | 2.91 | 2.02 |
-| 2.75/2.75 | 4.00 | 3.70 | 2.98 | 2.31 |
-| 4.5/1.0 | 5.44 | 3.98 | 3.36 | 2.74 |
-| 5.0/0.5 | 6.21 | 5.62 | 4.48 | 4.42 |
-| one switch, 5.5 | | | | 7.05 |
+| 4.0/1.5, drawn | 4.79 | 3.27 | 2.82 | 2.12 |
+| 2.75/2.75 | 4.63 | 3.46 | 2.75 | 2.27 |
+| 4.5/1.0 | 5.63 | 4.29 | 3.43 | 2.58 |
+| 5.0/0.5 | 6.19 | 5.40 | 4.73 | 4.10 |
+| one switch, 5.5 | | | | 8.02 |
 
-C1's share of HD3 is about d3 u^2 / (8 C) with u = 0.2 V a side: -100 dBc for the drawn pair at
-code 11 and -89 dBc for one switch. Every ratio gains from a longer gap, a 0.5 um narrow device is
-too resistive to drain the wide device's charge within the gap, and an even split leaves more of
-the narrow device's own charge. Shen ("Analysis and Measurement of Charge Injection in
-Switched-Capacitor Circuits", chapter 2) found the wide device best at two to three times the
-narrow one at 0.6 um with 3 V clocks, in a sampling switch whose charge depended on the signal.
-Here the switch is on the bottom plate at vcmi, so what depends on the signal is how much of the
-wide device's charge has drained when the narrow one opens, and 2.7:1 at the longest gap is lowest, with the even split within the fit's resolution of
-about 15% of it.
-The longest gap is set by the transfer phase: code 11 leaves phase 2 at 26.18 ns at ss_cold against
-26 ns.
+C1's share of HD3 is about d3 u^2 / (8 C) with u = 0.2 V a side: about -100 dBc for the drawn pair
+at code 11 and -88 dBc for one switch. Every ratio gains from a longer gap, and a 0.5 um narrow
+device is too resistive to drain the wide device's charge within the gap. Shen ("Analysis and
+Measurement of Charge Injection in Switched-Capacitor Circuits", chapter 2) found the wide device
+best at two to three times the narrow one at 0.6 um with 3 V clocks, in a sampling switch whose
+charge depended on the signal. Here the switch is on the bottom plate at vcmi, so what depends on
+the signal is how much of the wide device's charge has drained when the narrow one opens. The drawn
+2.7:1 pair is lowest at code 11, with the even split 7% above it and slightly below it at codes 00
+and 10, all within the fit's resolution of about 15%. The longest gap is set by the transfer
+phase: with code 11 and both integrators' clock wiring, phase 2 lasts 26.54 ns at ss_cold, against
+26 ns and the 0.5 ns that the plan keeps above it.
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make typ` | netlists the schematics, draws bq_int1 and runs every testbench at the typical corner |
-| `make test` | runs the tcltest files, `signoff lock`, `signoff run signoff/bq_int1.toml` and `signoff run signoff/bluquad.toml` |
+| `make test` | runs the tcltest files and `signoff lock`, then `signoff run signoff/bq_int1.toml` beside `signoff run signoff/bluquad.toml` |
 | `make corners` | every testbench at tt, ss_cold and ff_hot |
 | `make mc` | the offset testbench over 100 fixed-seed mismatch samples, outside CI, recorded in doc/runs/mc.csv |
 | `make crossings` | each block's shortest testbench at the four crossed corners of benches/crossings.toml, outside CI, recorded in doc/runs/crossings.csv |
@@ -316,8 +328,9 @@ The longest gap is set by the transfer phase: code 11 leaves phase 2 at 26.18 ns
 | `make compare` | the settle and hd3 testbenches at tt with one switch of the summed width in place of every split switch, recorded in doc/runs/compare.csv and doc/compare.png |
 | `make sweep` | the switch testbench at every gap code and four split ratios at tt, recorded in doc/runs/gap_sweep.csv and doc/gap_sweep.png |
 | `make datasheet` | writes doc/datasheet.md and its plots from the last `signoff run` and the records in doc/runs/ |
-| `make layout` | draws bq_int1 in Magic (build/layout/bq_int1.gds) |
+| `make layout` | draws bq_ota and bq_int1 in Magic (build/layout/bq_int1.gds) |
 | `make drc`, `make lvs`, `make pex` | the first integrator's checks through `signoff run signoff/bq_int1.toml --only`; pex also writes build/extracted/bq_int1.spice |
+| `make wiring` | the drawn first integrator's wiring against its budgets, from Magic's extraction (layout/wiring.tcl) |
 | `make netlist`, `make model-binary` | write build/xschem/*.spice from the schematics, and build the model in Verilator |
 
 ## Tools
@@ -336,7 +349,7 @@ tcllib, make, g++, gnuplot-nox), checks the other tools, prints signoff/pending 
 |---|---|
 | xschem/ | leaf schematics; bq_bias, bq_ota, bq_cmfb and bq_clkgen are typed out by the generators in xschem/gen/ from the device and gate lists there |
 | spice/ | switched-capacitor networks, integrators and the filter, hand-written |
-| layout/ | the Magic script that draws bq_int1, its plot script and its notes |
+| layout/ | the Magic scripts that draw bq_ota and bq_int1, their drawing procedures (draw.tcl), the wiring measurement, the plot script and the notes |
 | benches/ | ngspice testbenches and their shared fixtures |
 | meas/ | Tcl measurement scripts (DFT, SNDR, settling, start-up, phase margin, noise estimate) |
 | model/ | the SystemVerilog model, its Verilator harness, the fits, the model testbench's runner and the gap sweep |
