@@ -32,7 +32,8 @@ proc meas::run {usage count body} {
     variable output
     set output {}
     set script [file tail $::argv0]
-    if {[llength $::argv] != $count} {
+    # COUNT is the number of arguments, or a list of the numbers allowed
+    if {[llength $::argv] ni $count} {
         puts stderr "usage: tclsh meas/$script $usage"
         exit 2
     }
@@ -273,7 +274,8 @@ proc meas::dft_offset {table} {
 
 # settling
 
-proc meas::settling {table} {
+# TABLE has a row for each integrator in EXPECTED, and no other
+proc meas::settling {table {expected {1 2}}} {
     set names [column $table name]
     set ends [column $table v_end]
     set references [column $table v_ref]
@@ -281,8 +283,8 @@ proc meas::settling {table} {
     set result {}
     foreach name $names v_end $ends v_ref $references v_start $starts {
         set name [format %g $name]
-        if {$name != 1 && $name != 2} {
-            fail "integrator name $name, expected 1 or 2"
+        if {$name ni $expected} {
+            fail "integrator name $name, expected [join $expected { or }]"
         }
         set key err[expr {int($name)}]_pct
         if {[dict exists $result $key]} {
@@ -294,13 +296,14 @@ proc meas::settling {table} {
         }
         dict set result $key [expr {100.0 * abs($v_end - $v_ref) / $step}]
     }
-    foreach key {err1_pct err2_pct} {
-        if {![dict exists $result $key]} {
-            fail "no row for integrator [string index $key 3]"
+    set figures {}
+    foreach name $expected {
+        if {![dict exists $result err${name}_pct]} {
+            fail "no row for integrator $name"
         }
+        dict set figures err${name}_pct [dict get $result err${name}_pct]
     }
-    return [dict create err1_pct [dict get $result err1_pct] \
-                        err2_pct [dict get $result err2_pct]]
+    return $figures
 }
 
 # bias start-up

@@ -83,30 +83,38 @@ proc runner::run {dir} {
     variable fs
     variable noise_scale
 
+    # the transistors' own run of the hd3 testbench, the longest, beside the fits
+    set transistor [spice::start [file join $dir transistor] hd3 [spice::body benches/hd3.sp]]
+
     # fits on transistors at this corner: the switches, the held integrators, then the running
     # filter for the gain curves and what it adds to each capacitor's table
-    set params [dict merge [swfit::fit [file join $dir switch]] [otafit::fit [file join $dir ota]] \
-        [outfit::fit [file join $dir output]] [units]]
-    dict set params unit_pf [dict get $params mim_unit_pf]
-    set params [dict merge $params [rampfit::fit [file join $dir ramp] $params]]
-    set params [dict merge $params [estimates $otafit::checks $rampfit::checks $params]]
-    dict set params fs_hz $fs
-    dict set params temp_c $::env(SIGNOFF_TEMP)
-    dict set params noise_scale $noise_scale
-    dict set params seed 1
-    dict set params settle_periods 64
+    try {
+        set params [dict merge [swfit::fit [file join $dir switch]] \
+            [otafit::fit [file join $dir ota]] [outfit::fit [file join $dir output]] [units]]
+        dict set params unit_pf [dict get $params mim_unit_pf]
+        set params [dict merge $params [rampfit::fit [file join $dir ramp] $params]]
+        set params [dict merge $params [estimates $otafit::checks $rampfit::checks $params]]
+        dict set params fs_hz $fs
+        dict set params temp_c $::env(SIGNOFF_TEMP)
+        dict set params noise_scale $noise_scale
+        dict set params seed 1
+        dict set params settle_periods 64
 
-    # the hd3 testbench's tone, noiseless like the transistors in a transient
-    set hd3 [dict merge $params [dict create amplitude_vppd 0.824 tone_hz 187.5e3 record 256 noise 0]]
-    set model_hd3 [dict get [meas::dft_hd3 [model $dir model_hd3 $hd3]] hd3_dbc]
+        # the hd3 testbench's tone, noiseless like the transistors in a transient
+        set hd3 [dict merge $params \
+            [dict create amplitude_vppd 0.824 tone_hz 187.5e3 record 256 noise 0]]
+        set model_hd3 [dict get [meas::dft_hd3 [model $dir model_hd3 $hd3]] hd3_dbc]
 
-    # -1 dBFS at bin 47 of a 4096-sample record, with noise
-    set sndr [dict merge $params [dict create amplitude_vppd [expr {0.8 * pow(10, -1 / 20.0)}] \
-        tone_hz [expr {47 * $fs / 4096}] record 4096 noise 1]]
-    set model_sndr [dict get [meas::dft_sndr [model $dir model_sndr $sndr]] sndr_db]
+        # -1 dBFS at bin 47 of a 4096-sample record, with noise
+        set sndr [dict merge $params [dict create amplitude_vppd [expr {0.8 * pow(10, -1 / 20.0)}] \
+            tone_hz [expr {47 * $fs / 4096}] record 4096 noise 1]]
+        set model_sndr [dict get [meas::dft_sndr [model $dir model_sndr $sndr]] sndr_db]
+    } on error {message options} {
+        spice::stop $transistor
+        return -options $options $message
+    }
 
-    # the transistors' own run of the hd3 testbench
-    spice::run [file join $dir transistor] hd3 [spice::body benches/hd3.sp]
+    spice::finish $transistor
     set transistor_hd3 [dict get [meas::dft_hd3 [meas::read_table \
         [file join $dir transistor hd3.txt]]] hd3_dbc]
 

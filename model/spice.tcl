@@ -5,6 +5,11 @@ namespace eval spice {}
 # a deck in DIR: the corner's header, the cells, then BODY; ngspice runs there with the
 # settings that signoff gives its own runs, one thread
 proc spice::run {dir name body} {
+    return [finish [start $dir $name $body]]
+}
+
+# the same run started in the background; finish waits for it and stop ends it
+proc spice::start {dir name body} {
     set header $::env(SIGNOFF_HEADER)
     set netlist $::env(SIGNOFF_NETLIST)
     file mkdir $dir
@@ -23,18 +28,37 @@ proc spice::run {dir name body} {
     puts $channel ".end"
     close $channel
 
+    # ngspice reads .spiceinit from the folder that it starts in; the shell execs it with its
+    # output in the log, so the pipe's process is ngspice itself and stays empty
     set log [file join $dir $name.log]
-    set status [catch {exec sh -c "cd [list $dir] && ngspice -b $name.sp" >$log 2>@1} message]
+    set pipe [open |[list sh -c "cd [list $dir] && exec ngspice -b $name.sp >$name.log 2>&1"] r]
+    return [dict create pipe $pipe deck $deck log $log]
+}
+
+proc spice::finish {job} {
+    set deck [dict get $job deck]
+    set log [dict get $job log]
+    set status [catch {close [dict get $job pipe]} message]
     set text [read_file $log]
     if {$status} {
         error "ngspice failed on $deck (see $log): [lindex [split $message \n] 0]"
     }
     foreach pattern {{^Error} {error:} {[Ff]atal} {[Tt]imestep too small} {no such vector}} {
-        if {[regexp -line -- $pattern $text line]} {
-            error "ngspice reported '[string trim $line]' in $log"
+        foreach line [split $text \n] {
+            if {[regexp -- $pattern $line]} {
+                error "ngspice reported '[string trim $line]' in $log"
+            }
         }
     }
     return $text
+}
+
+proc spice::stop {job} {
+    set pipe [dict get $job pipe]
+    foreach id [pid $pipe] {
+        catch {exec kill $id}
+    }
+    catch {close $pipe}
 }
 
 proc spice::read_file {path} {

@@ -69,4 +69,34 @@ test settle-3.2 {command fails on garbled input with no figure} -body {
     }
 } -result {1 1 1 1}
 
+test settle-4.1 {the first integrator's block testbench: one row, one figure} -body {
+    set result [meas::settling [meas::read_table [settle_file {{1 0.201 0.2 0.0}}]] 1]
+    dict map {key value} $result {format %.6f $value}
+} -result {err1_pct 0.500000}
+
+test settle-4.2 {a row outside the integrators asked for fails} -body {
+    support::failure {meas::settling [meas::read_table \
+        [settle_file {{1 0.2 0.2 0.0} {2 0.2 0.2 0.0}}]] 1}
+} -result {integrator name 2, expected 1}
+
+test settle-4.3 {an integrator asked for and missing fails} -body {
+    support::failure {meas::settling [meas::read_table [settle_file {{1 0.2 0.2 0.0}}]] {1 2}}
+} -result {no row for integrator 2}
+
+test settle-4.4 {command with the integrators named} -body {
+    set one [support::write_file one.txt "name v_end v_ref v_start\n1 0.201 0.2 0\n"]
+    lassign [support::run_script settle.tcl $one 1] code output message
+    list $code $output $message
+} -result [list 0 "err1_pct = 0.5" {}]
+
+test settle-4.5 {command fails on an unknown integrator list or too many arguments} -body {
+    set one [support::write_file one.txt "name v_end v_ref v_start\n1 0.201 0.2 0\n"]
+    set codes {}
+    foreach args [list [list $one 3] [list $one {2 1 2}] [list $one 1 2]] {
+        lassign [support::run_script settle.tcl {*}$args] code output message
+        lappend codes $code [expr {$output eq ""}]
+    }
+    set codes
+} -result {1 1 1 1 2 1}
+
 cleanupTests

@@ -120,8 +120,18 @@ proc compare::prepare {dir} {
 
         set toml "include = \"signoff/bluquad.limits.toml\"\n\n[cells $config $int1 $sc1]\n"
         foreach {bench deck} $benches {
-            set text [swap [read_file $deck] {^\.include benches/filter_levels\.spice$} \
-                ".include $here/filter_levels.spice" 1 $deck]
+            # the settle testbench reads the filter through its shared fixture
+            set text [read_file $deck]
+            set fixture {^\.include benches/settle_fixture\.spice$}
+            if {[regexp -line -- $fixture $text]} {
+                write_file $here/settle_fixture.spice [swap [read_file benches/settle_fixture.spice] \
+                    {^\.include benches/filter_levels\.spice$} \
+                    ".include $here/filter_levels.spice" 1 benches/settle_fixture.spice]
+                set text [swap $text $fixture ".include $here/settle_fixture.spice" 1 $deck]
+            } else {
+                set text [swap $text {^\.include benches/filter_levels\.spice$} \
+                    ".include $here/filter_levels.spice" 1 $deck]
+            }
             if {$bench eq "hd3"} {
                 set text [tolerance $text $deck]
             }
