@@ -18,8 +18,9 @@ vtonen sign cmin sin(0 {-amp/4} {f1})
 * a wrong first row when the sample fell between two computed points
 vmark mark 0 pwl(0 0 5.04105u 0 5.04115u 1)
 rmark mark 0 1k
-* at the default tolerance the tt figure fell from -98.5 to -90.7 dBc as the step went from 1 to
-* 0.0625 ns; at reltol=1e-4 it reads -90.6 at 0.5 ns and -90.7 at 0.25 ns
+* on the circuit of commit 7f37d07, at the default tolerance the tt figure fell from -98.5 to
+* -90.7 dBc as the step went from 1 to 0.0625 ns, and at reltol=1e-4 it read -90.6 at 0.5 ns and
+* -90.7 at 0.25 ns; the README gives the final circuit's figures at both steps
 .option reltol=1e-4
 .tran 62.5n 21u 5.04105u {tmax}
 .control

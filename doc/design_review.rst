@@ -238,7 +238,10 @@ severity, the fix, and the bench, row or test that covers it now.
      - Running the block configuration after bluquad.toml would take CI past 30 minutes.
      - medium
      - make test runs signoff/bq_int1.toml beside signoff/bluquad.toml and prints its log after.
-     - CI wall and CPU time, recorded in the README
+       The block's settle testbench (benches/settle_int1.sp) leaves out the second integrator's
+       stretched run, and the model testbench runs the transistors' hd3 beside its fits.
+     - CI wall and CPU time, recorded in the README (24.2 minutes and 134.9 CPU-minutes on
+       8 cores, clean-clone run of commit 1c11ccf)
    * - N7
      - The model missed its agreement at tt by 3.65 dB after three attempts and was 13.7 dB off at
        ss_cold.

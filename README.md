@@ -72,76 +72,100 @@ ss_cold, the worst corner) and must open by the clk falling edge. Every filter t
 ## Results
 
 The figures below come from the `signoff run` of both configurations that .ci/run made on a clean
-clone of commit d03fd01 on 2026-12-25. Both ended in SIGNOFF OPEN, and every figure equals that of
-`make test` in the working tree on commit e8f7e55 (the circuits and testbenches are the same). tt is 1.8 V and 27 C, ss_cold 1.62 V and -40 C with high resistors and
-capacitors, ff_hot 1.98 V and 85 C with low ones. The filter testbenches (tones, hd3, settle,
-offset, power) simulate the first integrator extracted from its layout, with its fingers merged
-(layout/README.md), and the rest of the filter as schematics. The loop and noise testbenches build
-both integrators from schematics, with the first integrator's extracted capacitance on its summing
-nodes, outputs and cmc added as lumped capacitors (the part across CA stays across it, the rest
-goes to ground). The noise figures are estimates. The model's figures come from the model, fitted
-on transistors, against the transistors' own hd3 run with the first integrator extracted.
+clone of commit 1c11ccf on 2026-12-25. bluquad.toml ended in SIGNOFF PASS, every row met, and
+bq_int1.toml in SIGNOFF OPEN, with bq_int1:spec:settle_int1 the only pending row (its testbench
+also runs the bias, the clock generator and the second integrator, which are not drawn). tt is
+1.8 V and 27 C, ss_cold 1.62 V and -40 C with high resistors and capacitors, ff_hot 1.98 V and
+85 C with low ones. The filter testbenches (tones, hd3, settle, offset, power) simulate the first integrator extracted from its layout, with its fingers merged
+(layout/README.md), and the rest of the filter as schematics; signoff's status column reads "met
+on the schematic" for them because the rest of the filter is not drawn. The loop and noise
+testbenches build both integrators from schematics, with the first integrator's extracted
+capacitance on its summing nodes, outputs and cmc added as lumped capacitors (the part across CA
+stays across it, the rest goes to ground). The noise figures are estimates. The model's figures
+come from the model, fitted on transistors, against the transistors' own hd3 run with the first
+integrator extracted.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| passband gain at 187.5 kHz (dB) | -0.5 to 0.5 | -0.046 | -0.022 | -0.050 | met, int1 extracted |
-| gain at 1 MHz relative to 187.5 kHz (dB) | -3.8 to -2.4 | -3.238 | -3.246 | -3.240 | met, int1 extracted |
-| settling error, first integrator (%) | at most 0.1 | 0.0024 | 0.0030 | 0.0060 | met, int1 extracted |
-| settling error, second integrator (%) | at most 0.1 | 0.0011 | 0.0043 | 0.0116 | met, int1 extracted |
-| HD3 at full scale (dBc) | at most -60 | -90.6 | -63.3 | -85.0 | met, int1 extracted |
-| output fundamental in the HD3 run (Vppd) | at least 0.8 | 0.820 | 0.821 | 0.819 | met |
-| output offset, sigma of 30 mismatch samples (mV) | at most 4 | 1.96 | | | met, int1 extracted |
-| integrated output noise, 10 kHz to 1 MHz, estimate (uV rms) | at most 200 | 101.9 | 79.2 | 118.7 | met |
-| power (mW) | at most 10 | 5.54 | | | met |
-| OTA1 phase margin, phase 1 / phase 2 (deg) | at least 60 | 79.2 / 75.9 | 81.5 / 81.5 | 76.9 / 73.6 | met |
-| OTA2 phase margin, phase 1 / phase 2 (deg) | at least 60 | 84.9 / 86.4 | 95.8 / 90.6 | 82.4 / 85.1 | met |
-| common-mode loop margin, OTA1 / OTA2, worst phase (deg) | at least 45 | 95.5 / 94.8 | 96.7 / 96.3 | 96.7 / 95.8 | met |
+| passband gain at 187.5 kHz (dB) | -0.5 to 0.5 | -0.043 | -0.029 | -0.047 | met, int1 extracted |
+| gain at 1 MHz relative to 187.5 kHz (dB) | -3.8 to -2.4 | -3.226 | -3.231 | -3.228 | met, int1 extracted |
+| settling error, first integrator (%) | at most 0.1 | 0.0006 | 0 | 0.0006 | met, int1 extracted |
+| settling error, second integrator (%) | at most 0.1 | 0 | 0.0032 | 0.0021 | met, int1 extracted |
+| HD3 at full scale (dBc) | at most -60 | -91.8 | -70.3 | -91.2 | met, int1 extracted |
+| output fundamental in the HD3 run (Vppd) | at least 0.8 | 0.820 | 0.821 | 0.820 | met, int1 extracted |
+| output offset, sigma of 30 mismatch samples (mV) | at most 4 | 1.59 | | | met, int1 extracted |
+| integrated output noise, 10 kHz to 1 MHz, estimate (uV rms) | at most 200 | 103.2 | 80.1 | 120.5 | met |
+| power (mW) | at most 10 | 5.53 | | | met, int1 extracted |
+| OTA1 phase margin, phase 1 / phase 2 (deg) | at least 60 | 78.0 / 74.6 | 80.3 / 81.2 | 74.8 / 71.5 | met |
+| OTA2 phase margin, phase 1 / phase 2 (deg) | at least 60 | 84.2 / 85.4 | 95.0 / 90.2 | 81.1 / 83.4 | met |
+| common-mode loop margin, OTA1 / OTA2, worst phase (deg) | at least 45 | 98.8 / 97.6 | 98.9 / 98.2 | 101.0 / 99.5 | met |
 | start-up of the bias and the clock reference, 1 us and 100 us ramps, -40 C and 85 C (us) | at most 5 | 0 | 0 | 0 | met |
-| model HD3 against transistors (dB) | at most 3 | 3.65 | | | missed after three attempts, in signoff/pending |
-| in-band SNDR at -1 dBFS, model (dB), stretch | at least 60 | 67.7 | | | met |
-| dynamic range, estimate (dB), stretch | at least 66 | 68.9 | 71.1 | 67.5 | met |
-| split switch's cubic charge error on C1 at code 11 (fC/V3) | at most 3 | 2.16 | | | met |
-| first integrator alone, settling error (%), bq_int1.toml | at most 0.1 | 0.0024 | 0.0030 | 0.0060 | met, open in signoff/pending because the rest of the filter is not drawn |
-| first integrator area (um2), stretch | reported | 162554 | | | |
+| model HD3 against transistors (dB) | at most 3 | 0.64 | | | met |
+| in-band SNDR at -1 dBFS, model (dB), stretch | at least 60 | 67.9 | | | met |
+| dynamic range, estimate (dB), stretch | at least 66 | 68.8 | 71.0 | 67.4 | met |
+| split switch's cubic charge error on C1 at code 11 (fC/V3) | at most 3 | 2.12 | | | met |
+| OTA output devices' saturation margin over vcm +/- 0.25 V, 1.62 / 1.98 V (mV) | at least 30 | 90.8 / 105.4 | 67.0 / 80.2 | 59.5 / 106.1 | met |
+| first integrator alone, settling error (%), bq_int1.toml | at most 0.1 | 0.0006 | 0 | 0.0006 | met, open in signoff/pending because the bias and clock generator are not drawn |
+| first integrator area (um2), stretch | reported | 71003 | | | at most 80,000 in the plan |
 
-The project's own rows from the design review hold at every corner: the clock generator's gap order
-(smallest step 0.244 ns at ff_hot), non-overlap (0.641 ns at ff_hot), p1 and p2 lags
-(0.565 and 0.434 ns at ff_hot), phase lengths (26.18 ns for phase 2 at ss_cold with code 11),
-the reset timing, the OTA output saturation margin over vcm +/- 0.25 V (39 mV at ff_hot), and
-the loop and noise testbenches' held operating points. The clocks testbench runs one generator per
-gap code, each with its own clock resistor and bias cell as in the filter, and loads each line
-with the gates of both integrators, the extracted wiring of the first and the estimated wiring of
-the filter. An earlier version drove all four generators from one clock resistor and one vbclk,
-which read the code-11 gap at tt as 1.33 ns in place of 1.69 ns.
+The project's other rows from the design review hold at every corner: the clock generator's gap
+order (smallest step 0.244 ns at ff_hot), non-overlap (0.526 ns at ff_hot), p1 and p2 lags
+(0.550 and 0.544 ns at ff_hot), phase lengths (phase 2 lasts 26.54 ns at ss_cold with code 11,
+phase 1 27.27 ns), the reset timing, and the loop and noise testbenches' held operating points
+(within 10 mV of the clocked transient, every OTA device at least 69.6 mV inside saturation). The
+clocks testbench runs one generator per gap code, each with its own clock resistor and bias cell
+as in the filter, and loads each line with the gates of both integrators and the first
+integrator's extracted clock wiring twice, the second copy standing for the second integrator
+until it is drawn. Phase 2 keeps 41 ps above the 26.5 ns that the plan asks for at ss_cold
+(doc/failures/bq_clkgen_phase2_margin.md).
 
-Drawing the first integrator costs HD3 at ss_cold: the schematic read -71.3 dBc on commit fcfb6e7
-(doc/failures/bq_int1_hd3_ss_cold.md). At tt it reads -94.4 dBc with the schematic against -90.6
-extracted (below). The settling figures are resolved to about 0.001% of the step. They rose from below 0.001% to
-0.0024% at tt (first integrator) with the longer p1-lag stage of bq_clkgen; that was not
-investigated further, as it is 40 times below the limit.
+Against the CI run of the previous circuit (commit d03fd01), the mended output stack and the
+redrawn integrator moved HD3 at ss_cold from -63.3 to -70.3 dBc and at tt from -90.6 to
+-91.8 dBc, the settling errors from 0.0024-0.0116% to at most 0.0032%, the noise estimate at tt
+from 101.9 to 103.2 uV and at ff_hot from 118.7 to 120.5 uV, the offset sigma from 1.96 to
+1.59 mV, and the differential phase margins down by at most 2.1 degrees (OTA1 in phase 2 at
+ff_hot: 73.6 to 71.5 deg); which of the changes moved each figure was not separated. The output
+devices' saturation margin at ff, 85 C, 1.62 V with low resistors and capacitors rose from
+-119 mV to 59.5 mV.
+
+### Drawing the first integrator
+
+HD3 at ss_cold, the corner where it is worst, for the same circuit with the first integrator
+extracted and as schematic, runs of `signoff sim signoff/bluquad.toml hd3 --corner ss_cold`:
+
+| first integrator | HD3 (dBc) | run |
+|---|---|---|
+| extracted (Magic, capacitance only, fingers merged) | -70.33 | the CI run above |
+| schematic (--schematic) | -70.08 | commit 1c11ccf, outside CI |
+| extracted, without the 99 capacitors (23.7 fF) between a clock line and any net but a clock or supply | -70.68 | commit 1c11ccf, a copy of the extraction and of bluquad.toml in build/, outside CI |
+
+The drawn integrator reads 0.25 dB better than its schematic, within the plan's 3 dB. The strip
+that it replaces read -63.3 dBc extracted against -71.3 on its schematic
+(doc/failures/bq_int1_hd3_ss_cold.md), and the design review traced that loss to its 228 fF
+between the clock lines and the capacitor plates and bias lines (N2). The mirror-image drawing has
+23.7 fF there, and taking all of it out moves HD3 by 0.35 dB, so what drawing still changes at
+ss_cold is a few tenths of a dB of either sign, which was not traced further. The p1 lines'
+imbalance on C1's bottom plates (1.98 fF against a budget of 1 fF) comes from the input gates'
+own overlap with their contacts (layout/README.md), and is part of the 23.7 fF whose removal
+moved HD3 by 0.35 dB. HD3 at ss_cold is set by the circuit rather than the drawing: the schematic
+alone reads -70.08 dBc, where the top-plate gates work near their threshold at 1.62 V and -40 C
+(doc/failures/tg_dead_zone_ss_cold.md).
 
 ### Time step of the hd3 testbench
 
 The hd3 testbench samples the output 0.2 ns before each clk falling edge, while it is held, and
-runs with reltol=1e-4. At the default tolerance the tt figure was a numerical floor. Runs of
-`signoff sim signoff/bluquad.toml hd3 --at tmax=...` outside CI, first integrator extracted, on
-commit d793310 (default tolerance) and with the tolerance set in a copy of the testbench (the
-reltol=1e-4 ss_cold and ff_hot rows are the testbench itself, on commit 7f37d07):
+runs with reltol=1e-4 and a 0.5 ns maximum step. Runs of `signoff sim signoff/bluquad.toml hd3
+--at tmax=0.25n` at each corner on commit 1c11ccf, outside CI, first integrator extracted:
 
-| maximum step, tolerance | tt (dBc) | ss_cold (dBc) | ff_hot (dBc) |
+| maximum step | tt (dBc) | ss_cold (dBc) | ff_hot (dBc) |
 |---|---|---|---|
-| 1 ns, default | -98.5 | -63.2 | -86.1 |
-| 0.5 ns, default | -95.7 | -63.3 | -83.1 |
-| 0.25 ns, default | -91.5 | -63.0 | -84.5 |
-| 0.125 ns, default | -90.7 | | |
-| 0.0625 ns, default | -90.9 | | |
-| 0.5 ns, reltol=1e-4 (the testbench) | -90.6 | -63.3 | -85.0 |
-| 0.25 ns, reltol=1e-4 | -90.7 | | -84.9 |
-| 0.5 ns, reltol=1e-5 | -90.7 | | |
-| 0.25 ns, reltol=1e-5 | -90.7 | | |
+| 0.5 ns, the testbench (the CI run above) | -91.79 | -70.33 | -91.24 |
+| 0.25 ns | -91.78 | -70.35 | -91.35 |
 
-With reltol=1e-4 the figure moves by less than 0.2 dB when the step is halved, at every corner
-where that was run.
+Halving the step moves the figure by at most 0.11 dB. On an earlier circuit (commits d793310 and
+7f37d07) the tt figure at the default tolerance fell from -98.5 to -90.7 dBc as the step went from
+1 to 0.0625 ns, a numerical floor, while at reltol=1e-4 it moved by less than 0.2 dB between 0.5
+and 0.25 ns and with reltol=1e-5; that is why the testbench runs at reltol=1e-4.
 
 ### Mismatch
 
@@ -185,12 +209,16 @@ finger (doc/failures/vbp_replica_finger_width.md).
 
 ### Run time
 
-The CI run above took 25.3 minutes on 8 cores and 125 CPU-minutes (user and system time of
-.ci/run), within the plan's 30 minutes and 150 CPU-minutes; on two cores it would take about an
-hour. The longest testbenches while sharing the machine in CI were the model testbench at tt
-(9.9 minutes: the fits, the model and the transistors' hd3 run), hd3 at ss_cold (8.5 minutes) and
-hd3 at tt (7.7 minutes). The hd3 transient, now at reltol=1e-4, was not timed alone; the plan
-allows 8 minutes for one transient.
+The CI run above took 24.2 minutes on 8 cores and 134.9 CPU-minutes (user and system time of
+.ci/run), within the plan's 30 minutes and 150 CPU-minutes; on two cores it would take a little
+over an hour. `make test` runs signoff/bq_int1.toml beside signoff/bluquad.toml. The longest
+testbenches while sharing the machine in CI were hd3 at ss_cold (11.0 minutes), hd3 at tt
+(9.8 minutes), the model testbench at tt (9.5 minutes, the transistors' hd3 run beside the fits)
+and hd3 at ff_hot (8.7 minutes). A first clean-clone run of commit 8e5ea66 took 31.3 minutes and
+151 CPU-minutes: its model testbench ran the transistors' hd3 after the fits (14.9 minutes) and
+started last, and the block configuration's settle testbench also ran the second integrator's
+stretched phase, which no row of that block reads (about 7 CPU-minutes over three corners). Both
+were changed in commit 1c11ccf; the figures that both runs print are the same.
 
 ## Model
 

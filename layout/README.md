@@ -68,8 +68,9 @@ apply to layout/bq_int1.tcl after a change.
 
 ## Wiring against the budgets
 
-From `make wiring` on commit e65c0de (the layout of the wider OTA output stack), Magic's extraction
-with capacitance only. The budgets are the architecture's (Budgets). A pair's limit is 2% of the
+From `make wiring` on commit 1c11ccf (the final drawing: the wider OTA output stack, and the vbp
+replica one finger of the output sources since commit e178370), Magic's extraction with
+capacitance only. The budgets are the architecture's (Budgets). A pair's limit is 2% of the
 smaller of the two, or 2 fF where that is larger.
 
 | quantity | p | n | budget | status |
@@ -104,7 +105,7 @@ against every other net but a supply:
 | vgp, vgn, outp, outn | 0.19, 0.19, 0.17, 0.17 | 3 each | met |
 | cmc, vbn; vbp, vbpc, vbnc | 0.18, 0.18; 0.00 | 3 each | met |
 | sn, sp, sm, sq | 0.15 each | 3 each | met |
-| every net but a supply | 25.4 | 30 | met |
+| every net but a supply | 23.7 | 30 | met |
 | p1 against p1b, worst net (a1p) | -1.98 | 1 | missed |
 | p2 against p2b, worst net (a4n) | -0.85 | 1 | met |
 
@@ -143,8 +144,9 @@ drawn and their ratios hold.
 | pex, capacitance only | 4782 fF of wiring (376 capacitors) |
 | area | 71003 um2, 205.9 by 344.9 um, 1.68:1 |
 
-These are from `signoff run signoff/bq_int1.toml --only drc,lvs,pex` on commit e65c0de. The
-planted fault tests/faults/crossed_c1_switches.patch, applied to a copy of that tree, fails lvs.
+These are from the `signoff run signoff/bq_int1.toml` of the clean-clone CI run of commit 1c11ccf
+(the README's results). In the same run the planted fault tests/faults/crossed_c1_switches.patch,
+applied to a copy of the tree, failed lvs, as it should.
 
 HD3 at ss_cold, from `signoff sim signoff/bluquad.toml hd3 --corner ss_cold` on commit e65c0de:
 -69.48 dBc with the first integrator extracted, against -70.03 dBc with the same circuit as

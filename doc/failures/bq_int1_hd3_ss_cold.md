@@ -30,3 +30,13 @@ between the two sides turns into a differential error.
 
 Runs: `signoff sim signoff/bluquad.toml hd3 --corner ss_cold` with and without `--schematic`, and
 with `--at tmax=0.25n`, on the merged extraction of the layout at commit a890fd5.
+
+## Redrawn
+
+The strip was replaced by the mirror-image floorplan (layout/README.md): 82 fF on each summing node
+outside CA, p and n nets within 1.7 fF of each other, and 23.7 fF between the clock lines and other
+nets against the strip's 228 fF. With the mended output stack, `signoff sim
+signoff/bluquad.toml hd3 --corner ss_cold` on commit 1c11ccf reads -70.33 dBc extracted (the CI
+run), -70.08 dBc with `--schematic` and -70.35 dBc extracted at `--at tmax=0.25n`. The drawn
+integrator no longer costs HD3 at ss_cold. The cause of the strip's loss is in the design review
+(N2): its clock lines' coupling to the capacitor plates and bias lines.

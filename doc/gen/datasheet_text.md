@@ -130,9 +130,10 @@ the wide device's gate is moved from p1w to p1n.
 
 {{notes doc/runs/compare.csv}}
 
-HD3 with the single switch minus HD3 with the split switch is {{compare_delta hd3_dbc}} dB. The
-difference is small because at tt the output sampler's opening makes most of the third harmonic
-(see Distortion). By the switch testbench alone, C1's cubic term would give about -100 dBc with the
+HD3 with the single switch minus HD3 with the split switch is {{compare_delta hd3_dbc}} dB. On the
+circuit before the first integrator was redrawn the two differed by 0.3 dB, when the output
+sampler's opening made most of the third harmonic at tt (see Distortion); where the harmonic comes
+from on the present circuit was not traced. By the switch testbench alone, C1's cubic term would give about -100 dBc with the
 split switch and about -88 dBc with one switch. The comparison runs at tt alone, and the hd3 row
 is decided at ss_cold, where it was not run.
 
