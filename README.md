@@ -218,7 +218,10 @@ and hd3 at ff_hot (8.7 minutes). A first clean-clone run of commit 8e5ea66 took 
 151 CPU-minutes: its model testbench ran the transistors' hd3 after the fits (14.9 minutes) and
 started last, and the block configuration's settle testbench also ran the second integrator's
 stretched phase, which no row of that block reads (about 7 CPU-minutes over three corners). Both
-were changed in commit 1c11ccf; the figures that both runs print are the same.
+were changed in commit 1c11ccf; every figure in the table above is the same in both runs. A
+last clean-clone run, of commit 820b03c (this README's text and a comment in the hd3 testbench
+changed), printed the same figures in both configurations in 24.3 minutes and 139.4 CPU-minutes;
+doc/datasheet.md is written from that run.
 
 ## Model
 
