@@ -33,9 +33,10 @@ proc runner::units {} {
 
 # every fitted ota parameter against its hand estimate: the DC gain against gm ro at the held
 # operating point, the time constant against the load over beta gm, the slew rate against the
-# tail current over the load, the MIM unit against 2 fF/um2 on 100 um2. The fitted time constant
-# and slew rate come out at 0.5 to 0.8 of their estimates at tt and ff_hot, so their bands catch a
-# wrong node or a factor of about three rather than judge the fit.
+# tail current over the load, the MIM unit against 2 fF/um2 on 100 um2. The first integrator's
+# fitted time constant is 0.56 of its estimate at tt and 0.45 at ff_hot (make model on 3299fc5),
+# so this check stops the testbench at ff_hot; the gap is untraced
+# (doc/failures/ota_fit_time_constant.md).
 proc runner::estimates {ota ramp params} {
     set result {}
     foreach k {1 2} {
@@ -44,7 +45,7 @@ proc runner::estimates {ota ramp params} {
         hold::ratio "int$k DC gain (times)" [expr {pow(10, $gain_db / 20)}] \
             [expr {pow(10, $gmro_db / 20)}] 0.5 2
         hold::ratio "int$k time constant (ns)" [dict get $params int${k}_tau_ns] \
-            [dict get $ota int${k}_tau_gm_ns] 0.4 2.5
+            [dict get $ota int${k}_tau_gm_ns] 0.5 2
         hold::ratio "int$k slew rate (V/ns)" [dict get $params int${k}_sr_vpns] \
             [dict get $ota int${k}_sr_tail_vpns] 0.3 1.2
         foreach name [list int${k}_gmro_db int${k}_tau_gm_ns int${k}_sr_tail_vpns] {

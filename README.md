@@ -73,10 +73,13 @@ ss_cold, the worst corner) and must open by the clk falling edge. Every filter t
 
 The figures below come from the `signoff run` of both configurations that .ci/run made on a clean
 clone of commit 1c11ccf on 2026-12-25. bluquad.toml ended in SIGNOFF PASS, every row met, and
-bq_int1.toml in SIGNOFF OPEN, with bq_int1:spec:settle_int1 the only pending row (its testbench
-also runs the bias, the clock generator and the second integrator, which are not drawn). tt is
-1.8 V and 27 C, ss_cold 1.62 V and -40 C with high resistors and capacitors, ff_hot 1.98 V and
-85 C with low ones. The filter testbenches (tones, hd3, settle, offset, power) simulate the first integrator extracted from its layout, with its fingers merged
+bq_int1.toml in SIGNOFF OPEN, with bq_int1:spec:settle_int1 the only pending sign-off row (its
+testbench also runs the bias, the clock generator and the second integrator, which are not
+drawn). signoff/pending also lists the project's own misses: three of the plan's wiring budgets
+of the drawn integrator (layout/README.md) and the model fit's time-constant check at ff_hot
+(Model). tt is 1.8 V and 27 C, ss_cold 1.62 V and -40 C with high resistors and capacitors,
+ff_hot 1.98 V and 85 C with low ones. The filter testbenches (tones, hd3, settle, offset, power)
+simulate the first integrator extracted from its layout, with its fingers merged
 (layout/README.md), and the rest of the filter as schematics; signoff's status column reads "met
 on the schematic" for them because the rest of the filter is not drawn. The loop and noise
 testbenches build both integrators from schematics, with the first integrator's extracted
@@ -251,7 +254,7 @@ testbench:
 | model/fit_ramp.tcl | the whole filter with the first integrator extracted (model/ramp.sp), one 400 kHz full-scale cosine cycle after the common modes settle | each OTA's 1/A against its output (summing node against output at the end of phase 2), and what the running filter adds to every table, as a correction at each level and a lag |
 
 Each fitted figure is held against a hand estimate, and the testbench fails outside its band: the
-DC gain against gm ro, the time constant against C over beta gm (0.4 to 2.5 times), the slew rate
+DC gain against gm ro, the time constant against C over beta gm (0.5 to 2 times), the slew rate
 against the tail current over the load, the MIM unit against 0.2 pF, and C1's switch charge
 against W L Cox (Vgs - Vt) / 2 of the narrow device. The switch, OTA and output fits simulate
 schematics, with the first integrator's extracted capacitance lumped in the held integrators; the
@@ -287,9 +290,14 @@ OTA's gain compression is real (the summing nodes' third harmonic in the hd3 run
 fitted curves), that the held integrators give C4's cubic error with the wrong sign because they
 lump the extraction without its clock-to-plate coupling, that the drawn integrator nearly triples
 C1's cubic error against the switch testbench, and that the output as read at the end of phase 1
-has a smaller cubic term than the level reached in phase 2. The fitted time constants lie between
-0.45 and 1.13 times the C over beta gm estimate, because the start delay takes up part of the
-early response; this was not separated further.
+has a smaller cubic term than the level reached in phase 2.
+
+The fitted time constants lie between 0.45 and 1.13 times the C over beta gm estimate. The first
+integrator's is 0.56 of it at tt and 0.45 at ff_hot, a gap near a factor of two whose cause is not
+found (doc/failures/ota_fit_time_constant.md). The record above was made while the testbench's band
+for this check was 0.4 to 2.5, eased from 0.5 to 2 on commit dfacf3d. The band is back at 0.5
+to 2, so the model testbench passes at tt and ss_cold and stops at ff_hot on this check, and
+`make model` fails there until the gap is traced.
 
 The model's response at 1 MHz relative to 187.5 kHz reads -3.73 dB, against -3.24 dB on
 transistors. The model puts the 242 fF that Magic extracts across CA's units in parallel with CA,
