@@ -222,9 +222,11 @@ and hd3 at ff_hot (8.7 minutes). A first clean-clone run of commit 8e5ea66 took 
 started last, and the block configuration's settle testbench also ran the second integrator's
 stretched phase, which no row of that block reads (about 7 CPU-minutes over three corners). Both
 were changed in commit 1c11ccf; every figure in the table above is the same in both runs. A
-last clean-clone run, of commit 820b03c (this README's text and a comment in the hd3 testbench
-changed), printed the same figures in both configurations in 24.3 minutes and 139.4 CPU-minutes;
-doc/datasheet.md is written from that run.
+clean-clone run of commit 820b03c (this README's text and a comment in the hd3 testbench changed)
+printed the same figures in both configurations in 24.3 minutes and 139.4 CPU-minutes, and the
+last one, of commit 231699a (the model's time-constant check restored to 0.5 to 2 times, and the
+project's misses listed in signoff/pending), the same again in 23.2 minutes and
+131.1 CPU-minutes; doc/datasheet.md is written from that last run.
 
 ## Model
 

@@ -178,7 +178,9 @@ corner on transistors. The figures below come from the model, except transistor_
 transistors' own hd3 run (first integrator extracted) that the model is held to.
 
 The model's HD3 is within 0.6 dB of the transistors' at tt, 0.1 dB at ss_cold and 2.2 dB at
-ff_hot.
+ff_hot. The first integrator's fitted time constant is 0.45 of its load over beta gm estimate at
+ff_hot, under the model testbench's check of 0.5 to 2 times, so `make model` now stops at ff_hot;
+the ff_hot column below was recorded while that check was wider, and the gap is not traced.
 
 {{model_table}}
 
