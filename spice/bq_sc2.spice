@@ -129,17 +129,4 @@ XMr2pb outp rstb vcm vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 ad=0.58 as=0.58
 XMr2n outn rst vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMr2nb outn rstb vcm vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* estimated wire loads: 2.5% bottom plate of each array plus routing
-Cw3p a3p vss 60f
-Cw3n a3n vss 60f
-Cw6p a6p vss 60f
-Cw6n a6n vss 60f
-Cwb3p b3p vss 10f
-Cwb3n b3n vss 10f
-Cwb6p b6p vss 10f
-Cwb6n b6n vss 10f
-Cwgp vgp vss 15f
-Cwgn vgn vss 15f
-Cwop outp vss 100f
-Cwon outn vss 100f
 .ends bq_sc2

@@ -13,7 +13,7 @@ C {ipin.sym} 40 -170 0 0 {name=p4 lab=gn}
 C {iopin.sym} 40 -140 0 0 {name=p5 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -250 0 0 {name=Msingle
 L=0.15
-W=5.5
+W=2.75
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

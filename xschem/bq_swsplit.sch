@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {opens first, 2.7 times the narrow one} 150 -170 0 0 0.2 0.2 {}
+T {opens first, 2.7 times the narrow one, kept small since part of its charge leaves through the top-plate gate} 150 -170 0 0 0.2 0.2 {}
 T {opens last, alone sets the residual injection} 350 -170 0 0 0.2 0.2 {}
 C {iopin.sym} 40 -260 0 0 {name=p1 lab=a}
 C {iopin.sym} 40 -230 0 0 {name=p2 lab=b}
@@ -13,7 +13,7 @@ C {ipin.sym} 40 -170 0 0 {name=p4 lab=gn}
 C {iopin.sym} 40 -140 0 0 {name=p5 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -250 0 0 {name=Mwide
 L=0.15
-W=4
+W=2
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -30,7 +30,7 @@ C {lab_pin.sym} 220 -220 0 0 {name=l1b lab=b}
 C {lab_pin.sym} 220 -250 0 1 {name=l1s lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -250 0 0 {name=Mnarrow
 L=0.15
-W=1.5
+W=0.75
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

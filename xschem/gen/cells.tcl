@@ -35,11 +35,12 @@ foreach line $lines {
       lab [expr {$x+20}] $y $b 1
     }
     res {
+      # the kit's model of each drawn width, which Magic extracts
       lassign $line - name p m b w l reason
-      puts $out "C {sky130_fd_pr/res_high_po.sym} $x $y 0 0 {name=$name
-W=$w
+      set model res_high_po_[string map {. p} [format %.2f $w]]
+      puts $out "C {sky130_fd_pr/$model.sym} $x $y 0 0 {name=$name
 L=$l
-model=res_high_po
+model=$model
 spiceprefix=X
 mult=1}"
       lab $x [expr {$y-30}] $p 0
