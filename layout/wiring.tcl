@@ -4,7 +4,8 @@ source [file join [file dirname [info script]] .. meas measlib.tcl]
 namespace eval wiring {
     variable clocks {p1 p1b p1w p1n p2 p2b p2e rst rstb}
     variable supplies {vdda vss}
-    # each summing node or output, and the plate across CA from it
+    variable integrating CA
+    # each summing node or output, and the plate across the integrating capacitor from it
     variable summing {vgp outn vgn outp}
     variable outputs {outp vgn outn vgp}
     variable pairs {
@@ -16,12 +17,31 @@ namespace eval wiring {
         vgp vgn outp outn a1p xsc_a1n xsc_b1p xsc_b1n a4p xsc_a4n xsc_b4p xsc_b4n
         xcmfb_sp xcmfb_sn xcmfb_sq xcmfb_sm cmc vbp vbpc vbnc vbn vcm vcmi
     }
+    # what each output carries inside its devices and the array, from Magic's extraction of each
+    # part drawn alone: 3.77 fF from every integrating unit's bottom plate to the substrate, 161 fF
+    # in the output cascodes MPCP and MCP, and in bq_int2 16.6 fF in C6's top-plate gates
+    variable output_devices [expr {24 * 3.77 + 161}]
     variable clock_wiring {p2 60 p1 65 p1b 65}
     variable summing_limit 100
     variable output_limit 300
+    variable output_wire_limit 100
     variable guarded_limit 3
     variable clock_total_limit 30
     variable balance_limit 1
+}
+
+# the second integrator's nets in place of the first's
+proc wiring::second {} {
+    variable integrating CB
+    variable pairs {
+        vgp vgn  outp outn  xsc_b3p xsc_b3n  a3p xsc_a3n  xsc_b6p xsc_b6n  a6p xsc_a6n
+        xota_fn xota_fp  xota_pn xota_pp  xcmfb_sn xcmfb_sp  xcmfb_sm xcmfb_sq
+    }
+    variable guarded {
+        vgp vgn outp outn a3p xsc_a3n xsc_b3p xsc_b3n a6p xsc_a6n xsc_b6p xsc_b6n
+        xcmfb_sp xcmfb_sn xcmfb_sq xcmfb_sm cmc vbp vbpc vbnc vbn vcm vcmi
+    }
+    variable output_devices [expr {18 * 3.77 + 161 + 16.6}]
 }
 
 # capacitance in fF between each two nets, keyed by the sorted pair
@@ -93,6 +113,9 @@ proc wiring::budgets {caps} {
     variable clock_wiring
     variable summing_limit
     variable output_limit
+    variable output_wire_limit
+    variable output_devices
+    variable integrating
     variable guarded_limit
     variable clock_total_limit
     variable balance_limit
@@ -105,13 +128,16 @@ proc wiring::budgets {caps} {
 
     foreach {net across} $summing {
         set ca [between $caps $net $across]
-        lappend rows [list "$net across CA" $ca ""]
-        lappend rows [list "$net outside CA" [expr {[total $caps $net] - $ca}] $summing_limit]
+        lappend rows [list "$net across $integrating" $ca ""]
+        lappend rows [list "$net outside $integrating" [expr {[total $caps $net] - $ca}] $summing_limit]
     }
     foreach {net across} $outputs {
         set all [total $caps $net]
+        set outside [expr {$all - [between $caps $net $across]}]
         lappend rows [list "$net total" $all $output_limit]
-        lappend rows [list "$net outside CA" [expr {$all - [between $caps $net $across]}] ""]
+        lappend rows [list "$net outside $integrating" $outside ""]
+        lappend rows [list "$net wires outside the array and devices" [expr {$outside - $output_devices}] \
+            $output_wire_limit]
     }
 
     # p against n: 2% of the smaller, or 2 fF where that is larger
@@ -157,7 +183,12 @@ proc wiring::status {value limit} {
 # the tests source this file for its procedures alone
 if {[file normalize [info script]] ne [file normalize $::argv0]} return
 
-meas::run "EXTRACTED_NETLIST" 1 {
+meas::run "EXTRACTED_NETLIST \[bq_int1|bq_int2\]" {1 2} {
+    switch -- [lindex $argv 1] {
+        "" - bq_int1 {}
+        bq_int2 {wiring::second}
+        default {meas::fail "no nets known for [lindex $argv 1]"}
+    }
     foreach row [wiring::budgets [wiring::capacitances [lindex $argv 0]]] {
         lassign $row quantity value limit
         lappend meas::output [format "%-52s %9.2f fF  %-6s %s" $quantity $value \

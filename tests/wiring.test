@@ -56,6 +56,10 @@ test wiring-1.2 {an output counts everything, across CA included} -body {
     list [row $case "outp total"] [row $case "outp outside CA"]
 } -result {{360.00 300} {120.00 {}}}
 
+test wiring-1.2b {an output's wires leave out the array's bottom plates and the devices' own share} -body {
+    row $case "outp wires outside the array and devices"
+} -result {-131.48 100}
+
 test wiring-1.3 {a clock line's wiring sums every capacitor on it} -body {
     list [row $case "p1 wiring"] [row $case "p2 wiring"] [row $case "p2e wiring"]
 } -result {{42.60 65} {63.00 60} {10.60 {}}}
@@ -110,11 +114,17 @@ test wiring-3.5 {a net that the budgets need and the netlist lacks fails} -body 
 test wiring-4.1 {command on the example case prints every row} -body {
     lassign [run_wiring $case] code output message
     list $code [llength [split $output \n]] [lindex [split $output \n] 1] $message
-} -result [list 0 53 "vgp outside CA                                           50.30 fF  100    met" {}]
+} -result [list 0 55 "vgp outside CA                                           50.30 fF  100    met" {}]
 
 test wiring-4.2 {command fails on a garbled netlist and prints no row} -body {
     lassign [run_wiring [edited garbled.spice {{Cw8 outp outn 20f} {Cw8 outp outn 2x0f}}]] code output message
     list $code $output $message
 } -result {1 {} {wiring.tcl: line 13: capacitance is not a number: '2x0'}}
+
+test wiring-4.3 {the second integrator's nets are asked for by name, and an unknown block fails} -body {
+    lassign [run_wiring $case bq_int2] code output message
+    lassign [run_wiring $case bq_int3] code3 output3 message3
+    list $code $message $code3 $message3
+} -result {1 {wiring.tcl: no net xsc_b3p in the extraction} 1 {wiring.tcl: no nets known for bq_int3}}
 
 cleanupTests
