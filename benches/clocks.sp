@@ -33,35 +33,34 @@ xd11 clksrc rstsrc clk_11 rst_n_11 vbclk_11 vdd clkdrive
 x11 vddd11 0 clk_11 rst_n_11 vdd vdd vbclk_11 p1_11 p1b_11 p1w_11 p1n_11 p2_11 p2b_11 p2e_11 rst_11 rstb_11 bq_clkgen
 
 * line loads. cg is the gates of both integrators and both common-mode loops (a charge integral
-* over each line's swing at tt gave p1 77, p1b 463, p1w 39, p1n 15, p2 88, p2b 140, p2e 39, rst 10
-* and rstb 7 fF), the wire estimate of bq_filter (40 fF on each phase line, 20 fF on each reset
-* line) and margin. cw1 is the drawn first integrator's extracted wiring, cw2 the same again,
-* standing for the second integrator until that is drawn.
+* over each line's swing at tt gave p1 77, p1b 463, p2 88, p2b 140, p2e 39, rst 10 and rstb 7 fF,
+* and p1w 39 and p1n 15 fF before the split switches were halved, scaled to 20 and 8), the wire estimate of bq_filter (40 fF on each phase line, 20 fF on each reset
+* line) and margin. cw1 and cw2 are the drawn integrators' extracted wiring (layout/wiring.tcl).
 .subckt lineload p1 p1b p1w p1n p2 p2b p2e rst rstb
 cgp1 p1 0 136f
 cw1p1 p1 0 49.2f
-cw2p1 p1 0 49.2f
+cw2p1 p1 0 51.8f
 cgp1b p1b 0 519f
 cw1p1b p1b 0 63.5f
-cw2p1b p1b 0 63.5f
-cgp1w p1w 0 84f
+cw2p1b p1b 0 71.3f
+cgp1w p1w 0 65f
 cw1p1w p1w 0 34.4f
-cw2p1w p1w 0 34.4f
-cgp1n p1n 0 61f
+cw2p1w p1w 0 36.1f
+cgp1n p1n 0 54f
 cw1p1n p1n 0 27.6f
-cw2p1n p1n 0 27.6f
+cw2p1n p1n 0 29.4f
 cgp2 p2 0 131f
 cw1p2 p2 0 54.0f
-cw2p2 p2 0 54.0f
+cw2p2 p2 0 64.6f
 cgp2b p2b 0 425f
 cw1p2b p2b 0 67.2f
-cw2p2b p2b 0 67.2f
+cw2p2b p2b 0 78.2f
 cgp2e p2e 0 79f
 cw1p2e p2e 0 15.2f
-cw2p2e p2e 0 15.2f
+cw2p2e p2e 0 15.3f
 cgrst rst 0 33f
 cw1rst rst 0 39.1f
-cw2rst rst 0 39.1f
+cw2rst rst 0 41.5f
 cgrstb rstb 0 76f
 cw1rstb rstb 0 11.1f
 cw2rstb rstb 0 11.1f
@@ -227,6 +226,7 @@ foreach k 00 01 10 11
   let ph1 = (ph1 + a - abs(ph1 - a)) / 2
   let a = (p2off1 - p2on0) * 1e9
   let ph2 = (ph2 + a - abs(ph2 - a)) / 2
+  let ph2_$k = a
 
   let a = (p2ef1 - ckr1) * 1e9
   let p2off = (p2off + a + abs(p2off - a)) / 2
@@ -267,6 +267,7 @@ else
   echo "nonoverlap_ns = $&nonoverlap"
   echo "ph1_ns = $&ph1"
   echo "ph2_ns = $&ph2"
+  echo "ph2_11_ns = $&ph2_11"
   echo "t_rise_p2off_ns = $&p2off"
   echo "t_rise_p1on_ns = $&p1on"
   echo "t_fall_p1woff_ns = $&p1woff"

@@ -60,7 +60,15 @@ xota2 vdda 0 og2p og2n outp outn oc2 vbp vbpc vbnc vbn bq_ota
 vcp2 cmc2 oc2 0 ac 0
 icp2 0 oc2 0 ac 0
 xcmfb2 vdda 0 outp outn cmc2 vcm vbn p1 p1b p2 p2b rst bq_cmfb
-cwcmc2 cmc2 0 10f
+
+* the drawn second integrator's, from build/extracted/bq_int2.spice in the same way, CB in place of CA
+cxcbp vgp2 outn 178f
+cxcbn vgn2 outp 178f
+cxvgp2 vgp2 0 88f
+cxvgn2 vgn2 0 88f
+cxoutp2 outp 0 370f
+cxoutn2 outn 0 372f
+cxcmc2 cmc2 0 108f
 
 * estimated wire loads as in bq_filter
 cwp1 p1 0 40f

@@ -51,8 +51,9 @@ foreach name ca c1 c4 cb c3 c6
   echo "{$name} $&value" >> noise.txt
 end
 
-* poly resistors must be noisy: the vcm divider against kT/C of its decoupling
-let cvcm = @c.xph1.xbias.xcc1.c1[capacitance] + @c.xph1.xbias.xcc2.c1[capacitance] + 30f
+* poly resistors must be noisy: the vcm divider against kT/C of its decoupling, taken at its
+* nominal six 30 by 30 um units because the drawn bias's capacitors are renumbered
+let cvcm = 10.8p + 30f
 set cvcm = $&cvcm
 noise v(xph1.vcm) v.xph1.vsig dec 50 1k 10g
 let res_noise_ratio = onoise_total^2/(1.380649e-23*($temp_c + 273.15)/$cvcm)
