@@ -81,6 +81,14 @@ proc otafit::settling {times values start band} {
         error "settling: the error never reaches [expr {100.0 * $upper}]% of the step"
     }
 
+    # an underdamped loop's error falls steeply into its zero crossing, which a single
+    # exponential would read as a fast pole, so the band stops at five times the overshoot
+    set overshoot 0.0
+    foreach value [lrange $values $begin+1 end] {
+        set overshoot [expr {max($overshoot, -($final - $value) / $step)}]
+    }
+    set lower [expr {max($lower, 5.0 * $overshoot)}]
+
     set xs {}
     set ys {}
     foreach time [lrange $times $begin+1 end] value [lrange $values $begin+1 end] {
@@ -100,7 +108,7 @@ proc otafit::settling {times values start band} {
         error "settling: the error does not decay"
     }
     return [dict create tau [expr {-1.0 / $slope}] e0 [expr {exp($intercept)}] step $step \
-        misfit [polyfit::residual [list $intercept $slope] $xs $ys]]
+        overshoot $overshoot misfit [polyfit::residual [list $intercept $slope] $xs $ys]]
 }
 
 # x >= 1 with exp(x - 1)/x = RATIO: a step of x times SR tau slews until its error is
@@ -243,6 +251,8 @@ foreach k 1 2
 end
 let value = (@cxcap[capacitance] + @cxcan[capacitance])/2
 echo "c_across1 = $&value"
+let value = (@cxcbp[capacitance] + @cxcbn[capacitance])/2
+echo "c_across2 = $&value"
 
 * each sampling branch's switch resistance in phase 2, one side of the differential: the
 * virtual-ground switch, then half the plate short, in parallel with the tie to vcm where
@@ -342,7 +352,7 @@ proc otafit::fit {dir} {
     set checks {}
 
     set log [spice::run $dir ota_fit [deck]]
-    set names {phase_err_v sat_margin_mv c_across1 c_sum1 c_sum2 c_out1 c_out2 c_unit
+    set names {phase_err_v sat_margin_mv c_across1 c_across2 c_sum1 c_sum2 c_out1 c_out2 c_unit
         r_c1 r_c4 r_c3 r_c6}
     foreach k {1 2} {
         foreach name {gm_in gds_fold gm_ncas gds_ncas gm_pcas gds_pcas gds_psrc i_tail} {
@@ -351,8 +361,6 @@ proc otafit::fit {dir} {
     }
     set figures [spice::figures $log $names]
     dict with figures {}
-    # int2 is a schematic with its wire loads in bq_sc2, none across CB
-    set c_across2 0.0
     set vdd $::env(SIGNOFF_VDD)
 
     if {$phase_err_v > 0.1 * $vdd} {
@@ -448,6 +456,7 @@ proc otafit::fit {dir} {
             dict set checks int${k}_step${index}_tau_ns [expr {1e9 * [dict get $fit tau]}]
             dict set checks int${k}_step${index}_e0 [dict get $fit e0]
             dict set checks int${k}_step${index}_log_misfit [dict get $fit misfit]
+            dict set checks int${k}_step${index}_overshoot [dict get $fit overshoot]
         }
     }
     return $parameters

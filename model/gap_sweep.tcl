@@ -4,8 +4,9 @@ source [file join $here spice.tcl]
 source [file join $here polyfit.tcl]
 source [file join $here fit_switch.tcl]
 
-# wide and narrow widths at the drawn sum of 5.5 um, the drawn pair first
-set ratios {4.0 1.5 2.75 2.75 4.5 1.0 5.0 0.5}
+# wide and narrow widths at the drawn sum of 2.75 um, the drawn pair first; 0.42 um is the
+# narrowest device that can be drawn, and the kit has no nfet_01v8 model under 0.36 um
+set ratios {2.0 0.75 1.375 1.375 2.25 0.5 2.33 0.42}
 set codes {00 0 0 01 0 1 10 1 0 11 1 1}
 
 set dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "build/gap_sweep"}]
@@ -18,10 +19,10 @@ proc switch_copy {dir wide narrow} {
     set name [string map {. p} "bq_swsplit_w${wide}_n$narrow"]
     set count 0
     incr count [regsub {\.subckt bq_swsplit } $text ".subckt $name " text]
-    incr count [regsub {(XMwide [^\n]* W=)4 nf=2} $text "\\1$wide nf=2" text]
-    incr count [regsub {(XMnarrow [^\n]* W=)1\.5 nf=1} $text "\\1$narrow nf=1" text]
+    incr count [regsub {(XMwide [^\n]* W=)2 nf=2} $text "\\1$wide nf=2" text]
+    incr count [regsub {(XMnarrow [^\n]* W=)0\.75 nf=1} $text "\\1$narrow nf=1" text]
     if {$count != 3} {
-        error "bq_swsplit.spice does not read as the drawn 4/1.5 um pair"
+        error "bq_swsplit.spice does not read as the drawn 2/0.75 um pair"
     }
     set path [file normalize [file join $dir $name.spice]]
     set channel [open $path w]
@@ -62,7 +63,7 @@ set lines {}
 if {[catch {
     foreach {wide narrow} $ratios {
         set label "$wide/$narrow"
-        if {$wide == 4.0 && $narrow == 1.5} {
+        if {$wide == 2.0 && $narrow == 0.75} {
             set cell bq_swsplit
             set include ""
         } else {
@@ -76,7 +77,7 @@ if {[catch {
         }
     }
     set figures [run_one $dir single single bq_swsingle 1 1 ""]
-    lappend lines {*}[rows single 0 5.5 11 $figures single]
+    lappend lines {*}[rows single 0 2.75 11 $figures single]
 } message]} {
     puts stderr "gap_sweep: $message"
     exit 1

@@ -63,7 +63,15 @@ idp2 0 og2p 0
 idn2 0 og2n 0
 xota2 vdda 0 og2p og2n outp outn cmc2 vbp vbpc vbnc vbn bq_ota
 xcmfb2 vdda 0 outp outn cmc2 vcm vbn p1 p1b p2 p2b rst bq_cmfb
-cwcmc2 cmc2 0 10f
+
+* the drawn second integrator's extracted capacitance as benches/held_fixture.spice lumps it
+cxcbp vgp2 outn 178f
+cxcbn vgn2 outp 178f
+cxvgp2 vgp2 0 88f
+cxvgn2 vgn2 0 88f
+cxoutp2 outp 0 370f
+cxoutn2 outn 0 372f
+cxcmc2 cmc2 0 108f
 
 * estimated wire loads as in bq_filter
 cwp1 p1 0 40f
