@@ -9,7 +9,9 @@ its findings are L1 to L4. Work on the behavioural model, which fits block testb
 corner, found M1 to M3 in the circuit and its testbenches. A fourth review ran the filter with the
 first drawn integrator (commit 96a4b99) whole on a clean clone, read its netlists, extraction and
 layout, and ran copies of the extraction with chosen wiring capacitors edited through the hd3
-testbench at ss_cold; its findings are N1 to N7. Each row gives the failing case, its
+testbench at ss_cold; its findings are N1 to N7. A fifth review read the plan for drawing the
+second integrator, the bias and the clock generator against the kit's generators, the CI budget and
+the crossings record; its findings are P1 to P7. Each row gives the failing case, its
 severity, the fix, and the bench, row or test that covers it now.
 
 .. list-table::
@@ -251,3 +253,65 @@ severity, the fix, and the bench, row or test that covers it now.
        error is a table in the signal.
      - model testbench (row model_hd3), make model (doc/runs/model.csv,
        doc/failures/model_hd3_tt.md)
+   * - P1
+     - The startup testbench read its currents from device vectors that extraction renumbers, and
+       loaded the bias lines with OTA schematics that the bias's own configuration does not list.
+     - high
+     - The testbench reads its currents through copies of RB and RV driven from the nets rb and vg,
+       which keep their names, and loads each bias line with both integrators' extracted wiring
+       (build/extracted/bias_loads.spice, written by make extracted). The configurations follow
+       the plan's Sign-off table, and the clocks testbench and the clk rows moved to
+       bq_clkgen.toml.
+     - startup testbench in signoff/bq_bias.toml (row startup_bias at three corners, extracted
+       bias); clocks testbench in signoff/bq_clkgen.toml (clk rows and clk_phase2_cold)
+   * - P2
+     - Four drawn blocks and four block configurations break the CI budget.
+     - high
+     - make test runs bluquad.toml in one job and the four block configurations one after another
+       in a second. The settle fixture's time before the step was measured against the common
+       modes with every block drawn: the outputs' common modes come within 1.5 mV of their value
+       at 3.6 us at tt and ss_cold, and within 6.1 mV at ff_hot, only at 3.0 us, 2 us after reset
+       ends, because the common-mode loops follow vcm as it settles; 250 ns earlier they are still
+       5 to 7 mV off at ss_cold and ff_hot. The 3.05 us stays.
+     - CI wall and CPU time and each testbench's CPU time, recorded in the README from the
+       clean-clone run
+   * - P3
+     - The clock generator's gap capacitors were smaller than the kit's MIM generator draws, and
+       drawing them would take phase 2's margin.
+     - high
+     - The four gap capacitors are equal 2 by 2 um units, and the code 11 gap is taken back with
+       starving current. Drawing showed wiring 4 to 20 times the estimates, so the lag and
+       non-overlap chains were shortened once drawn (doc/failures/bq_clkgen_drawn_wiring.md).
+     - clocks testbench in signoff/bq_clkgen.toml with the generator extracted (clk_phase2_cold
+       at ss_cold, clk_nonoverlap, clk_p1_lag and clk_p2_lag at ff_hot)
+   * - P4
+     - Drawn divider segments would move vcm and vcmi by several mV, which LVS cannot see.
+     - medium
+     - Every divider arm is a count of identical res_high_po units (vcm's 1.41 by 0.84 um, 11 and
+       10; vcmi's 0.35 by 4.22 um, 35 and 2), RB is one segment, and exactly those units are
+       drawn, so the model's head resistance cancels in each ratio.
+     - startup testbench prints vcm_mv and vcmi_mv; drawn against schematic in layout/README.md
+       (equal to the printed digits at three corners)
+   * - P5
+     - The bias's decoupling capacitors were larger than the kit's MIM generator draws.
+     - medium
+     - Six 30 by 30 um MIM units on each of vcm and vcmi, 10.94 pF at tt.
+     - lvs of bq_bias (signoff/bq_bias.toml)
+   * - P6
+     - HD3 at the crossing ss, -40 C, 1.62 V with low resistors and capacitors had 6 dB of margin
+       and fell little with level.
+     - high
+     - Measured capacitor by capacitor: the wide bottom-plate switch's channel charge partly leaves
+       through the top-plate gate, whose resistance follows the signal at low supply and cold.
+       Both devices of the split switch are halved, to 2 and 0.75 um
+       (doc/failures/hd3_low_supply_cold.md).
+     - make crossings (hd3 at the four crossings, doc/runs/crossings.csv); hd3 row at three
+       corners
+   * - P7
+     - make model stopped at ff_hot, where the first integrator's fitted time constant was 0.45 of
+       its estimate.
+     - medium
+     - The first integrator's phase-2 loop overshoots at ff_hot (0.85%), and the single-exponential
+       fit read the fall into the zero crossing. The fit's band now ends at five times the
+       overshoot (doc/failures/ota_fit_time_constant.md); the check's band stays at 0.5 to 2.
+     - make model at tt, ss_cold and ff_hot (doc/runs/model.csv); tests/otafit.test

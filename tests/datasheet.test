@@ -139,20 +139,144 @@ test datasheet-2.10 {a figure missing at a corner fails} -setup case_root -body 
     failure {datasheet::value [datasheet::load_run case] dynamic_range tt}
 } -result {row dynamic_range has no figure at tt in the case run}
 
+set held "schematic, both integrators' extracted loads, bq_bias and bq_clkgen extracted"
+
 test datasheet-2.11 {the rows table: every corner, view, stretch and pending reason} -setup case_root -body {
     set table [datasheet::rows_table [datasheet::load_run case] \
         [datasheet::read_pending signoff/pending]]
     lrange [split $table \n] 2 end
 } -result [list \
-    "| Gain at 1 MHz | at least -3.8, at most -2.4 | -3.238 | -3.246 | -3.24 | dB | transistors, int1 extracted | met |" \
-    "| Output offset sigma | at most 4 | 1.955 |  |  | mV | transistors, int1 extracted | met |" \
-    "| Common-mode margin, each phase | at least 45 | 95.49 / 98.58 |  | 96.69 | deg | schematic, int1 extracted loads | met |" \
+    "| Gain at 1 MHz | at least -3.8, at most -2.4 | -3.238 | -3.246 | -3.24 | dB | transistors, four blocks extracted | met |" \
+    "| Output offset sigma | at most 4 | 1.955 |  |  | mV | transistors, four blocks extracted | met |" \
+    "| Common-mode margin, each phase | at least 45 | 95.49 / 98.58 |  | 96.69 | deg | $held | met |" \
     "| Model HD3 against transistors | at most 3 |  |  |  | dB | model | not measured, pending: the model is not built yet |" \
-    "| Dynamic range | at least 66 |  | 71.06 | 67.54 | dB | estimate, schematic, int1 extracted loads | met, stretch |"]
+    "| Dynamic range | at least 66 |  | 71.06 | 67.54 | dB | estimate, $held | met, stretch |"]
 
 test datasheet-2.12 {a bench with no known view fails} -body {
     failure {datasheet::view {name odd figure odd.x_db}}
 } -result {no view is known for bench odd (row odd)}
+
+# the five runs
+
+# one configuration's run, a row each: name, figure, about, unit, then corner and value pairs
+proc block_run {config rows} {
+    set specs ""
+    set table "| Row | Limit | Unit | Status |\n|---|---|---|---|\n"
+    set values "row,where,value,unit,netlist\n"
+    foreach row $rows {
+        lassign $row name figure about unit figures
+        append specs "\n\[\[spec\]\]\nname = \"$name\"\nfigure = \"$figure\"\nmin = 0\nabout = \"$about\"\n"
+        append table "| $about | at least 0 | $unit | met |\n"
+        foreach {where value} $figures {
+            append values "$name,\"$where\",$value,$unit,extracted\n"
+        }
+    }
+    record signoff/$config.limits.toml "kind = \"analog\"\n$specs"
+    record signoff/$config.toml "include = \"signoff/$config.limits.toml\"\n"
+    record build/signoff/$config/spec/table.md $table
+    record build/signoff/$config/spec/values.csv $values
+    record build/signoff/$config/report.json "{\"verdict\": \"PASS\", \"inputs\": {}}"
+}
+
+# the filter's run and the four blocks', laid out as the product runs them now: the clock rows in
+# bq_clkgen, the bias's start-up in bq_bias beside the filter's own, and settle_int1 in both the
+# filter's run and bq_int1's
+proc five_runs {} {
+    case_root
+    block_run bluquad {
+        {gain_1m tones.gain_1m_db "Gain at 1 MHz" dB {tt -3.238 ss_cold -3.246 ff_hot -3.24}}
+        {settle_int1 settle.err1_pct "First integrator settling" % {tt 0.0006 ss_cold 0 ff_hot 0.0007}}
+        {startup startup.t_start_us "Start-up" us {"tt temp=-40" 0 "tt temp=85" 0}}
+    }
+    block_run bq_int1 {
+        {settle_int1 settle.err1_pct "First integrator, extracted" % {tt 0.0005 ss_cold 0 ff_hot 0.0006}}
+        {area_int1 bq_int1.area_um2 "Area of the first integrator" um2 {tt 71003}}
+    }
+    block_run bq_int2 {
+        {settle_int2 settle.err2_pct "Second integrator, extracted" % {tt 0 ss_cold 0.0032 ff_hot 0.0021}}
+        {area_int2 bq_int2.area_um2 "Area of the second integrator" um2 {tt 68400}}
+    }
+    block_run bq_bias {
+        {startup_bias startup.t_start_us "Bias start-up" us {"tt temp=-40" 0.2 "tt temp=85" 0.1}}
+        {area_bias bq_bias.area_um2 "Area of the bias" um2 {tt 21000}}
+    }
+    block_run bq_clkgen {
+        {clk_nonoverlap clocks.nonoverlap_ns "Non-overlap" ns {tt 0.61 ss_cold 0.83 ff_hot 0.526}}
+        {clk_phase2 clocks.ph2_ns "Phase 2" ns {tt 27.3 ss_cold 26.54 ff_hot 27.8}}
+        {clk_phase2_cold clocks.ph2_11_ns "Phase 2 at ss_cold, code 11" ns {ss_cold 26.54}}
+        {area_clkgen bq_clkgen.area_um2 "Area of the clock generator" um2 {tt 9800}}
+    }
+}
+
+proc expand {text} {
+    rename datasheet::commit datasheet::git_commit
+    proc datasheet::commit {} {return 1234567}
+    try {
+        return [datasheet::expand $text]
+    } finally {
+        rename datasheet::commit {}
+        rename datasheet::git_commit datasheet::commit
+    }
+}
+
+test datasheet-5.1 {a figure comes from whichever run holds its row} -setup five_runs -body {
+    expand "{{value clk_phase2 ss_cold}} {{value clk_nonoverlap ff_hot}} {{value gain_1m tt}}\
+        {{value startup_bias tt}} {{value settle_int2 ss_cold}}"
+} -result {26.54 0.526 -3.238 0.2 / 0.1 0.0032}
+
+test datasheet-5.2 {a run is named by its configuration or by a row that it holds} -setup five_runs -body {
+    lmap name {bq_int2 clk_phase2_cold startup_bias gain_1m} {
+        regexp -inline {signoff/\S+\.toml} [expand "{{run $name}}"]
+    }
+} -result {signoff/bq_int2.toml signoff/bq_clkgen.toml signoff/bq_bias.toml signoff/bluquad.toml}
+
+test datasheet-5.3 {a row that two runs hold must name its run} -setup five_runs -body {
+    list [failure {expand "{{value settle_int1 tt}}"}] [expand "{{value bq_int1:settle_int1 tt}}"] \
+        [expand "{{value bluquad:settle_int1 tt}}"]
+} -result {{row settle_int1 is in the runs of bluquad and bq_int1, so it must be given as bluquad:settle_int1 or bq_int1:settle_int1} 0.0005 0.0006}
+
+test datasheet-5.4 {a row that no run holds fails} -setup five_runs -body {
+    list [failure {expand "{{value clk_phase3 tt}}"}] [failure {expand "{{value bq_bias:clk_phase2 tt}}"}]
+} -result {{no row clk_phase3 in the runs of bluquad, bq_int1, bq_int2, bq_bias, bq_clkgen} {no row clk_phase2 in the bq_bias run}}
+
+test datasheet-5.5 {a missing block run fails, whichever block it is} -setup five_runs -body {
+    lmap config {bq_int1 bq_int2 bq_bias bq_clkgen} {
+        five_runs
+        file delete [file join $datasheet::root build/signoff/$config/report.json]
+        failure {expand "{{value gain_1m tt}}"}
+    }
+} -result {{missing input: build/signoff/bq_int1/report.json} {missing input: build/signoff/bq_int2/report.json} {missing input: build/signoff/bq_bias/report.json} {missing input: build/signoff/bq_clkgen/report.json}}
+
+test datasheet-5.6 {a run whose table lacks one of its configuration's rows fails} -setup five_runs -body {
+    set file build/signoff/bq_clkgen/spec/table.md
+    record $file [string map {"| Phase 2 at ss_cold, code 11 | at least 0 | ns | met |\n" ""} \
+        [datasheet::read_file $file]]
+    failure {expand "{{value gain_1m tt}}"}
+} -result {build/signoff/bq_clkgen/spec/table.md has no row clk_phase2_cold of signoff/bq_clkgen.toml}
+
+test datasheet-5.7 {a rows table for each block configuration, and none for an unknown one} -setup five_runs -body {
+    set table [expand "{{block_rows bq_clkgen}}"]
+    list [lrange [split $table \n] 2 end] [failure {expand "{{block_rows bq_filter}}"}]
+} -result [list [list \
+    "| Non-overlap | at least 0 | 0.61 | 0.83 | 0.526 | ns | bq_clkgen and bq_bias extracted, both integrators' gates and extracted clock wiring | met |" \
+    "| Phase 2 | at least 0 | 27.3 | 26.54 | 27.8 | ns | bq_clkgen and bq_bias extracted, both integrators' gates and extracted clock wiring | met |" \
+    "| Phase 2 at ss_cold, code 11 | at least 0 |  | 26.54 |  | ns | bq_clkgen and bq_bias extracted, both integrators' gates and extracted clock wiring | met |" \
+    "| Area of the clock generator | at least 0 | 9800 |  |  | um2 | layout | met |"] \
+    {no run of signoff/bq_filter.toml (runs: bluquad, bq_int1, bq_int2, bq_bias, bq_clkgen)}]
+
+test datasheet-5.8 {each block's area from its own run} -setup five_runs -body {
+    list [lmap block {bq_int1 bq_int2 bq_bias bq_clkgen} {expand "{{area $block}}"}] \
+        [failure {expand "{{area bq_filter}}"}]
+} -result {{71003 68400 21000 9800} {0 rows report bq_filter.area_um2, 1 expected}}
+
+test datasheet-5.9 {the crossings table takes each row's limit from the run that holds it, the filter's where both do} -setup five_runs -body {
+    record doc/runs/crossings.csv "# crossings\nrow,where,value,unit,netlist\nclk_phase2,ss_cold_rc_low,26.6,ns,x\nstartup,ss_cold_hv,0,us,x\nsettle_int1,ss_cold_hv,0.0006,%,x\n"
+    lrange [split [expand "{{crossings}}"] \n] 2 4
+} -result {{| clk_phase2 | at least 0 | ns | 26.6 |  |} {| startup | at least 0 | us |  | 0 |} {| settle_int1 | at least 0 | % |  | 0.0006 |}}
+
+test datasheet-5.10 {the generated line names all five runs and their verdicts} -setup five_runs -body {
+    regexp -all -inline {signoff/\S+\.toml \(verdict \S+\)} [expand "{{generated}}"]
+} -result {{signoff/bluquad.toml (verdict PASS)} {signoff/bq_int1.toml (verdict PASS)} {signoff/bq_int2.toml (verdict PASS)} {signoff/bq_bias.toml (verdict PASS)} {signoff/bq_clkgen.toml (verdict PASS)}}
 
 # figures
 
@@ -230,7 +354,7 @@ test datasheet-3.10 {compare: single minus split, not split minus single} -setup
     record doc/runs/compare.csv \
         "# run\nvariant,err1_pct,err2_pct,hd3_dbc,out_vppd\nsingle,0.003,0.004,-85.2,0.819\nsplit,0.001,0.002,-90.7,0.8196\n"
     list [datasheet::compare_delta hd3_dbc] [lindex [split [datasheet::compare_table] \n] 2]
-} -result {5.5 {| split, 4 um on p1w and 1.5 um on p1n | 0.001 | 0.002 | -90.7 | 0.8196 |}}
+} -result {5.5 {| split, 2 um on p1w and 0.75 um on p1n | 0.001 | 0.002 | -90.7 | 0.8196 |}}
 
 test datasheet-3.11 {compare without a single row fails} -setup case_root -body {
     record doc/runs/compare.csv "# run\nvariant,err1_pct,err2_pct,hd3_dbc,out_vppd\nsplit,0.001,0.002,-90.7,0.8196\n"
@@ -247,6 +371,11 @@ test datasheet-3.13 {a garbled model figure fails} -setup case_root -body {
     failure {datasheet::model_table}
 } -result {doc/runs/model.csv, model_hd3_dbc at ss_cold is not a number: 'nan?'}
 
+test datasheet-3.14 {one figure of the model record, and a missing one fails} -setup case_root -body {
+    record doc/runs/model.csv "# run\nname,tt,ss_cold,ff_hot\nclk_g11_gap_ns,1.734,2.652,1.271\n"
+    list [datasheet::model_value clk_g11_gap_ns ss_cold] [failure {datasheet::model_value clk_g10_gap_ns tt}]
+} -result {2.652 {doc/runs/model.csv has no figure clk_g10_gap_ns}}
+
 # the generator as a command
 
 proc generate {text} {
@@ -255,8 +384,8 @@ proc generate {text} {
     write $source $text
     set code 0
     try {
-        exec [info nameofexecutable] [file join $support::root doc gen datasheet.tcl] \
-            $source [support::path out.md] $root 2>@1
+        set message [exec [info nameofexecutable] [file join $support::root doc gen datasheet.tcl] \
+            $source [support::path out.md] $root 2>@1]
     } trap CHILDSTATUS {message options} {
         set code [lindex [dict get $options -errorcode] 2]
     } on error {message} {
@@ -290,6 +419,14 @@ test datasheet-4.3 {a missing text fails} -body {
     }
     list $code [lindex [split $message \n] 0]
 } -match glob -result {1 {datasheet.tcl: missing input: */none.md}}
+
+test datasheet-4.5 {the command writes the text with figures from the block runs} -setup five_runs -body {
+    set result [generate "Phase 2: {{value clk_phase2 ss_cold}} ns.\n\n{{block_rows bq_bias}}\n"]
+    set channel [open [support::path out.md]]
+    set text [read $channel]
+    close $channel
+    list $result [lindex [split $text \n] 0] [llength [regexp -all -inline -line {^\| } $text]]
+} -result {{0 {}} {Phase 2: 26.54 ns.} 3}
 
 test datasheet-4.4 {an image that is not there fails} -body {
     set datasheet::root [support::path root]

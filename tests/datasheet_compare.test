@@ -8,13 +8,37 @@ proc failure {script} {
     return "no error"
 }
 
-proc int1 {count} {
-    set text ".subckt bq_int1 vss vcmi p1w p1n\n"
+proc integrator {block count} {
+    set text ".subckt $block vss vcmi p1w p1n\n"
     for {set i 0} {$i < $count} {incr i} {
-        append text "X1$i vcmi p1w b$i vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16\n"
-        append text "X2$i vcmi p1n b$i vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435\n"
+        append text "X1$i vcmi p1w b$i vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.58\n"
+        append text "X2$i vcmi p1n b$i vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175\n"
     }
-    append text "Cw1 b0 p1w 7.7e-16\nX9 vgp p2e b0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1\n.ends bq_int1\n"
+    append text "Cw1 b0 p1w 7.7e-16\nX9 vgp p2e b0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1\n.ends $block\n"
+}
+
+set config {include = "signoff/bluquad.limits.toml"
+
+# drawn
+[[cell]]
+name = "bq_clkgen"
+schematic = "build/xschem/bq_clkgen.spice"
+extracted = "build/extracted/bq_clkgen_merged.spice"
+
+[[cell]]
+name = "bq_int1"
+schematic = ["spice/bq_int1.spice", "spice/bq_sc1.spice", "build/xschem/bq_ota.spice", "build/xschem/bq_cmfb.spice", "build/xschem/bq_swsplit.spice"]
+extracted = "build/extracted/bq_int1_merged.spice"
+
+# drawn too
+[[cell]]
+name = "bq_int2"
+schematic = ["spice/bq_int2.spice", "spice/bq_sc2.spice", "build/xschem/bq_ota.spice", "build/xschem/bq_cmfb.spice", "build/xschem/bq_swsplit.spice"]
+extracted = "build/extracted/bq_int2_merged.spice"
+
+[[bench]]
+name = "hd3"
+deck = "benches/hd3.sp"
 }
 
 proc run_folder {name text} {
@@ -29,14 +53,36 @@ proc run_folder {name text} {
 set header "row,where,value,unit,netlist\n"
 
 test compare-1.1 {the four wide devices move to p1n, wiring and other gates stay} -body {
-    set text [compare::single_int1 [int1 4]]
-    list [regexp -all -line {vcmi p1n b\d vss sky130_fd_pr__nfet_01v8 w=4 } $text] \
+    set text [compare::single_int [integrator bq_int2 4] bq_int2]
+    list [regexp -all -line {vcmi p1n b\d vss sky130_fd_pr__nfet_01v8 w=(2|0\.75) } $text] \
         [regexp -all {p1w} $text] [regexp -all -line {^X9 vgp p2e} $text]
-} -result {4 2 1}
+} -result {8 2 1}
 
 test compare-1.2 {a netlist with three wide devices fails} -body {
-    failure {compare::single_int1 [int1 3]}
+    failure {compare::single_int [integrator bq_int1 3] bq_int1}
 } -match glob -result {extracted bq_int1: expected 4 matches of *, found 3}
+
+test compare-1.6 {wide devices of another width fail} -body {
+    failure {compare::single_int [string map {w=2 w=4} [integrator bq_int1 4]] bq_int1}
+} -match glob -result {extracted bq_int1: expected 4 matches of *, found 0}
+
+test compare-1.7 {both integrators point at their copies, other cells stay, benches go} -body {
+    set text [compare::cells $config {bq_int1 {extracted run/bq_int1_merged.spice sc run/bq_sc1.spice}
+        bq_int2 {extracted run/bq_int2_merged.spice sc run/bq_sc2.spice}}]
+    list [regexp -all -line {^extracted = "run/(bq_int\d)_merged\.spice"$} $text] \
+        [regexp -all {"run/bq_sc\d\.spice"} $text] [regexp -all {bq_swsingle} $text] \
+        [regexp -all {bq_swsplit} $text] [regexp -all {bq_clkgen_merged} $text] \
+        [regexp -all {\[\[bench\]\]|# drawn} $text]
+} -result {2 2 2 0 1 0}
+
+test compare-1.8 {the split variant keeps the schematics} -body {
+    set text [compare::cells $config {bq_int1 {extracted a.spice} bq_int2 {extracted b.spice}}]
+    list [regexp -all -line {^extracted = "(a|b)\.spice"$} $text] [regexp -all {bq_swsplit} $text]
+} -result {2 2}
+
+test compare-1.9 {an integrator missing from the configuration fails} -body {
+    failure {compare::cells $config {bq_int3 {extracted c.spice}}}
+} -result {no [[cell]] named bq_int3 in the sign-off configuration}
 
 test compare-1.3 {every bq_swsplit instance of a network becomes bq_swsingle} -body {
     set text "Xb3p b3p vcmi p1w p1n vss bq_swsplit\nXb3n b3n vcmi p1w p1n vss bq_swsplit\n"

@@ -10,7 +10,7 @@ set xtics ("split" 0, "single" 1)
 set xrange [-0.5:1.5]
 set style line 1 pointtype 7 pointsize 1.5 linecolor rgb "#3b6ea5"
 
-set multiplot layout 2,2 title "split and single bottom-plate switch, tt, first integrator extracted"
+set multiplot layout 2,2 title "split and single bottom-plate switch, tt, all four blocks extracted"
 
 # the settle figures resolve about 0.001% of the step
 set title "first integrator settling error (%)"

@@ -31,11 +31,11 @@ proc compare::swap {text from to count what} {
     return $text
 }
 
-# the W=4 device of every split switch moves from p1w to p1n, which leaves one
-# device of the summed width on p1n
-proc compare::single_int1 {text} {
-    return [swap $text {^(X\S+ vcmi) p1w (\S+ vss sky130_fd_pr__nfet_01v8 w=4 )} {\1 p1n \2} 4 \
-        "extracted bq_int1"]
+# the 2 um device of every split switch moves from p1w to p1n beside the 0.75 um one, which
+# leaves the summed 2.75 um on p1n and the drawn diffusion and wiring unchanged
+proc compare::single_int {text block} {
+    return [swap $text {^(X\S+ vcmi) p1w (\S+ vss sky130_fd_pr__nfet_01v8 w=2 )} {\1 p1n \2} 4 \
+        "extracted $block"]
 }
 
 proc compare::single_sc {text what} {
@@ -51,10 +51,10 @@ proc compare::tolerance {text what} {
     return [swap $text {^(\.tran .*)$} ".options reltol=1e-5\n\\1" 1 $what]
 }
 
-# the [[cell]] tables of the sign-off configuration, with bq_int1 pointed at
-# EXTRACTED and, for the single switch, at its own schematic, since signoff
-# compares the two before it simulates
-proc compare::cells {text extracted {sc1 {}}} {
+# the [[cell]] tables of the sign-off configuration, with each integrator pointed at its
+# extraction and, for the single switch, at its own schematic, since signoff compares the two
+# before it simulates
+proc compare::cells {text integrators} {
     set blocks {}
     set current {}
     foreach line [split $text \n] {
@@ -69,6 +69,7 @@ proc compare::cells {text extracted {sc1 {}}} {
     lappend blocks $current
 
     set out {}
+    set found {}
     foreach block $blocks {
         if {[lindex $block 0] ne "cell"} {
             continue
@@ -78,47 +79,61 @@ proc compare::cells {text extracted {sc1 {}}} {
                 || [string match "#*" [lindex $lines end]])} {
             set lines [lrange $lines 0 end-1]
         }
-        lappend out [join $lines \n]
+        set cell [join $lines \n]
+        if {[regexp -line {^name = "(\w+)"$} $cell -> name] && [dict exists $integrators $name]} {
+            set paths [dict get $integrators $name]
+            set sc [regsub {^bq_int} $name bq_sc]
+            if {[dict exists $paths sc]} {
+                set cell [swap $cell "^(schematic = \\\[\"spice/$name\\.spice\", )\"spice/$sc\\.spice\"" \
+                    "\\1\"[dict get $paths sc]\"" 1 "$name cell"]
+                set cell [swap $cell {("build/xschem/bq_cmfb.spice", )"build/xschem/bq_swsplit.spice"\]$} \
+                    {\1"build/xschem/bq_swsingle.spice"]} 1 "$name cell"]
+            }
+            set cell [swap $cell {^extracted = .*$} "extracted = \"[dict get $paths extracted]\"" 1 \
+                "$name cell"]
+            lappend found $name
+        }
+        lappend out $cell
     }
     if {![llength $out]} {
         error "no \[\[cell\]\] in the sign-off configuration"
     }
-    set text [join $out \n\n]
-    if {$sc1 ne ""} {
-        set text [swap $text {^(schematic = \["spice/bq_int1.spice", )"spice/bq_sc1.spice"} \
-            "\\1\"$sc1\"" 1 "bq_int1 cell"]
-        set text [swap $text {("build/xschem/bq_cmfb.spice", )"build/xschem/bq_swsplit.spice"\]$} \
-            {\1"build/xschem/bq_swsingle.spice"]} 1 "bq_int1 cell"]
+    foreach name [dict keys $integrators] {
+        if {$name ni $found} {
+            error "no \[\[cell\]\] named $name in the sign-off configuration"
+        }
     }
-    return [swap $text {^extracted = .*$} "extracted = \"$extracted\"" 1 "bq_int1 cell"]
+    return [join $out \n\n]
 }
 
 proc compare::prepare {dir} {
     variable benches
     set config [read_file signoff/bluquad.toml]
-    set extracted build/extracted/bq_int1_merged.spice
     set levels [read_file benches/filter_levels.spice]
 
     foreach variant {split single} {
         set here [file join $dir $variant]
         file mkdir $here
 
-        if {$variant eq "single"} {
-            write_file $here/bq_int1_merged.spice [single_int1 [read_file $extracted]]
-            write_file $here/bq_sc1.spice [single_sc [read_file spice/bq_sc1.spice] bq_sc1]
-            write_file $here/bq_sc2.spice [single_sc [read_file spice/bq_sc2.spice] bq_sc2]
-            set int1 $here/bq_int1_merged.spice
-            set sc1 $here/bq_sc1.spice
-            set sc2 $here/bq_sc2.spice
-        } else {
-            set int1 $extracted
-            set sc1 {}
-            set sc2 spice/bq_sc2.spice
+        set integrators {}
+        set levels_here $levels
+        foreach block {bq_int1 bq_int2} {
+            set extracted build/extracted/${block}_merged.spice
+            if {$variant eq "single"} {
+                set sc [regsub {^bq_int} $block bq_sc]
+                write_file $here/${block}_merged.spice [single_int [read_file $extracted] $block]
+                write_file $here/$sc.spice [single_sc [read_file spice/$sc.spice] $sc]
+                dict set integrators $block [dict create extracted $here/${block}_merged.spice \
+                    sc $here/$sc.spice]
+                set levels_here [swap $levels_here "^\\.include spice/$sc\\.spice\$" \
+                    ".include $here/$sc.spice" 1 filter_levels]
+            } else {
+                dict set integrators $block [dict create extracted $extracted]
+            }
         }
-        write_file $here/filter_levels.spice \
-            [swap $levels {^\.include spice/bq_sc2\.spice$} ".include $sc2" 1 filter_levels]
+        write_file $here/filter_levels.spice $levels_here
 
-        set toml "include = \"signoff/bluquad.limits.toml\"\n\n[cells $config $int1 $sc1]\n"
+        set toml "include = \"signoff/bluquad.limits.toml\"\n\n[cells $config $integrators]\n"
         foreach {bench deck} $benches {
             # the settle testbench reads the filter through its shared fixture
             set text [read_file $deck]
@@ -186,10 +201,10 @@ proc compare::record {split single csv commit} {
     variable columns
     set lines [list \
         "# made by make compare (doc/gen/compare.tcl) at commit $commit" \
-        "# transistors at tt with the first integrator extracted and the rest as schematics, gap code 11" \
-        "# single is one nfet_01v8 of the summed width (5.5 um) on p1n in place of every bq_swsplit" \
+        "# transistors at tt with all four blocks extracted, gap code 11" \
+        "# split is the drawn 2 um on p1w and 0.75 um on p1n, single moves the 2 um gate to p1n (2.75 um on p1n) in both integrators" \
         "# settle runs as in signoff, hd3 with .options reltol=1e-5 at tmax=0.5n" \
-        "# at tmax=0.25n the hd3 figure moved by 0.01 dB for either switch (runs outside this target, on commit 8c5357f)" \
+        "# on the circuit of commit 8c5357f, hd3 at tmax=0.25n moved by 0.01 dB for either switch (runs outside this target)" \
         "# run folders $split and $single"]
     set header variant
     foreach {column row} $columns {

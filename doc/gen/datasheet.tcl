@@ -8,21 +8,27 @@ source [file join [file dirname [file dirname [file dirname [file normalize [inf
 namespace eval datasheet {
     variable corners {tt ss_cold ff_hot}
 
+    # the sign-off configurations, the filter's first
+    variable configs {bluquad bq_int1 bq_int2 bq_bias bq_clkgen}
+
     # what each bench simulates
     variable views {
-        tones      "transistors, int1 extracted"
-        hd3        "transistors, int1 extracted"
-        settle     "transistors, int1 extracted"
-        offset     "transistors, int1 extracted"
-        power      "transistors, int1 extracted"
-        loop       "schematic, int1 extracted loads"
-        noise      "estimate, schematic, int1 extracted loads"
-        clocks     "schematic, int1 extracted loads"
-        startup    "schematic"
-        ota_window "schematic"
-        swfit      "schematic switches and clocks"
+        tones      "transistors, four blocks extracted"
+        hd3        "transistors, four blocks extracted"
+        settle     "transistors, four blocks extracted"
+        offset     "transistors, four blocks extracted"
+        power      "transistors, four blocks extracted"
+        loop       "schematic, both integrators' extracted loads, bq_bias and bq_clkgen extracted"
+        noise      "estimate, schematic, both integrators' extracted loads, bq_bias and bq_clkgen extracted"
+        clocks     "bq_clkgen and bq_bias extracted, both integrators' gates and extracted clock wiring"
+        startup    "bq_bias extracted, both integrators' gates and extracted wiring"
+        ota_window "schematic OTA, bq_bias extracted"
+        swfit      "schematic switches, bq_bias and bq_clkgen extracted"
         model      "model"
         bq_int1    "layout"
+        bq_int2    "layout"
+        bq_bias    "layout"
+        bq_clkgen  "layout"
     }
 
     # inputs, relative to the project root
@@ -283,6 +289,11 @@ proc datasheet::load_run {config} {
         dict set row values $found
         lappend rows $row
     }
+    foreach spec $specs {
+        if {[dict get $spec name] ni [lmap row $rows {dict get $row name}]} {
+            fail "[file join $run spec table.md] has no row [dict get $spec name] of signoff/$config.toml"
+        }
+    }
     return [dict create name $config verdict [dict get $report verdict] rows $rows]
 }
 
@@ -356,6 +367,82 @@ proc datasheet::value {run name corner} {
     return [join [lmap value $found {format_value $value}] " / "]
 }
 
+# every configuration's run; a missing one fails
+proc datasheet::load_runs {} {
+    variable configs
+    set runs {}
+    foreach config $configs {
+        dict set runs $config [load_run $config]
+    }
+    return $runs
+}
+
+proc datasheet::run_named {runs name} {
+    if {![dict exists $runs $name]} {
+        fail "no run of signoff/$name.toml (runs: [join [dict keys $runs] {, }])"
+    }
+    return [dict get $runs $name]
+}
+
+# the run that holds a row, and the row's name; a row that several runs hold
+# (settle_int1 is the filter's and bq_int1's) must be given as RUN:ROW
+proc datasheet::holder {runs name} {
+    if {[regexp {^([^:]+):(.+)$} $name -> config row]} {
+        set run [run_named $runs $config]
+        lookup $run $row
+        return [list $run $row]
+    }
+    set found {}
+    dict for {config run} $runs {
+        foreach row [dict get $run rows] {
+            if {[dict get $row name] eq $name} {
+                lappend found $config
+            }
+        }
+    }
+    if {![llength $found]} {
+        fail "no row $name in the runs of [join [dict keys $runs] {, }]"
+    }
+    if {[llength $found] > 1} {
+        fail "row $name is in the runs of [join $found { and }], so it must be given as\
+            [lindex $found 0]:$name or [lindex $found 1]:$name"
+    }
+    return [list [dict get $runs [lindex $found 0]] $name]
+}
+
+proc datasheet::held_value {runs name corner} {
+    lassign [holder $runs $name] run row
+    return [value $run $row $corner]
+}
+
+# a configuration by its name, or the run that holds a row
+proc datasheet::run_of {runs name} {
+    if {[dict exists $runs $name]} {
+        return [dict get $runs $name]
+    }
+    return [lindex [holder $runs $name] 0]
+}
+
+# the drawn block's area, from whichever run reports BLOCK.area_um2
+proc datasheet::area {runs block} {
+    set found {}
+    dict for {config run} $runs {
+        foreach row [dict get $run rows] {
+            if {[dict get $row figure] eq "$block.area_um2"} {
+                lappend found $row
+            }
+        }
+    }
+    if {[llength $found] != 1} {
+        fail "[llength $found] rows report $block.area_um2, 1 expected"
+    }
+    set values [dict get [lindex $found 0] values]
+    if {![llength $values]} {
+        fail "row [dict get [lindex $found 0] name] has no figure"
+    }
+    return [format_value [dict get [lindex $values 0] value]]
+}
+
 # the sign-off table, one line a row, its figures at every corner
 proc datasheet::rows_table {run pending} {
     variable corners
@@ -408,7 +495,7 @@ proc datasheet::compare_table {} {
     }
     set lines [list "| bottom-plate switch | settling error, int1 (%) | settling error, int2 (%) | HD3 (dBc) | output (Vppd) |" \
                     "|---|---|---|---|---|"]
-    foreach {variant label} {split "split, 4 um on p1w and 1.5 um on p1n" single "single, 5.5 um on p1n"} {
+    foreach {variant label} {split "split, 2 um on p1w and 0.75 um on p1n" single "single, 2.75 um on p1n"} {
         set row [dict get $variants $variant]
         set cells [list $label]
         foreach column {err1_pct err2_pct hd3_dbc out_vppd} {
@@ -561,17 +648,18 @@ proc datasheet::spectrum_plot {run} {
     variable plots
     variable work
     set corner [worst_hd3 $run]
-    set record [file join $runs bluquad spec hd3 $corner hd3.txt]
+    set view [view [lookup $run hd3]]
+    set record [file join $runs [dict get $run name] spec hd3 $corner hd3.txt]
     if {![file isfile [path $record]]} {
         fail "missing input: $record"
     }
     set data [file join $work spectrum.dat]
     write_file [path $data] [join [lmap point [spectrum [path $record]] {join $point " "}] \n]\n
     set output [file join $plots hd3_spectrum.png]
-    gnuplot [string map [list @data@ [path $data] @output@ [path $output] @corner@ $corner] {
+    gnuplot [string map [list @data@ [path $data] @output@ [path $output] @corner@ $corner @view@ $view] {
 set terminal pngcairo size 640,400 font "sans,9" noenhanced
 set output "@output@"
-set title "output spectrum at @corner@, 256 samples, transistors with int1 extracted"
+set title "output spectrum at @corner@, 256 samples, @view@"
 set xlabel "frequency (MHz)"
 set ylabel "dB relative to the fundamental"
 set grid
@@ -632,6 +720,21 @@ proc datasheet::model_table {} {
     return [join $lines \n]
 }
 
+# one figure of the model record, such as a clock gap that the model run read
+proc datasheet::model_value {name corner} {
+    variable corners
+    set record [read_record doc/runs/model.csv [concat name $corners]]
+    if {$corner ni $corners} {
+        fail "doc/runs/model.csv has no corner $corner"
+    }
+    foreach row [dict get $record rows] {
+        if {[dict get $row name] eq $name} {
+            return [format_value [number [dict get $row $corner] "doc/runs/model.csv, $name at $corner"]]
+        }
+    }
+    fail "doc/runs/model.csv has no figure $name"
+}
+
 # the recorded signoff values of an outside-CI run (make mc, make crossings)
 proc datasheet::record_values {name} {
     set record [read_record $name {row where value unit} {value}]
@@ -652,7 +755,17 @@ proc datasheet::mismatch {} {
     return [join $lines {, }]
 }
 
-proc datasheet::crossings_table {run pending} {
+# benches/crossings.toml runs the filter's configuration, so a row that the filter's run shares
+# with a block's is the filter's
+proc datasheet::crossing_row {runs name} {
+    set filter [run_named $runs bluquad]
+    if {$name in [lmap row [dict get $filter rows] {dict get $row name}]} {
+        return bluquad:$name
+    }
+    return $name
+}
+
+proc datasheet::crossings_table {runs pending} {
     set record [record_values doc/runs/crossings.csv]
     set wheres {}
     set names {}
@@ -671,7 +784,8 @@ proc datasheet::crossings_table {run pending} {
     set lines [list "| row | limit | unit | [join $wheres { | }] |" \
                     "|---|---|---|[string repeat ---| [llength $wheres]]"]
     foreach name $names {
-        set cells [list $name [dict get [lookup $run $name] limit] $unit($name)]
+        lassign [holder $runs [crossing_row $runs $name]] run row
+        set cells [list $name [dict get [lookup $run $row] limit] $unit($name)]
         foreach where $wheres {
             lappend cells [expr {[dict exists $cell($name) $where] ? [join [dict get $cell($name) $where] " / "] : ""}]
         }
@@ -701,8 +815,7 @@ proc datasheet::commit {} {
 
 proc datasheet::expand {text} {
     set pending [read_pending signoff/pending]
-    set bluquad [load_run bluquad]
-    set int1 [load_run bq_int1]
+    set runs [load_runs]
     set out {}
     set position 0
     foreach {range name} [regexp -all -inline -indices {\{\{([^{}]+)\}\}} $text] {
@@ -713,44 +826,39 @@ proc datasheet::expand {text} {
         set arguments [lassign $field command]
         switch -- $command {
             generated {
+                set verdicts [lmap {config run} $runs {
+                    string cat "signoff/$config.toml (verdict [dict get $run verdict])"}]
                 set value "This datasheet is generated by `make datasheet` (doc/gen/datasheet.tcl from\
                     doc/gen/datasheet_text.md) at commit [commit], from the last `signoff run` of\
-                    signoff/bluquad.toml (verdict [dict get $bluquad verdict]) and signoff/bq_int1.toml\
-                    (verdict [dict get $int1 verdict]) and the recorded runs in doc/runs. Edit those\
-                    sources, not this file."
+                    [join [lrange $verdicts 0 end-1] {, }] and [lindex $verdicts end], and the\
+                    recorded runs in doc/runs. Edit those sources, not this file."
             }
             run {
-                set run [expr {[lindex $arguments 0] eq "bq_int1" ? $int1 : $bluquad}]
+                set run [run_of $runs [lindex $arguments 0]]
                 set value "`signoff run signoff/[dict get $run name].toml` in\
                     build/signoff/[dict get $run name] (verdict [dict get $run verdict]), whose\
                     committed inputs match commit [commit]"
             }
             value {
                 lassign $arguments name corner
-                set value [value $bluquad $name $corner]
+                set value [held_value $runs $name $corner]
             }
-            int1_value {
-                lassign $arguments name corner
-                set value [value $int1 $name $corner]
-            }
-            area {
-                set row [lookup $int1 area_int1]
-                set value [format_value [dict get [lindex [dict get $row values] 0] value]]
-            }
-            rows { set value [rows_table $bluquad $pending] }
-            int1_rows { set value [rows_table $int1 $pending] }
+            area { set value [area $runs [lindex $arguments 0]] }
+            rows { set value [rows_table [run_named $runs bluquad] $pending] }
+            block_rows { set value [rows_table [run_named $runs [lindex $arguments 0]] $pending] }
             compare_table { set value [compare_table] }
             compare_delta { set value [compare_delta [lindex $arguments 0]] }
             gap_table { set value [gap_table] }
             gap_best { set value [gap_best] }
             gap_cubic { set value [gap_cubic {*}$arguments] }
             spectrum {
-                lassign [spectrum_plot $bluquad] corner value
+                lassign [spectrum_plot [lindex [holder $runs hd3] 0]] corner value
             }
             response { set value [response_plot] }
             model_table { set value [model_table] }
+            model_value { set value [model_value {*}$arguments] }
             mismatch { set value [mismatch] }
-            crossings { set value [crossings_table $bluquad $pending] }
+            crossings { set value [crossings_table $runs $pending] }
             notes {
                 set record [read_record [lindex $arguments 0] {}]
                 set value "[lindex $arguments 0] says:\n\n[comments $record]"

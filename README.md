@@ -38,19 +38,22 @@ their saturation voltage over process and temperature. vbnc comes from a replica
 that leaves the NMOS cascodes and sinks equal margins. Every output device stays saturated over
 vcm +/- 0.25 V at both supply ends at every corner and crossed corner, by at least 59 mV.
 
-The bottom-plate switches (bq_swsplit) are a 4 um and a 1.5 um nfet_01v8 on p1w and p1n. The
+The bottom-plate switches (bq_swsplit) are a 2 um and a 0.75 um nfet_01v8 on p1w and p1n, small
+because part of the wide device's channel charge leaves through the top-plate gate at 1.62 V and
+-40 C (doc/failures/hd3_low_supply_cold.md). The
 top-plate transmission gates are lvt devices whose pmos is six times as wide as the nmos, which
 keeps their resistance flat near vcm at 1.62 V and -40 C. In phase 2 the input-side plates of each
 pair are shorted together, and those of C4, C3 and C6 are also tied to vcm, which holds the summing
-nodes' common mode. The gap between p1w and p1n falling is set by gap1 gap0 from 0.66 ns (00) to
-1.73 ns (11) at tt, 0.99 to 2.65 ns at ss_cold. Every testbench runs at code 11, the shortest
+nodes' common mode. The gap between p1w and p1n falling is set by gap1 gap0 from 0.88 ns (00) to
+1.49 ns (11) at tt, 1.22 to 2.18 ns at ss_cold (the make model record, Model). Every testbench runs at code 11, the shortest
 transfer phase.
 
-The first integrator is drawn by layout/bq_ota.tcl (the OTA and its common-mode loop, one cell that
-the second integrator can place too) and layout/bq_int1.tcl (the capacitor array, switches and
-clock lines around it), described in layout/README.md. Every filter testbench simulates its
-extracted netlist. The second integrator, the bias and the clock generator are still schematics
-with estimated wire loads.
+Every block is drawn by a short Magic script of its own, described in layout/README.md:
+layout/bq_ota.tcl (the OTA and its common-mode loop, one cell that both integrators place),
+layout/bq_int1.tcl and layout/bq_int2.tcl (each capacitor array with its switches and clock lines,
+from the shared procedures in layout/draw.tcl), layout/bq_bias.tcl and layout/bq_clkgen.tcl. Every
+filter testbench simulates the four blocks' extracted netlists; only the filter's top-level wiring
+is still an estimate (spice/bq_filter.spice).
 
 ## Pins and timing
 
@@ -71,88 +74,82 @@ ss_cold, the worst corner) and must open by the clk falling edge. Every filter t
 
 ## Results
 
-The figures below come from the `signoff run` of both configurations that .ci/run made on a clean
-clone of commit 1c11ccf on 2026-12-25. bluquad.toml ended in SIGNOFF PASS, every row met, and
-bq_int1.toml in SIGNOFF OPEN, with bq_int1:spec:settle_int1 the only pending sign-off row (its
-testbench also runs the bias, the clock generator and the second integrator, which are not
-drawn). signoff/pending also lists the project's own misses: three of the plan's wiring budgets
-of the drawn integrator (layout/README.md) and the model fit's time-constant check at ff_hot
-(Model). tt is 1.8 V and 27 C, ss_cold 1.62 V and -40 C with high resistors and capacitors,
-ff_hot 1.98 V and 85 C with low ones. The filter testbenches (tones, hd3, settle, offset, power)
-simulate the first integrator extracted from its layout, with its fingers merged
-(layout/README.md), and the rest of the filter as schematics; signoff's status column reads "met
-on the schematic" for them because the rest of the filter is not drawn. The loop and noise
-testbenches build both integrators from schematics, with the first integrator's extracted
-capacitance on its summing nodes, outputs and cmc added as lumped capacitors (the part across CA
-stays across it, the rest goes to ground). The noise figures are estimates. The model's figures
-come from the model, fitted on transistors, against the transistors' own hd3 run with the first
-integrator extracted.
+The figures below come from the `signoff run` of all five configurations that .ci/run made on a
+clean clone of commit 9d9cabe on 2026-12-26 (280 tcltest cases passed, 0 failed). Each of
+bluquad.toml, bq_int1.toml, bq_int2.toml, bq_bias.toml and bq_clkgen.toml ended in SIGNOFF PASS
+with every row met. signoff/pending lists only the project's own misses: wiring budgets of the
+drawn integrators (layout/README.md), the second integrator's settling at one crossing outside CI
+(Crossed corners) and the CI run time (Run time). tt is 1.8 V and 27 C, ss_cold 1.62 V and -40 C
+with high resistors and capacitors, ff_hot 1.98 V and 85 C with low ones. The filter testbenches
+(tones, hd3, settle, offset, power, startup) simulate all four blocks extracted from their layouts,
+with capacitance only and the fingers of the integrators and the clock generator merged
+(layout/README.md). The loop and noise testbenches hold both integrators as schematics with their
+extracted capacitance added as lumped capacitors (the part across each integrating capacitor stays
+across it, the rest goes to ground). The noise figures are estimates. The model's figures come from
+the model, fitted on transistors, against the transistors' own hd3 run with the four blocks
+extracted.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| passband gain at 187.5 kHz (dB) | -0.5 to 0.5 | -0.043 | -0.029 | -0.047 | met, int1 extracted |
-| gain at 1 MHz relative to 187.5 kHz (dB) | -3.8 to -2.4 | -3.226 | -3.231 | -3.228 | met, int1 extracted |
-| settling error, first integrator (%) | at most 0.1 | 0.0006 | 0 | 0.0006 | met, int1 extracted |
-| settling error, second integrator (%) | at most 0.1 | 0 | 0.0032 | 0.0021 | met, int1 extracted |
-| HD3 at full scale (dBc) | at most -60 | -91.8 | -70.3 | -91.2 | met, int1 extracted |
-| output fundamental in the HD3 run (Vppd) | at least 0.8 | 0.820 | 0.821 | 0.820 | met, int1 extracted |
-| output offset, sigma of 30 mismatch samples (mV) | at most 4 | 1.59 | | | met, int1 extracted |
-| integrated output noise, 10 kHz to 1 MHz, estimate (uV rms) | at most 200 | 103.2 | 80.1 | 120.5 | met |
-| power (mW) | at most 10 | 5.53 | | | met, int1 extracted |
-| OTA1 phase margin, phase 1 / phase 2 (deg) | at least 60 | 78.0 / 74.6 | 80.3 / 81.2 | 74.8 / 71.5 | met |
-| OTA2 phase margin, phase 1 / phase 2 (deg) | at least 60 | 84.2 / 85.4 | 95.0 / 90.2 | 81.1 / 83.4 | met |
-| common-mode loop margin, OTA1 / OTA2, worst phase (deg) | at least 45 | 98.8 / 97.6 | 98.9 / 98.2 | 101.0 / 99.5 | met |
-| start-up of the bias and the clock reference, 1 us and 100 us ramps, -40 C and 85 C (us) | at most 5 | 0 | 0 | 0 | met |
-| model HD3 against transistors (dB) | at most 3 | 0.64 | | | met |
+| passband gain at 187.5 kHz (dB) | -0.5 to 0.5 | -0.047 | -0.039 | -0.052 | met, extracted |
+| gain at 1 MHz relative to 187.5 kHz (dB) | -3.8 to -2.4 | -3.229 | -3.273 | -3.230 | met, extracted |
+| settling error, first integrator (%) | at most 0.1 | 0.0006 | 0 | 0.0012 | met, extracted |
+| settling error, second integrator (%) | at most 0.1 | 0.0011 | 0.0849 | 0.0032 | met, extracted |
+| HD3 at full scale (dBc) | at most -60 | -92.19 | -76.31 | -90.91 | met, extracted |
+| output fundamental in the HD3 run (Vppd) | at least 0.8 | 0.820 | 0.820 | 0.819 | met, extracted |
+| output offset, sigma of 30 mismatch samples (mV) | at most 4 | 1.87 | | | met, extracted |
+| integrated output noise, 10 kHz to 1 MHz, estimate (uV rms) | at most 200 | 102.5 | 79.6 | 119.6 | met |
+| power (mW) | at most 10 | 5.58 | | | met, extracted |
+| OTA1 phase margin, phase 1 / phase 2 (deg) | at least 60 | 78.5 / 74.5 | 75.8 / 81.1 | 75.5 / 71.5 | met |
+| OTA2 phase margin, phase 1 / phase 2 (deg) | at least 60 | 87.2 / 85.3 | 95.4 / 89.7 | 84.3 / 83.5 | met |
+| common-mode loop margin, OTA1 / OTA2, worst phase (deg) | at least 45 | 99.7 / 97.9 | 99.8 / 98.5 | 101.9 / 99.8 | met |
+| start-up of the bias and the clock reference, 1 us and 100 us ramps, -40 C and 85 C (us) | at most 5 | 0 | 0 | 0 | met, extracted |
+| model HD3 against transistors (dB) | at most 3 | 1.15 | | | met |
 | in-band SNDR at -1 dBFS, model (dB), stretch | at least 60 | 67.9 | | | met |
-| dynamic range, estimate (dB), stretch | at least 66 | 68.8 | 71.0 | 67.4 | met |
-| split switch's cubic charge error on C1 at code 11 (fC/V3) | at most 3 | 2.12 | | | met |
-| OTA output devices' saturation margin over vcm +/- 0.25 V, 1.62 / 1.98 V (mV) | at least 30 | 90.8 / 105.4 | 67.0 / 80.2 | 59.5 / 106.1 | met |
-| first integrator alone, settling error (%), bq_int1.toml | at most 0.1 | 0.0006 | 0 | 0.0006 | met, open in signoff/pending because the bias and clock generator are not drawn |
-| first integrator area (um2), stretch | reported | 71003 | | | at most 80,000 in the plan |
+| dynamic range, estimate (dB), stretch | at least 66 | 68.8 | 71.0 | 67.5 | met |
+| split switch's cubic charge error on C1 at code 11 (fC/V3) | at most 1.5 | 1.17 | | | met, schematic switch |
+| OTA output devices' saturation margin over vcm +/- 0.25 V, 1.62 / 1.98 V (mV) | at least 30 | 89.2 / 103.7 | 64.5 / 77.5 | 57.7 / 104.1 | met |
+| loop and noise testbenches' held operating point, loop / noise (mV) | at most 10 | 2.26 / 1.63 | 0.95 / 1.26 | 9.82 / 9.82 | met |
 
-The project's other rows from the design review hold at every corner: the clock generator's gap
-order (smallest step 0.244 ns at ff_hot), non-overlap (0.526 ns at ff_hot), p1 and p2 lags
-(0.550 and 0.544 ns at ff_hot), phase lengths (phase 2 lasts 26.54 ns at ss_cold with code 11,
-phase 1 27.27 ns), the reset timing, and the loop and noise testbenches' held operating points
-(within 10 mV of the clocked transient, every OTA device at least 69.6 mV inside saturation). The
-clocks testbench runs one generator per gap code, each with its own clock resistor and bias cell
-as in the filter, and loads each line with the gates of both integrators and the first
-integrator's extracted clock wiring twice, the second copy standing for the second integrator
-until it is drawn. Phase 2 keeps 41 ps above the 26.5 ns that the plan asks for at ss_cold
-(doc/failures/bq_clkgen_phase2_margin.md).
+The block configurations, each on its drawn block (bq_int1.toml and bq_int2.toml list all four,
+since their settle testbench runs the whole filter):
 
-Against the CI run of the previous circuit (commit d03fd01), the mended output stack and the
-redrawn integrator moved HD3 at ss_cold from -63.3 to -70.3 dBc and at tt from -90.6 to
--91.8 dBc, the settling errors from 0.0024-0.0116% to at most 0.0032%, the noise estimate at tt
-from 101.9 to 103.2 uV and at ff_hot from 118.7 to 120.5 uV, the offset sigma from 1.96 to
-1.59 mV, and the differential phase margins down by at most 2.1 degrees (OTA1 in phase 2 at
-ff_hot: 73.6 to 71.5 deg); which of the changes moved each figure was not separated. The output
-devices' saturation margin at ff, 85 C, 1.62 V with low resistors and capacitors rose from
--119 mV to 59.5 mV.
+| configuration | row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| bq_int1 | settling error, first integrator (%) | at most 0.1 | 0.0006 | 0 | 0.0012 |
+| bq_int1 | area (um2), stretch | reported | 71003 | | |
+| bq_int2 | settling error, second integrator (%) | at most 0.1 | 0.0011 | 0.0849 | 0.0032 |
+| bq_int2 | area (um2), stretch | reported | 79955 | | |
+| bq_bias | start-up, 1 us and 100 us ramps, -40 C and 85 C (us) | at most 5 | 0 | 0 | 0 |
+| bq_bias | area (um2), stretch | reported | 26027 | | |
+| bq_clkgen | smallest gap step between codes (ns) | at least 0.1 | 0.185 | 0.293 | 0.125 |
+| bq_clkgen | non-overlap (ns) | at least 0.5 | 0.847 | 1.334 | 0.615 |
+| bq_clkgen | p1 lag (ns) | at least 0.5 | 0.786 | 1.284 | 0.579 |
+| bq_clkgen | p2 lag (ns) | at least 0.3 | 0.542 | 0.806 | 0.417 |
+| bq_clkgen | phase 1 / phase 2, every code (ns) | at least 26 | 28.20 / 28.24 | 26.56 / 26.65 | 28.90 / 29.06 |
+| bq_clkgen | phase 2 at ss_cold with code 11 (ns) | at least 26.5 | | 26.65 | |
+| bq_clkgen | area (um2), stretch | reported | 7766 | | |
 
-### Drawing the first integrator
+The second integrator's settling at ss_cold, 0.0849%, is close to its 0.1% limit; with the
+second integrator, the bias and the clock generator as schematics it read 0.0032%, and the same
+mechanism reads 1.012% at the crossing ss_cold_rc_low (Crossed corners). The planted faults all
+fail as they must in this run: the mis-biased cascode fails ota_saturation, the narrow switch
+drawn as wide as the wide one fails split_cubic, and the crossed C1 switches fail lvs.
 
-HD3 at ss_cold, the corner where it is worst, for the same circuit with the first integrator
-extracted and as schematic, runs of `signoff sim signoff/bluquad.toml hd3 --corner ss_cold`:
+### Drawing the blocks
 
-| first integrator | HD3 (dBc) | run |
+HD3 at ss_cold, the corner where it is worst, for the same circuits with all four blocks extracted
+and all four as schematics (without wire loads), runs of the hd3 testbench at ss_cold:
+
+| blocks | HD3 (dBc) | run |
 |---|---|---|
-| extracted (Magic, capacitance only, fingers merged) | -70.33 | the CI run above |
-| schematic (--schematic) | -70.08 | commit 1c11ccf, outside CI |
-| extracted, without the 99 capacitors (23.7 fF) between a clock line and any net but a clock or supply | -70.68 | commit 1c11ccf, a copy of the extraction and of bluquad.toml in build/, outside CI |
+| all four extracted (Magic, capacitance only, fingers merged in the integrators and the clock generator) | -76.31 | the CI run above |
+| all four as schematics | -76.65 | `signoff sim` of a copy of bluquad.toml without layout keys, on the circuits of 99c252b, outside CI |
 
-The drawn integrator reads 0.25 dB better than its schematic, within the plan's 3 dB. The strip
-that it replaces read -63.3 dBc extracted against -71.3 on its schematic
-(doc/failures/bq_int1_hd3_ss_cold.md), and the design review traced that loss to its 228 fF
-between the clock lines and the capacitor plates and bias lines (N2). The mirror-image drawing has
-23.7 fF there, and taking all of it out moves HD3 by 0.35 dB, so what drawing still changes at
-ss_cold is a few tenths of a dB of either sign, which was not traced further. The p1 lines'
-imbalance on C1's bottom plates (1.98 fF against a budget of 1 fF) comes from the input gates'
-own overlap with their contacts (layout/README.md), and is part of the 23.7 fF whose removal
-moved HD3 by 0.35 dB. HD3 at ss_cold is set by the circuit rather than the drawing: the schematic
-alone reads -70.08 dBc, where the top-plate gates work near their threshold at 1.62 V and -40 C
-(doc/failures/tg_dead_zone_ss_cold.md).
+The drawn filter reads 0.34 dB worse than its schematics, within the plan's 3 dB. Each
+integrator's own comparison, one drawn block against its schematic with the other as it then
+was, is in layout/README.md (0.25 dB for the first, 0.92 dB for the second, both before the split
+switch was halved).
 
 ### Time step of the hd3 testbench
 
@@ -172,8 +169,9 @@ and 0.25 ns and with reltol=1e-5; that is why the testbench runs at reltol=1e-4.
 
 ### Mismatch
 
-`make mc` runs the offset testbench over 100 fixed seeds at tt, outside CI, with the first integrator
-extracted, and records the result in doc/runs/mc.csv. On commit 4c1da99 it gave a sigma of
+`make mc` runs the offset testbench over 100 fixed seeds at tt, outside CI, and records the result
+in doc/runs/mc.csv. It was not rerun with every block drawn; the offset row's 30 samples in CI are
+in Results. On commit 4c1da99, with the first integrator extracted, it gave a sigma of
 1.62 mV, with samples from -4.65 to 4.75 mV, in 18 minutes on 4 cores beside other runs. By hand,
 each 300/0.35 um input device has a threshold sigma of about 0.58 mV (5.9 mV um over the square
 root of 105 um2), so the pair alone gives 0.8 mV at OTA1's input and 1.6 mV at the output, which
@@ -181,52 +179,93 @@ sees twice OTA1's offset. That is nearly all of the figure.
 
 ### Crossed corners
 
-`make crossings` runs each block's shortest testbench at the crossings of the specification's ranges
-(benches/crossings.toml): startup for bq_bias, clocks for bq_clkgen, ota_window for bq_ota at 1.62
-and 1.98 V, loop for the integrators and their common-mode loops, and settle for the whole filter
-with the first integrator extracted, and records the figures in doc/runs/crossings.csv. Run on
-commit c2ab734, whose circuits are those of bbfbcd0:
+`make crossings` runs each block's shortest testbench and hd3 at the crossings of the
+specification's ranges (benches/crossings.toml, and benches/crossings_clkgen.toml for the clock
+generator): startup for bq_bias, clocks for bq_clkgen, ota_window for bq_ota at 1.62 and 1.98 V,
+loop for the integrators and their common-mode loops, settle and hd3 for the whole filter with
+every block extracted. It records the figures in doc/runs/crossings.csv and
+doc/runs/crossings_clkgen.csv. Run on commit 656e06d (clocks on 39778e5), whose circuits are those
+of 99c252b:
 
-| crossing | process, temperature, supply, resistors and capacitors | startup (us) | clocks, tightest row | OTA saturation margin (mV) | loop: worst phase margin, differential / common mode (deg); held level (mV) | settling int1 / int2 (%) |
-|---|---|---|---|---|---|---|
-| ss_cold_hv | ss, -40 C, 1.98 V, high | 0 | p1 lag 0.629 ns | 67.0 | 75.3 / 95.6; 2.2 | 0.0006 / 0 |
-| ff_hot_lv | ff, 85 C, 1.62 V, low | 0 | non-overlap 0.722 ns | 59.5 | 72.7 / 104.5; 9.2 | 0.0042 / 0.0190 |
-| ss_cold_rc_low | ss, -40 C, 1.62 V, low | 0 | phase 1 27.38 ns | 72.7 | 73.1 / 102.2; 4.8 | 0.0018 / 0.0097 |
-| ff_hot_rc_high | ff, 85 C, 1.98 V, high | 0 | p1 lag 0.502 ns | 89.8 | 75.9 / 95.9; 7.7 | 0.0006 / 0.0011 |
+| crossing | process, temperature, supply, resistors and capacitors | startup (us) | phase 2, code 11 (ns) | OTA saturation margin (mV) | loop: worst phase margin, differential / common mode (deg); held level (mV) | settling int1 / int2 (%) | HD3 full scale (dBc) |
+|---|---|---|---|---|---|---|---|
+| ss_cold_hv | ss, -40 C, 1.98 V, high | 0 | 27.95 | 64.5 | 75.3 / 96.0; 2.9 | 0 / 0 | -90.00 |
+| ff_hot_lv | ff, 85 C, 1.62 V, low | 0 | 28.49 | 57.7 | 72.7 / 104.8; 9.2 | 0.0060 / 0.0253 | -77.48 |
+| ss_cold_rc_low | ss, -40 C, 1.62 V, low | 0 | 27.43 | 70.1 | 67.7 / 102.5; 5.3 | 0.0012 / **1.012** | -73.25 |
+| ff_hot_rc_high | ff, 85 C, 1.98 V, high | 0 | 28.39 | 88.4 | 75.9 / 96.2; 8.8 | 0.0006 / 0.0021 | -99.02 |
 
-Every row is met at every crossing. At ff_hot_lv, where the first output stack left saturation
-(-119 mV) and the second integrator settled to 0.262%, the output devices keep 59.5 mV and the
-second integrator settles to 0.019% (doc/failures/ota_headroom_ff_hot_lv.md). The p1 lag at
-ff_hot_rc_high is 2 ps above its 0.5 ns limit. A longer lag chain would take about twice that
-from phase 2 at ss_cold, which keeps 41 ps above the 26.5 ns that the plan asks for. The record's
-netlist column is written by `signoff sim` and reads schematic on every row; the settle rows
-simulate the first integrator extracted (bq_int1 is not among the cells that the run names as
-schematics).
+Every clock row is met at every crossing; the tightest are the smallest gap step (0.123 ns at
+ff_hot_lv against 0.1), the p2 lag (0.417 ns at ff_hot_rc_high against 0.3), the non-overlap
+(0.615 ns against 0.5) and the p1 lag (0.559 ns against 0.5), both at ff_hot_rc_high. The second
+integrator misses the settle row's 0.1% at ss_cold_rc_low with 1.012%, with both output common
+modes still 30 to 34 mV under vcm before the step. That miss came with the drawn bias and clock
+generator (0.0097% in the record before they were drawn), is not traced, and stands in
+signoff/pending (doc/failures/settle_int2_rc_low.md). CI judges the settle row at tt, ss_cold and
+ff_hot only.
 
-A first run of the crossings with the redrawn integrator met every row but read 0.023% and 0.063%
-for the settling at ss_cold_rc_low, against 0.0012% and 0.0032% for the same circuit as schematic.
-The drawing put the OTA's tail and PMOS sources in 24 um fingers while their bias replica had
-9.6 um fingers, and the kit's models scale with the finger width, so the mirror was off its ratio
-and the first integrator's common mode drifted through every phase. The replica is now one 24 um
-finger (doc/failures/vbp_replica_finger_width.md).
+### HD3 at low supply and cold
+
+With the first integrator drawn and the split switch at 4 and 1.5 um, hd3 read -66.07 dBc at
+ss_cold_rc_low, and half full scale gave only 3.6 dB less at ss_cold. Measured capacitor by
+capacitor, the third harmonic appears when the wide bottom-plate switch opens: part of its channel
+charge leaves through the top-plate gate, whose resistance follows the signal at 1.62 V and
+-40 C, and the narrow switch returns it too slowly for the gap. Both devices were halved, to 2 and
+0.75 um, after the attempts recorded in doc/failures/hd3_low_supply_cold.md. With every block
+extracted, hd3 at full and half scale (half scale from a copy of the hd3 testbench at 0.412 Vppd,
+`signoff sim` outside CI on the circuits of 99c252b):
+
+| corner or crossing | full scale (dBc) | half scale (dBc) |
+|---|---|---|
+| ss_cold_rc_low | -73.25 | -79.10 |
+| ss_cold | -76.31 (the CI run in Results) | -80.23 |
+| ff_hot_lv | -77.48 | -93.92 |
+| ss_cold_hv | -90.00 | not run |
+| ff_hot_rc_high | -99.02 | not run |
+
+Every case run is under the -70 dBc design target. At ss_cold_rc_low half scale still gains only
+5.9 dB, so a part of the dead zone remains. Half scale at tt, ff_hot, ss_cold_hv and
+ff_hot_rc_high, where full scale reads 16 to 29 dB under the target, was not run.
 
 ### Run time
 
-The CI run above took 24.2 minutes on 8 cores and 134.9 CPU-minutes (user and system time of
-.ci/run), within the plan's 30 minutes and 150 CPU-minutes; on two cores it would take a little
-over an hour. `make test` runs signoff/bq_int1.toml beside signoff/bluquad.toml. The longest
-testbenches while sharing the machine in CI were hd3 at ss_cold (11.0 minutes), hd3 at tt
-(9.8 minutes), the model testbench at tt (9.5 minutes, the transistors' hd3 run beside the fits)
-and hd3 at ff_hot (8.7 minutes). A first clean-clone run of commit 8e5ea66 took 31.3 minutes and
-151 CPU-minutes: its model testbench ran the transistors' hd3 after the fits (14.9 minutes) and
-started last, and the block configuration's settle testbench also ran the second integrator's
-stretched phase, which no row of that block reads (about 7 CPU-minutes over three corners). Both
-were changed in commit 1c11ccf; every figure in the table above is the same in both runs. A
-clean-clone run of commit 820b03c (this README's text and a comment in the hd3 testbench changed)
-printed the same figures in both configurations in 24.3 minutes and 139.4 CPU-minutes, and the
-last one, of commit 231699a (the model's time-constant check restored to 0.5 to 2 times, and the
-project's misses listed in signoff/pending), the same again in 23.2 minutes and
-131.1 CPU-minutes; doc/datasheet.md is written from that last run.
+The CI run in Results took 49.0 minutes on 8 cores and 292.7 CPU-minutes (user and system time of
+.ci/run), against the plan's 30 minutes and 150 CPU-minutes, so the run time stands in
+signoff/pending. `make test` runs bluquad.toml in one job and the four block configurations one
+after another in a second; the second job ended after about 32 minutes, and the filter's run set
+the total. With every block extracted the filter testbenches run much longer than with the first
+integrator alone extracted: hd3 at ss_cold took 26.6 minutes against 11.0 in the clean-clone run
+of 1c11ccf, near signoff's 30-minute limit for one deck.
+
+Minutes each testbench took in that run, summed over its corners and samples, from its run
+folders' file times (doc/gen/bench_times.tcl on the clone's build/signoff). signoff starts several
+simulations at once, so the runs shared the 8 cores and these are wall minutes while sharing, not
+CPU time; their sum (364) exceeds the run's CPU time. The model and swfit testbenches, which the
+project's own commands run, are not in the table.
+
+| configuration | testbench | runs | minutes |
+|---|---|---|---|
+| bluquad | hd3 | 3 | 71.0 |
+| bluquad | offset | 30 | 48.6 |
+| bluquad | settle | 3 | 43.8 |
+| bluquad | noise | 3 | 38.8 |
+| bluquad | loop | 3 | 37.7 |
+| bluquad | tones | 3 | 36.8 |
+| bluquad | power | 1 | 1.1 |
+| bluquad | startup | 6 | 0.3 |
+| bluquad | ota_window | 6 | 0.1 |
+| bq_int1 | settle | 3 | 34.7 |
+| bq_clkgen | clocks | 3 | 27.1 |
+| bq_int2 | settle | 3 | 23.6 |
+| bq_bias | startup | 6 | 0.4 |
+
+`make typ` with JOBS=4 on the circuits of 9d9cabe, outside CI, ran its ten testbenches at tt in
+20.5 minutes and 100 CPU-minutes, printing each one's figures and rows as it ended, with the same
+tt figures as the CI run.
+
+The settle fixture spends 3.05 of its 3.6 us before the step. Measured with every block drawn,
+the output common modes come within 1.5 mV of their value at 3.6 us at tt and ss_cold, and within
+6.1 mV at ff_hot, only at 3.0 us, 2 us after reset ends, because the common-mode loops follow vcm
+as it settles, so that time was kept (doc/design_review.rst, P2).
 
 ## Model
 
@@ -253,35 +292,36 @@ testbench:
 | model/fit_switch.tcl | bq_bias, the real bq_clkgen at each gap code and the eight sampling branches of both integrators, the input stepped to 17 levels | C1's charge error at code 11 as a table, clk_*_gap_ns, clk_*_t2_ns |
 | model/fit_ota.tcl | both integrators held in phase 2 with the clock stopped (model/ota_held.sp), an AC run and charge steps through a real clock edge | summing-node capacitance, start delay, slew rate and time constant |
 | model/fit_output.tcl | the same held integrators taken from phase 2 through one whole phase 1, with the output sampler connecting and opening as in the filter | the errors that C3, C4 and C6 hold, and the output as read, as tables over +/- 0.5 V |
-| model/fit_ramp.tcl | the whole filter with the first integrator extracted (model/ramp.sp), one 400 kHz full-scale cosine cycle after the common modes settle | each OTA's 1/A against its output (summing node against output at the end of phase 2), and what the running filter adds to every table, as a correction at each level and a lag |
+| model/fit_ramp.tcl | the whole filter with its four blocks extracted (model/ramp.sp), one 400 kHz full-scale cosine cycle after the common modes settle | each OTA's 1/A against its output (summing node against output at the end of phase 2), and what the running filter adds to every table, as a correction at each level and a lag |
 
 Each fitted figure is held against a hand estimate, and the testbench fails outside its band: the
 DC gain against gm ro, the time constant against C over beta gm (0.5 to 2 times), the slew rate
 against the tail current over the load, the MIM unit against 0.2 pF, and C1's switch charge
 against W L Cox (Vgs - Vt) / 2 of the narrow device. The switch, OTA and output fits simulate
-schematics, with the first integrator's extracted capacitance lumped in the held integrators; the
-ramp fit and the transistor hd3 run simulate the first integrator extracted. At tt the whole
+schematics, with both integrators' extracted capacitance lumped in the held integrators; the
+ramp fit and the transistor hd3 run simulate the four blocks extracted. At tt the whole
 testbench takes about 16 CPU-minutes, 9 of them the transistors' hd3 run and 2.4 the ramp.
 
 `make model` runs it at tt, ss_cold and ff_hot and writes doc/runs/model.csv (every fitted
 parameter and figure at each corner) and doc/runs/model_response.csv (the model's frequency
-response at tt). From the make model run on commit 3299fc5:
+response at tt). From the make model run recorded on commit b357bec, whose circuits are those of
+99c252b (every block drawn, the split switch halved):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| model HD3 (dBc), model | -91.15 | -70.27 | -93.43 |
-| transistor HD3 (dBc), int1 extracted | -91.79 | -70.33 | -91.24 |
-| hd3_err_db (dB) | 0.64 | 0.06 | 2.19 |
-| in-band SNDR at -1 dBFS (dB), model | 67.9 | 66.7 | 66.6 |
-| OTA1 DC gain at zero output, from the ramp (dB) | 70.6 | 70.7 | 68.4 |
-| gm ro estimate (dB) | 70.7 | 70.7 | 68.5 |
-| time constant int1 / int2 (ns) | 0.61 / 1.57 | 1.55 / 2.35 | 0.37 / 1.11 |
-| C over beta gm estimate int1 / int2 (ns) | 1.09 / 1.68 | 1.37 / 2.14 | 0.84 / 1.27 |
-| slew rate int1 / int2 (V/ns) | 0.122 / 0.125 | 0.103 / 0.076 | 0.217 / 0.198 |
-| start delay int1 / int2 (ns) | 1.80 / 1.51 | 1.99 / 1.71 | 1.47 / 1.34 |
-| summing-node capacitance int1 / int2 (pF) | 0.699 / 0.652 | 0.712 / 0.665 | 0.698 / 0.651 |
-| C1 switch charge at code 11, fitted / estimate (fC) | 1.38 / 1.17 | 1.22 / 1.02 | 1.57 / 1.33 |
-| gap at code 11 (ns) | 1.73 | 2.65 | 1.27 |
+| model HD3 (dBc), model | -89.99 | -77.34 | -92.06 |
+| transistor HD3 (dBc), four blocks extracted | -91.14 | -77.62 | -90.23 |
+| hd3_err_db (dB) | 1.15 | 0.29 | 1.83 |
+| in-band SNDR at -1 dBFS (dB), model | 67.9 | 68.7 | 66.6 |
+| OTA1 DC gain at zero output, from the ramp (dB) | 70.5 | 70.5 | 68.1 |
+| gm ro estimate (dB) | 70.6 | 70.5 | 68.4 |
+| time constant int1 / int2 (ns) | 0.69 / 1.69 | 1.57 / 2.49 | 0.48 / 1.21 |
+| C over beta gm estimate int1 / int2 (ns) | 1.09 / 1.80 | 1.39 / 2.31 | 0.83 / 1.37 |
+| slew rate int1 / int2 (V/ns) | 0.110 / 0.112 | 0.102 / 0.069 | 0.184 / 0.178 |
+| start delay int1 / int2 (ns) | 1.65 / 1.56 | 2.10 / 1.84 | 1.28 / 1.38 |
+| summing-node capacitance int1 / int2 (pF) | 0.695 / 0.701 | 0.707 / 0.713 | 0.695 / 0.701 |
+| C1 switch charge at code 11, fitted / estimate (fC) | 0.84 / 0.59 | 0.62 / 0.51 | 0.81 / 0.67 |
+| gap at code 00 / 11 (ns) | 0.88 / 1.49 | 1.22 / 2.18 | 0.67 / 1.09 |
 | MIM unit (pF) | 0.206 | 0.234 | 0.180 |
 
 The row model_hd3 (at most 3 dB at tt) is met, after four recorded attempts
@@ -294,12 +334,12 @@ lump the extraction without its clock-to-plate coupling, that the drawn integrat
 C1's cubic error against the switch testbench, and that the output as read at the end of phase 1
 has a smaller cubic term than the level reached in phase 2.
 
-The fitted time constants lie between 0.45 and 1.13 times the C over beta gm estimate. The first
-integrator's is 0.56 of it at tt and 0.45 at ff_hot, a gap near a factor of two whose cause is not
-found (doc/failures/ota_fit_time_constant.md). The record above was made while the testbench's band
-for this check was 0.4 to 2.5, eased from 0.5 to 2 on commit dfacf3d. The band is back at 0.5
-to 2, so the model testbench passes at tt and ss_cold and stops at ff_hot on this check, and
-`make model` fails there until the gap is traced.
+The fitted time constants lie between 0.57 and 1.13 times the C over beta gm estimate, so
+`make model` completes at all three corners with the check's band at 0.5 to 2. The first
+integrator's phase-2 loop overshoots at tt and ff_hot (0.85% of the step at ff_hot), and the fit
+used to read the fall into the error's zero crossing as a fast pole (0.37 ns, 0.45 of the
+estimate at ff_hot). Its band now ends at five times the overshoot
+(doc/failures/ota_fit_time_constant.md).
 
 The model's response at 1 MHz relative to 187.5 kHz reads -3.73 dB, against -3.24 dB on
 transistors. The model puts the 242 fF that Magic extracts across CA's units in parallel with CA,
@@ -315,63 +355,76 @@ catches it.
 
 ## The split switch against one switch
 
-`make compare` (doc/gen/compare.tcl) copies the netlists into build/compare/, puts one bq_swsingle
-of the summed width (a 5.5 um nfet_01v8 on p1n) in place of every bq_swsplit, moves the extracted
-first integrator's four W=4 gates from p1w to p1n, and reruns the settle and hd3 testbenches at tt
-for both variants (hd3 with reltol=1e-5). On commit 3299fc5, with uncommitted records and text
-only (doc/runs/compare.csv):
+`make compare` (doc/gen/compare.tcl) copies the netlists into build/compare/ and reruns the settle
+and hd3 testbenches at tt for both variants (hd3 with reltol=1e-5), with all four blocks extracted.
+For the single switch it moves the 2 um device of every split switch in both extracted integrators
+from p1w to p1n, beside the 0.75 um device, so that 2.75 um opens on p1n as one switch, and points
+each integrator's schematic at bq_swsingle (one 2.75 um nfet_01v8) for the extraction check. On
+commit 2d2e6ed, extracted (doc/runs/compare.csv):
 
 | switch | settling int1 / int2 (%) | HD3 (dBc) | output (Vppd) |
 |---|---|---|---|
-| split, 4.0/1.5 um | 0.0006 / 0 | -91.88 | 0.820 |
-| single, 5.5 um | 0.0006 / 0.0011 | -89.86 | 0.820 |
+| split, 2.0/0.75 um | 0.0006 / 0.0011 | -92.24 | 0.820 |
+| single, 2.75 um | 0.0006 / 0.0011 | -95.64 | 0.820 |
 
-The split switch gains 2.0 dB of HD3 at tt. On the circuit before this round the two differed by
-0.3 dB, when the output sampler's opening made most of the third harmonic at tt; where the
-harmonic comes from on the present circuit was not traced. The switch testbench alone shows the
-difference that the split makes (below).
+At tt the single switch is 3.4 dB better than the split switch, and settling does not change. With
+the 4.0/1.5 um switches and the second integrator as a schematic (commit 3299fc5) the split switch
+was 2.0 dB better (-91.88 against -89.86 dBc). Where the third harmonic comes from at tt was not
+traced. The comparison runs at tt alone, and the hd3 row is decided at ss_cold, where it was not
+run.
 
-`make sweep` runs the switch testbench at tt at every gap code and four split ratios of the same
-summed width (model/gap_sweep.tcl, model/gap_sweep.toml, outside CI), writes doc/runs/gap_sweep.csv
-and plots it to doc/gap_sweep.png. The cubic term of C1's differential charge error, in fC/V3,
-schematic switches, on commit 4c1da99:
+`make sweep` runs the switch testbench at tt at every gap code and four split ratios of the drawn
+summed width, 2.75 um (model/gap_sweep.tcl, model/gap_sweep.toml, outside CI), writes
+doc/runs/gap_sweep.csv and plots it to doc/gap_sweep.png. The narrowest ratio uses 0.42 um, the
+narrowest device that can be drawn. The cubic term of C1's differential charge error, in fC/V3,
+schematic switches, on commit 59bb77a:
 
 | wide/narrow (um) | code 00 | code 01 | code 10 | code 11 |
 |---|---|---|---|---|
-| 4.0/1.5, drawn | 4.79 | 3.27 | 2.82 | 2.12 |
-| 2.75/2.75 | 4.63 | 3.46 | 2.75 | 2.27 |
-| 4.5/1.0 | 5.63 | 4.29 | 3.43 | 2.58 |
-| 5.0/0.5 | 6.19 | 5.40 | 4.73 | 4.10 |
-| one switch, 5.5 | | | | 8.02 |
+| 2.0/0.75, drawn | 1.84 | 1.13 | 1.22 | 1.17 |
+| 1.375/1.375 | 1.46 | 1.16 | 1.30 | 1.04 |
+| 2.25/0.5 | 1.75 | 1.63 | 1.10 | 1.61 |
+| 2.33/0.42 | 1.52 | 1.82 | 1.84 | 1.65 |
+| one switch, 2.75 | | | | 2.22 |
 
-C1's share of HD3 is about d3 u^2 / (8 C) with u = 0.2 V a side: about -100 dBc for the drawn pair
-at code 11 and -88 dBc for one switch. Every ratio gains from a longer gap, and a 0.5 um narrow
-device is too resistive to drain the wide device's charge within the gap. Shen ("Analysis and
+The gap runs from 0.88 ns (00) to 1.49 ns (11) for the drawn pair. C1's share of HD3 is about
+d3 u^2 / (8 C) with u = 0.2 V a side: about -105 dBc for the drawn pair at code 11 and -99 dBc for
+one switch, both well below the filter's figure at tt above, so at tt the bottom-plate switch does
+not set HD3. At code 11 the drawn pair's term is about half of the 2.12 fC/V3 that the 4.0/1.5 um
+pair gave (commit 4c1da99), while one switch's fell from 8.02 to 2.22 fC/V3, more than its width
+did. The project's row split_cubic (at most 3 fC/V3) was set when one switch of the summed width
+gave 7 to 8, and one switch of the halved width now meets it too.
+
+The ratios now lie within 1.0 to 1.8 fC/V3 at codes 01 to 11 and change order from code to code, so
+the sweep no longer separates them beyond the fit's resolution of about 15%. Shen ("Analysis and
 Measurement of Charge Injection in Switched-Capacitor Circuits", chapter 2) found the wide device
 best at two to three times the narrow one at 0.6 um with 3 V clocks, in a sampling switch whose
 charge depended on the signal. Here the switch is on the bottom plate at vcmi, so what depends on
-the signal is how much of the wide device's charge has drained when the narrow one opens. The drawn
-2.7:1 pair is lowest at code 11, with the even split 7% above it and slightly below it at codes 00
-and 10, all within the fit's resolution of about 15%. The longest gap is set by the transfer
-phase: with code 11 and both integrators' clock wiring, phase 2 lasts 26.54 ns at ss_cold, against
-26 ns and the 0.5 ns that the plan keeps above it.
+the signal is how much of the wide device's charge has drained when the narrow one opens. The
+longest gap is set by the transfer phase: with code 11, the generator extracted and both
+integrators' extracted clock wiring, phase 2 lasts 26.65 ns at ss_cold in the CI run (Results),
+against the 26.5 ns that the plan asks for.
 
 ## Commands
 
+On a fresh machine two commands do all the set-up and the main work. Both first run
+tools/setup.sh, which installs the Debian packages that the project uses (tcl, tcllib, make, g++,
+gnuplot-nox) where they are missing and checks the tools that come with the machine.
+
 | command | what it does |
 |---|---|
-| `make typ` | netlists the schematics, draws bq_int1 and runs every testbench at the typical corner |
-| `make test` | runs the tcltest files and `signoff lock`, then `signoff run signoff/bq_int1.toml` beside `signoff run signoff/bluquad.toml` |
-| `make corners` | every testbench at tt, ss_cold and ff_hot |
+| `make typ` | netlists the schematics, draws and extracts the blocks, and runs the main testbenches at tt side by side (`JOBS`, 4 by default), printing one line of figures as each one ends |
+| `make test` | runs the tcltest files and `signoff lock`, then `signoff run signoff/bluquad.toml` in one job beside the four block configurations (bq_int1, bq_int2, bq_bias, bq_clkgen) one after another in a second |
+| `make corners` | the testbenches of `make typ` at tt, ss_cold and ff_hot, one at a time |
 | `make mc` | the offset testbench over 100 fixed-seed mismatch samples, outside CI, recorded in doc/runs/mc.csv |
-| `make crossings` | each block's shortest testbench at the four crossed corners of benches/crossings.toml, outside CI, recorded in doc/runs/crossings.csv |
+| `make crossings` | each block's shortest testbench and hd3 at the four crossed corners of benches/crossings.toml, outside CI, recorded in doc/runs/crossings.csv |
 | `make model` | fits and runs the model at tt, ss_cold and ff_hot, recorded in doc/runs/model.csv and doc/runs/model_response.csv |
 | `make compare` | the settle and hd3 testbenches at tt with one switch of the summed width in place of every split switch, recorded in doc/runs/compare.csv and doc/compare.png |
 | `make sweep` | the switch testbench at every gap code and four split ratios at tt, recorded in doc/runs/gap_sweep.csv and doc/gap_sweep.png |
 | `make datasheet` | writes doc/datasheet.md and its plots from the last `signoff run` and the records in doc/runs/ |
-| `make layout` | draws bq_ota and bq_int1 in Magic (build/layout/bq_int1.gds) |
-| `make drc`, `make lvs`, `make pex` | the first integrator's checks through `signoff run signoff/bq_int1.toml --only`; pex also writes build/extracted/bq_int1.spice |
-| `make wiring` | the drawn first integrator's wiring against its budgets, from Magic's extraction (layout/wiring.tcl) |
+| `make layout` | draws every drawn block in Magic (build/layout/*.gds) |
+| `make drc`, `make lvs`, `make pex` | each drawn block's checks through `signoff run signoff/BLOCK.toml --only`; pex also writes build/extracted/ |
+| `make wiring` | the drawn integrators' wiring against their budgets, from Magic's extraction (layout/wiring.tcl) |
 | `make netlist`, `make model-binary` | write build/xschem/*.spice from the schematics, and build the model in Verilator |
 
 ## Tools
@@ -380,9 +433,9 @@ The project needs ngspice 45, xschem, Magic, netgen, KLayout, Verilator 5 with a
 tclsh 8.6 with tcllib, gnuplot, GNU make, the sky130A PDK under $PDK_ROOT, and `signoff`, the
 sign-off command installed on the project's machines (`signoff help`). `signoff run` prints a
 verdict as its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed is listed in signoff/pending. .ci/run installs the Debian packages it uses (tcl,
-tcllib, make, g++, gnuplot-nox), checks the other tools, prints signoff/pending and calls
-`make test`.
+that failed is listed in signoff/pending. .ci/run runs tools/setup.sh, which installs the Debian
+packages it uses (tcl, tcllib, make, g++, gnuplot-nox) and checks the other tools, then prints
+signoff/pending and calls `make test`.
 
 ## Files
 
@@ -390,10 +443,11 @@ tcllib, make, g++, gnuplot-nox), checks the other tools, prints signoff/pending 
 |---|---|
 | xschem/ | leaf schematics; bq_bias, bq_ota, bq_cmfb and bq_clkgen are typed out by the generators in xschem/gen/ from the device and gate lists there |
 | spice/ | switched-capacitor networks, integrators and the filter, hand-written |
-| layout/ | the Magic scripts that draw bq_ota and bq_int1, their drawing procedures (draw.tcl), the wiring measurement, the plot script and the notes |
+| layout/ | the Magic scripts that draw bq_ota, bq_int1, bq_int2, bq_bias and bq_clkgen, their shared drawing procedures (draw.tcl), the finger merge, the wiring and bias-load measurements, the plot script and the notes |
 | benches/ | ngspice testbenches and their shared fixtures |
 | meas/ | Tcl measurement scripts (DFT, SNDR, settling, start-up, phase margin, noise estimate) |
 | model/ | the SystemVerilog model, its Verilator harness, the fits, the model testbench's runner and the gap sweep |
+| tools/ | setup.sh, which installs the Debian packages that make and .ci/run use |
 | tests/ | tcltest files, run by tests/all.tcl, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| signoff/ | the two sign-off configurations that CI runs (bluquad.toml, bq_int1.toml), the locked limits and the pending list; the configurations for runs outside CI are benches/crossings.toml, model/gap_sweep.toml and layout/bq_int1_magic.toml (Magic's extraction) |
+| signoff/ | the five sign-off configurations that CI runs (bluquad.toml and the block configurations bq_int1, bq_int2, bq_bias and bq_clkgen), the locked limits and the pending list; the configurations for runs outside CI are benches/crossings.toml, benches/crossings_clkgen.toml, model/gap_sweep.toml and layout/*_magic.toml (Magic's extraction) |
 | doc/ | the datasheet and its generator (doc/gen/), the records of runs outside CI (doc/runs/), design review, design failure notes and plots |

@@ -9,6 +9,9 @@ peak-to-peak differential, and the passband gain is unity. Every bottom-plate sa
 split switch, a wide and a narrow NMOS in parallel. The wide one opens first, so that its channel
 charge drains through the narrow one, which alone injects the residual error a gap later.
 
+The filter is built from four drawn blocks (two integrators, the bias and the clock generator),
+each drawn by its own Magic script. Only the filter's top-level wiring is still an estimate.
+
 ## Block diagram
 
 ```
@@ -71,12 +74,13 @@ that stage, so only p1n moves with the code.
 | p2e | virtual-ground switches | falls first |
 | p2, p2b | top-plate and shorting transmission gates | fall at least 0.3 ns after p2e |
 
-The gap runs from 0.66 ns (code 00) to 1.73 ns (code 11) at tt, 0.99 ns to 2.65 ns at ss_cold
-and 0.49 ns to 1.27 ns at ff_hot (clk_*_gap_ns in the model record below, from one clock generator
-with its own bias cell). Every testbench runs at code 11, the shortest transfer phase. The clock rows of the
-sign-off table give the smallest gap step ({{value clk_gap_order ff_hot}} ns at ff_hot), the
-non-overlap ({{value clk_nonoverlap ff_hot}} ns at ff_hot) and the shortest phase 2
-({{value clk_phase2 ss_cold}} ns at ss_cold).
+The gap runs from {{model_value clk_g00_gap_ns tt}} ns (code 00) to {{model_value clk_g11_gap_ns tt}} ns
+(code 11) at tt, {{model_value clk_g00_gap_ns ss_cold}} ns to {{model_value clk_g11_gap_ns ss_cold}} ns
+at ss_cold and {{model_value clk_g00_gap_ns ff_hot}} ns to {{model_value clk_g11_gap_ns ff_hot}} ns at
+ff_hot, as read by the model run. Every filter testbench runs at code 11, the shortest transfer
+phase. The clock generator's own configuration (Block configurations) gives the smallest gap step
+({{value clk_gap_order ff_hot}} ns at ff_hot), the non-overlap ({{value clk_nonoverlap ff_hot}} ns
+at ff_hot) and the shortest phase 2 ({{value clk_phase2 ss_cold}} ns at ss_cold).
 
 The output is valid during phase 1 and is read at its end. An ADC sampler may connect no earlier
 than 1 ns after the clk rising edge and must open by the clk falling edge. While rst is high, both
@@ -85,24 +89,24 @@ clocks running. rst falls at the start of a phase 1.
 
 ## Split bottom-plate switch
 
-Each bottom-plate switch (bq_swsplit) is a 4 um and a 1.5 um nfet_01v8 at the minimum length, on
-p1w and p1n, a split ratio of 2.7. Shen ("Analysis and Measurement of Charge Injection in
+Each bottom-plate switch (bq_swsplit) is a 2 um and a 0.75 um nfet_01v8 at the minimum length, on
+p1w and p1n, a split ratio of 2.7. The pair was halved from 4 and 1.5 um with the ratio kept,
+because at 1.62 V and -40 C part of the wide device's channel charge leaves through the top-plate
+gate, whose resistance follows the signal. Shen ("Analysis and Measurement of Charge Injection in
 Switched-Capacitor Circuits", chapter 2) found the wide device best at two to three times the
 narrow one at 0.6 um with 3 V clocks: the fastest settling at twice and the least error at
 400 kHz at three times, in a sampling switch whose injected charge depended on the signal. Here
 the switch sits on the bottom plate, which is held at vcmi, so the narrow device's own channel
 charge hardly depends on the signal. What does is the part of the wide device's charge that is
 still on the plate when the narrow device opens, because it drains through the narrow device and
-the top-plate gate in series during the gap. The sweep below, at 1.8 V and 150 nm, shows that a
-longer gap lowers the switch's cubic error at every ratio, that a 0.5 um narrow device is too
-resistive to drain the wide device's charge within the gap, and that an even split leaves more of
-the narrow device's own charge. The drawn 4.0/1.5 at code 11 has the smallest cubic term, with
-the even split within the fit's resolution of about 15% of it.
+the top-plate gate in series during the gap. The sweep below, at 1.8 V and 150 nm, shows that at the drawn sum of 2.75 um every split
+ratio gives a cubic term within 1.0 to 1.8 fC/V3 at codes 01 to 11, in an order that changes from
+code to code, so the ratios are not separated beyond the fit's resolution of about 15%.
 
 p1n comes from a current-starved stage biased by vbclk, and the gap code switches load capacitors
 onto its starved node, so the gap grows from tt to ss_cold with the devices' speed. Code 11 is the
 longest gap, and it is limited by the transfer phase: at ss_cold phase 2 lasts
-{{value clk_phase2 ss_cold}} ns at code 11, against the 26 ns that the settling rows need.
+{{value clk_phase2_cold ss_cold}} ns at code 11, against the 26 ns that the settling rows need.
 
 The sweep below gives the sampling charge error q of the C1 side against u, the side's input
 deviation from its common mode, for each split ratio and gap code at tt, and the cubic term of the
@@ -113,29 +117,27 @@ common part of q only moves the summing nodes' common mode.
 
 {{notes doc/runs/gap_sweep.csv}}
 
-The smallest cubic term in the sweep is that of {{gap_best}}. The chosen split, 4.0/1.5 at code 11,
-gives {{gap_cubic 4.0/1.5 11}} fC/V3 against {{gap_cubic single 11}} fC/V3 for one switch of the
-summed width. In this sweep a longer gap lowers the cubic term at every ratio, and the 0.5 um
-narrow device gives the largest cubic term at every code.
+The smallest cubic term in the sweep is that of {{gap_best}}. The chosen split, 2.0/0.75 at code 11,
+gives {{gap_cubic 2.0/0.75 11}} fC/V3 against {{gap_cubic single 11}} fC/V3 for one switch of the
+summed width (2.75 um). The narrowest device in the sweep, 0.42 um, is the narrowest that can be drawn.
 
 {{image doc/gap_sweep.png injected charge against input deviation for each split ratio and gap code}}
 
 ### Single switch of the summed width
 
-`make compare` replaces every bq_swsplit by bq_swsingle, one 5.5 um device on p1n, in both
-integrators, and reruns the settle and hd3 testbenches at tt. In the extracted first integrator
-the wide device's gate is moved from p1w to p1n.
+`make compare` reruns the settle and hd3 testbenches at tt with one switch of the summed width,
+2.75 um on p1n, in place of every bq_swsplit. In both extracted integrators the 2 um device's gate
+is moved from p1w to p1n, beside the 0.75 um device.
 
 {{compare_table}}
 
 {{notes doc/runs/compare.csv}}
 
-HD3 with the single switch minus HD3 with the split switch is {{compare_delta hd3_dbc}} dB. On the
-circuit before the first integrator was redrawn the two differed by 0.3 dB, when the output
-sampler's opening made most of the third harmonic at tt (see Distortion); where the harmonic comes
-from on the present circuit was not traced. By the switch testbench alone, C1's cubic term would give about -100 dBc with the
-split switch and about -88 dBc with one switch. The comparison runs at tt alone, and the hd3 row
-is decided at ss_cold, where it was not run.
+HD3 with the single switch minus HD3 with the split switch is {{compare_delta hd3_dbc}} dB. Where the
+third harmonic comes from on the present circuit was not traced. By the switch testbench alone,
+C1's cubic term would give about -105 dBc with the split switch and about -99 dBc with one switch,
+both below the filter's figure, so at tt the bottom-plate switch does not set HD3. The comparison
+runs at tt alone, and the hd3 row is decided at ss_cold, where it was not run.
 
 {{image doc/compare.png settling error, HD3 and output level for the split and the single switch}}
 
@@ -143,23 +145,56 @@ is decided at ss_cold, where it was not run.
 
 The table gives every row of {{run bluquad}}, at each corner. tt is 1.8 V and 27 C, ss_cold
 1.62 V and -40 C with high resistors and capacitors, ff_hot 1.98 V and 85 C with low ones. The
-view column says what the testbench simulates. "int1 extracted" is the first integrator
-extracted from its layout with its fingers merged, with the rest of the filter as schematics. The
-loop and noise testbenches hold each phase with the clock stopped and build both integrators from
-schematics, with the first integrator's extracted capacitance added as lumped capacitors. Where a
-row holds two figures at one corner, they are the two phases (common-mode loop) or the two
-temperature ends (start-up), in that order.
+view column says what the testbench simulates. "Four blocks extracted" is both integrators and
+the clock generator extracted from their layouts with each transistor's fingers merged, and the
+bias as Magic extracts it. The loop and noise testbenches hold each phase with the clock stopped
+and build both integrators from schematics, with each integrator's extracted capacitance added as
+lumped capacitors. Where a row holds two figures at one corner, they are the two phases
+(common-mode loop) or the two temperature ends (start-up), in that order.
 
 {{rows}}
 
 The settling figures are resolved to about 0.001% of the step, and 0 means below that.
 
+## Block configurations
+
+Every drawn block has a configuration of its own, signoff/BLOCK.toml, with its rows on that block
+and its area. `make test` runs them one after another beside the filter's configuration.
+
+| configuration | testbench | rows |
+|---|---|---|
+| bq_int1 | settle, with only the first integrator's transfer phase stretched | settling error, area |
+| bq_int2 | settle, with only the second integrator's transfer phase stretched | settling error, area |
+| bq_bias | startup | start-up, area |
+| bq_clkgen | clocks, one generator for each gap code, each with its own bias cell | every clock row, area |
+
+The filter's configuration keeps its own start-up row beside that of bq_bias.
+
 ### First integrator
 
-The first integrator's own configuration runs the settle testbench with bq_int1 extracted. The
-figures come from {{run bq_int1}}.
+The figures come from {{run bq_int1}}.
 
-{{int1_rows}}
+{{block_rows bq_int1}}
+
+### Second integrator
+
+The figures come from {{run bq_int2}}.
+
+{{block_rows bq_int2}}
+
+### Bias
+
+The figures come from {{run bq_bias}}.
+
+{{block_rows bq_bias}}
+
+### Clock generator
+
+The figures come from {{run bq_clkgen}}. clk_phase2 holds every gap code at every corner, and
+clk_phase2_cold holds code 11 at ss_cold, where phase 2 is shortest, with margin over the
+settling rows' 26 ns.
+
+{{block_rows bq_clkgen}}
 
 ## Model
 
@@ -177,8 +212,7 @@ scaled by the noise estimate's total over its kT/C part at tt. The parameters ar
 corner on transistors. The figures below come from the model, except transistor_hd3_dbc, the
 transistors' own hd3 run (first integrator extracted) that the model is held to.
 
-The model's HD3 is within 0.6 dB of the transistors' at tt, 0.1 dB at ss_cold and 2.2 dB at
-ff_hot. The first integrator's fitted time constant is 0.45 of its load over beta gm estimate at
+The first integrator's fitted time constant is 0.45 of its load over beta gm estimate at
 ff_hot, under the model testbench's check of 0.5 to 2 times, so `make model` now stops at ff_hot;
 the ff_hot column below was recorded while that check was wider, and the gap is not traced.
 
@@ -217,15 +251,28 @@ which gives a dynamic range of {{value dynamic_range ff_hot}} dB at ff_hot.
 
 ## Area and power
 
-The drawn first integrator's bounding box is {{area}} um2. The filter draws
-{{value power tt}} mW at tt with the clock running and the full-scale tone applied.
+The filter draws {{value power tt}} mW at tt with the clock running and the full-scale tone
+applied. Each block's area is the bounding box of its layout.
+
+| block | area (um2) |
+|---|---|
+| bq_int1 | {{area bq_int1}} |
+| bq_int2 | {{area bq_int2}} |
+| bq_bias | {{area bq_bias}} |
+| bq_clkgen | {{area bq_clkgen}} |
 
 {{image doc/bq_int1_layout.png layout of the first integrator}}
 
+{{image doc/bq_int2_layout.png layout of the second integrator}}
+
+{{image doc/bq_bias_layout.png layout of the bias}}
+
+{{image doc/bq_clkgen_layout.png layout of the clock generator}}
+
 ## Mismatch
 
-`make mc` runs the offset testbench over 100 fixed mismatch seeds at tt, outside CI, with the first
-integrator extracted. The output offset sigma is {{mismatch}}.
+`make mc` runs the offset testbench over 100 fixed mismatch seeds at tt, outside CI. The output
+offset sigma is {{mismatch}}.
 
 {{notes doc/runs/mc.csv}}
 
