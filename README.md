@@ -144,7 +144,7 @@ and all four as schematics (without wire loads), runs of the hd3 testbench at ss
 | blocks | HD3 (dBc) | run |
 |---|---|---|
 | all four extracted (Magic, capacitance only, fingers merged in the integrators and the clock generator) | -76.31 | the CI run above |
-| all four as schematics | -76.65 | `signoff sim` of a copy of bluquad.toml without layout keys, on the circuits of 99c252b, outside CI |
+| all four as schematics | -76.65 | `signoff sim` of a copy of bluquad.toml without layout keys, on commit 7a8a8f1, outside CI |
 
 The drawn filter reads 0.34 dB worse than its schematics, within the plan's 3 dB. Each
 integrator's own comparison, one drawn block against its schematic with the other as it then
@@ -304,8 +304,8 @@ testbench takes about 16 CPU-minutes, 9 of them the transistors' hd3 run and 2.4
 
 `make model` runs it at tt, ss_cold and ff_hot and writes doc/runs/model.csv (every fitted
 parameter and figure at each corner) and doc/runs/model_response.csv (the model's frequency
-response at tt). From the make model run recorded on commit b357bec, whose circuits are those of
-99c252b (every block drawn, the split switch halved):
+response at tt). From the make model run recorded on commit 7a8a8f1 (every block drawn, the split
+switch halved):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|

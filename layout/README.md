@@ -88,10 +88,9 @@ apply to layout/bq_int1.tcl after a change.
 
 ### bq_int1
 
-From `make wiring` on commit 1c11ccf (the final drawing: the wider OTA output stack, and the vbp
-replica one finger of the output sources since commit e178370), Magic's extraction with
-capacitance only. The output wire rows are from `make wiring` on commit ec41138, whose bq_int1
-extraction is the same to the last digit. The budgets are the architecture's (Budgets). A pair's limit is 2% of the
+From `make wiring` on commit 7a8a8f1 (the final drawing: the wider OTA output stack, the vbp
+replica one finger of the output sources since commit e178370, and the halved split switch),
+Magic's extraction with capacitance only. The budgets are the architecture's (Budgets). A pair's limit is 2% of the
 smaller of the two, or 2 fF where that is larger.
 
 | quantity | p | n | budget | status |
@@ -106,9 +105,9 @@ smaller of the two, or 2 fF where that is larger.
 |---|---|---|---|---|---|
 | vgp, vgn | 324.3 | 324.4 | -0.07 | 6.49 | met |
 | outp, outn | 568.3 | 570.0 | -1.67 | 11.37 | met |
-| C1 top plates b1p, b1n | 80.8 | 80.8 | 0.00 | 2.00 | met |
+| C1 top plates b1p, b1n | 80.4 | 80.4 | 0.00 | 2.00 | met |
 | C1 bottom plates a1p, a1n | 106.3 | 106.4 | -0.11 | 2.13 | met |
-| C4 top plates b4p, b4n | 83.0 | 83.0 | 0.00 | 2.00 | met |
+| C4 top plates b4p, b4n | 82.6 | 82.6 | 0.00 | 2.00 | met |
 | C4 bottom plates a4p, a4n | 116.0 | 116.1 | -0.10 | 2.32 | met |
 | fn, fp | 156.4 | 155.7 | 0.67 | 3.11 | met |
 | pn, pp | 443.1 | 443.0 | 0.10 | 8.86 | met |
@@ -122,12 +121,12 @@ against every other net but a supply:
 |---|---|---|---|
 | a1p, a1n | 3.26, 3.33 | 3 each | missed |
 | a4p, a4n | 2.61, 2.69 | 3 each | met |
-| vcmi, vcm | 0.71, 1.35 | 3 each | met |
-| b1p, b1n, b4p, b4n | 0.36, 0.36, 0.30, 0.30 | 3 each | met |
+| vcmi, vcm | 0.58, 1.35 | 3 each | met |
+| b1p, b1n, b4p, b4n | 0.34, 0.34, 0.27, 0.27 | 3 each | met |
 | vgp, vgn, outp, outn | 0.19, 0.19, 0.17, 0.17 | 3 each | met |
 | cmc, vbn; vbp, vbpc, vbnc | 0.18, 0.18; 0.00 | 3 each | met |
 | sn, sp, sm, sq | 0.15 each | 3 each | met |
-| every net but a supply | 23.7 | 30 | met |
+| every net but a supply | 23.5 | 30 | met |
 | p1 against p1b, worst net (a1p) | -1.98 | 1 | missed |
 | p2 against p2b, worst net (a4n) | -0.85 | 1 | met |
 
@@ -137,9 +136,9 @@ against every other net but a supply:
 | p1 | 49.2 | 65, met |
 | p1b | 63.5 | 65, met |
 | p2b | 67.2 | |
-| p1w | 34.4 | |
-| p1n | 27.6 | |
-| p2e | 15.1 | |
+| p1w | 34.2 | |
+| p1n | 27.5 | |
+| p2e | 15.2 | |
 | rst | 39.1 | |
 | rstb | 11.1 | |
 
@@ -154,7 +153,7 @@ doc/failures/bq_int1_clock_wiring.md.
 
 ### bq_int2
 
-From `make wiring` on commit ec41138, Magic's extraction with capacitance only, in the same form.
+From `make wiring` on commit 7a8a8f1, Magic's extraction with capacitance only, in the same form.
 
 | quantity | p | n | budget | status |
 |---|---|---|---|---|
@@ -168,9 +167,9 @@ From `make wiring` on commit ec41138, Magic's extraction with capacitance only, 
 |---|---|---|---|---|---|
 | vgp, vgn | 265.5 | 265.5 | 0.05 | 5.31 | met |
 | outp, outn | 547.2 | 549.7 | -2.49 | 10.94 | met |
-| C3 top plates b3p, b3n | 141.5 | 141.5 | -0.04 | 2.83 | met |
+| C3 top plates b3p, b3n | 141.1 | 141.1 | -0.04 | 2.82 | met |
 | C3 bottom plates a3p, a3n | 197.8 | 197.8 | 0.01 | 3.96 | met |
-| C6 top plates b6p, b6n | 140.7 | 140.8 | -0.04 | 2.81 | met |
+| C6 top plates b6p, b6n | 140.3 | 140.4 | -0.04 | 2.81 | met |
 | C6 bottom plates a6p, a6n | 200.3 | 200.5 | -0.20 | 4.01 | met |
 | fn, fp | 156.4 | 155.7 | 0.67 | 3.11 | met |
 | pn, pp | 443.1 | 443.0 | 0.10 | 8.86 | met |
@@ -183,12 +182,12 @@ CB's plates are vgp, vgn, outp and outn. The clock lines against every other net
 |---|---|---|---|
 | a3p, a3n | 5.17, 4.99 | 3 each | missed |
 | a6p, a6n | 5.01, 5.06 | 3 each | missed |
-| vcmi, vcm | 0.79, 3.09 | 3 each | vcm missed |
-| b3p, b3n, b6p, b6n | 0.36, 0.36, 0.32, 0.32 | 3 each | met |
+| vcmi, vcm | 0.67, 3.09 | 3 each | vcm missed |
+| b3p, b3n, b6p, b6n | 0.34, 0.34, 0.29, 0.29 | 3 each | met |
 | vgp, vgn, outp, outn | 0.19, 0.19, 2.42, 2.42 | 3 each | met |
 | cmc, vbn; vbp, vbpc, vbnc | 0.18, 0.18; 0.00 | 3 each | met |
 | sn, sp, sm, sq | 0.15 each | 3 each | met |
-| every net but a supply | 36.2 | 30 | missed |
+| every net but a supply | 36.0 | 30 | missed |
 | p1 against p1b, worst net (a3p) | -2.04 | 1 | missed |
 | p2 against p2b, worst net (vcm) | -1.38 | 1 | missed |
 
@@ -198,7 +197,7 @@ CB's plates are vgp, vgn, outp and outn. The clock lines against every other net
 | p1 | 51.8 | 65, met |
 | p1b | 71.3 | 65, missed |
 | p2b | 78.2 | |
-| p1w | 36.1 | |
+| p1w | 36.0 | |
 | p1n | 29.4 | |
 | p2e | 15.3 | |
 | rst | 41.5 | |
@@ -211,7 +210,7 @@ device-alone extractions (doc/failures/bq_int1_gate_fringe.md), their gate-to-co
 gives each of a3p, a3n, a6p and a6n about 4.2 fF (p1 0.18, p1b 2.14, p2 0.39, p2b 1.50), so the
 layout adds about 1 fF a plate, most of it on p2. The same scaling
 gives the p1/p1b imbalance -1.96 fF of the -2.04, and the four pairs of vcm switches put about
-2.7 fF on vcm with p2 1.5 fF short of p2b. The devices alone bring about 29 fF of the 36.2 fF to
+2.7 fF on vcm with p2 1.5 fF short of p2b. The devices alone bring about 29 fF of the 36.0 fF to
 other nets, and the layout about 7 fF.
 
 bq_int2's p1b carries four 72 um PMOS gates (two of 72 and two of 36 um in bq_int1), whose coupling
@@ -232,7 +231,7 @@ The failure note doc/failures/bq_int2_wiring.md has the figures.
 An output's wires outside the array and the devices are its extracted total, less what lies across
 the integrating capacitor and a fixed device share that Magic gives for each part drawn alone by
 the kit's generator: 3.77 fF from each integrating unit's bottom plate to the substrate (a lone
-10 by 10 um unit, read again on commit ec41138), 161 fF in the output cascodes MPCP and MCP
+10 by 10 um unit, extracted alone on a commit that was not kept), 161 fF in the output cascodes MPCP and MCP
 (doc/failures/bq_int1_output_wiring.md), and in bq_int2 16.6 fF in C6's transmission gates, which
 equals the block's own extraction between outp and a6p, p1 and p1b (16.56 fF). layout/wiring.tcl
 holds these shares.

@@ -3,7 +3,7 @@
 The schematic carried estimated wire loads of 0.1 fF per um of planned wiring, 0.3 fF on each
 delay-chain node and 0.3 to 5 fF elsewhere. With those loads the clocks testbench read phase 2 at
 27.04 ns at ss_cold with code 11, and the p1 lag, p2 lag and non-overlap at ff_hot 0.59, 0.56 and
-0.58 ns (`signoff sim signoff/bq_clkgen.toml clocks`, schematic, commit ee28cb0).
+0.58 ns (`signoff sim signoff/bq_clkgen.toml clocks`, schematic, on a commit that was not kept).
 
 The first drawing (layout/bq_clkgen.tcl, clean in DRC and LVS) extracted 5 to 6 fF on each chain
 node and 15 to 37 fF on the nets that cross a row or feed a driver: u1 36 fF (15 fF of it to p1b,

@@ -3,16 +3,16 @@
 `make wiring` on Magic's extraction of bq_int2 (capacitance only) misses seven budgets that
 bq_int1 meets or misses by less. The summing nodes and every mirrored pair meet theirs.
 
-| quantity | first cut, spurs at 2.0 um (fF) | commit ec41138 (fF) | budget (fF) |
+| quantity | first cut, spurs at 2.0 um (fF) | final drawing, make wiring on commit 7a8a8f1 (fF) | budget (fF) |
 |---|---|---|---|
-| p1b wiring | 75.05 | 71.28 | 65 |
+| p1b wiring | 75.05 | 71.32 | 65 |
 | p2 wiring | 68.50 | 64.64 | 60 |
 | clocks to a3p, a3n, a6p, a6n | 5.17, 4.99, 5.01, 5.06 | the same | 3 each |
 | clocks to vcm | 3.09 | 3.09 | 3 |
-| clocks to every net but a supply | 36.17 | 36.17 | 30 |
+| clocks to every net but a supply | 36.17 | 35.95 | 30 |
 | p1 against p1b on a3p | -2.04 | -2.04 | 1 |
 | p2 against p2b on vcm | -1.38 | -1.38 | 1 |
-| output wires outside the array and devices, outp and outn | 124.16, 126.56 | the same | 100 |
+| output wires outside the array and devices, outp and outn | 124.16, 126.56 | 124.17, 126.56 | 100 |
 
 ## Cause
 

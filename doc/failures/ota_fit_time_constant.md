@@ -19,7 +19,7 @@ The first integrator's feedback factor in phase 2 is 0.65 against the second's 0
 crosses unity 1.5 times higher, nearer the OTA's second pole, and its phase margin is lower (74
 degrees at ff_hot against 88 for the second integrator, from the held loop testbench). Its step
 response overshoots. In the fit's own ota run at ff_hot (signoff sim of the otafit step runs alone on
-commit fa516d3, schematic OTA with the first integrator's extracted lumps) the error of every step
+a commit that was not kept, schematic OTA with the first integrator's extracted lumps) the error of every step
 crosses zero at 7.1 ns, 3.4 ns after p2e rises, and reaches -0.85% of the step before it decays. The
 fit took the log of the error between 30% and 0.3% of the step, and the last part of that band lies
 in the steep fall into the zero crossing. Local time constants over 0.5 ns windows fall from 0.78 ns
