@@ -153,7 +153,9 @@ proc compare::prepare {dir} {
             write_file $here/$bench.sp $text
             append toml "\n\[\[bench\]\]\nname = \"$bench\"\ndeck = \"$here/$bench.sp\"\n"
             if {$bench eq "hd3"} {
-                append toml "post = \"tclsh meas/dft.tcl hd3 \$SIGNOFF_DIR/hd3.txt\"\n"
+                # at the tighter tolerance the run did not end in signoff's 30 minutes beside
+                # other runs, so it may take 60, as the hd3 testbench may in bluquad.toml
+                append toml "post = \"tclsh meas/dft.tcl hd3 \$SIGNOFF_DIR/hd3.txt\"\nminutes = 60\n"
             } else {
                 append toml "post = \"tclsh meas/settle.tcl \$SIGNOFF_DIR/settle.txt\"\n"
             }

@@ -72,6 +72,13 @@ than 1 ns after the clk rising edge (the second integrator's switches are open 0
 ss_cold, the worst corner) and must open by the clk falling edge. Every filter testbench drives its
 1 pF sampler at exactly those limits.
 
+While rst_n is low, vcm sits low (0.60 V against 0.77 V at ss_cold), and after rst_n rises the
+output common mode takes about 3 us to come within a few mV of its settled value at ss_cold: 2 us
+after reset it is still 34 mV under vcm at ss, -40 C, 1.62 V with low resistors and capacitors,
+against 14 mV once settled. The differential output is settled by then (copies of the settle
+testbench with every block extracted, run outside CI on commit 7a8a8f1; the cause of the low vcm in
+reset was not traced).
+
 ## Results
 
 The figures below come from the `signoff run` of all five configurations that .ci/run made on a
@@ -212,7 +219,7 @@ charge leaves through the top-plate gate, whose resistance follows the signal at
 -40 C, and the narrow switch returns it too slowly for the gap. Both devices were halved, to 2 and
 0.75 um, after the attempts recorded in doc/failures/hd3_low_supply_cold.md. With every block
 extracted, hd3 at full and half scale (half scale from a copy of the hd3 testbench at 0.412 Vppd,
-`signoff sim` outside CI on the circuits of 99c252b):
+`signoff sim` outside CI on commit 7a8a8f1):
 
 | corner or crossing | full scale (dBc) | half scale (dBc) |
 |---|---|---|

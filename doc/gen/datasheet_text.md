@@ -85,7 +85,11 @@ at ff_hot) and the shortest phase 2 ({{value clk_phase2 ss_cold}} ns at ss_cold)
 The output is valid during phase 1 and is read at its end. An ADC sampler may connect no earlier
 than 1 ns after the clk rising edge and must open by the clk falling edge. While rst is high, both
 OTA inputs are tied to vcmi, both outputs to vcm and the common-mode control nodes to vbn, with the
-clocks running. rst falls at the start of a phase 1.
+clocks running. rst falls at the start of a phase 1. vcm sits low while rst is high, and after
+rst falls the output common mode takes about 3 us to come within a few mV of its settled value at
+ss_cold: 2 us after reset it is still 34 mV under vcm at 1.62 V and -40 C with low resistors and
+capacitors, against 14 mV once settled (a copy of the settle testbench with every block extracted,
+run outside CI on commit 7a8a8f1). The differential output is settled by then.
 
 ## Split bottom-plate switch
 
@@ -154,7 +158,9 @@ lumped capacitors. Where a row holds two figures at one corner, they are the two
 
 {{rows}}
 
-The settling figures are resolved to about 0.001% of the step, and 0 means below that.
+The settle testbenches read each output 0.5 ns before p2e's falling edge crosses half the supply,
+before the edge begins to move charge, in the normal and the stretched run alike. The settling
+figures are resolved to about 0.001% of the step, and 0 means below that.
 
 ## Block configurations
 
@@ -203,18 +209,20 @@ each capacitor samples its input with its error, each a table on 17 levels of th
 samples, interpolated between them: C1's charge from the switch testbench, and C3, C4 and C6 from
 the two integrators held in phase 2 and taken through a whole phase 1 with the output sampler
 and the real clock edges. Each table then takes what the running filter adds to it, read in a
-slow full-scale cycle of the whole filter with the first integrator extracted, with a lag in the
+slow full-scale cycle of the whole filter with its four blocks extracted, with a lag in the
 slope of what is sampled. In phase 2 each integrator's charge balance is solved with the OTA's gain
 curve, read from the same cycle, and its summing-node capacitance, and the output settles with a
 start delay, slewing and a time constant. The output is read at the end of phase 1 through a table
 of its own. Noise is seeded white kT/C of every sampling capacitor at the end of both phases,
 scaled by the noise estimate's total over its kT/C part at tt. The parameters are fitted at each
 corner on transistors. The figures below come from the model, except transistor_hd3_dbc, the
-transistors' own hd3 run (first integrator extracted) that the model is held to.
+transistors' own hd3 run (four blocks extracted) that the model is held to.
 
-The first integrator's fitted time constant is 0.45 of its load over beta gm estimate at
-ff_hot, under the model testbench's check of 0.5 to 2 times, so `make model` now stops at ff_hot;
-the ff_hot column below was recorded while that check was wider, and the gap is not traced.
+Each fitted time constant lies within the model testbench's check of 0.5 to 2 times its load over
+beta gm, so `make model` completes at tt, ss_cold and ff_hot. The OTA fit reads the time constant
+from the step's error down to five times its overshoot, since the first integrator's phase-2 step
+overshoots at tt and ff_hot and the fall into the error's zero crossing had read as a fast pole
+(doc/failures/ota_fit_time_constant.md).
 
 {{model_table}}
 
