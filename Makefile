@@ -40,7 +40,7 @@ corners: netlist layout extracted
 # outside CI: the offset row's bench over 100 fixed seeds
 mc: netlist layout extracted
 	signoff sim $(CONFIG) offset --corner tt --samples 100 -j $(JOBS) --out build/signoff/mc
-	{ echo "# recorded from make mc, run on commit $$(git rev-parse --short HEAD) (the offset testbench over 100 fixed seeds at tt, bq_int1 extracted)"; \
+	{ echo "# recorded from make mc, run on commit $$(git rev-parse --short HEAD) (the offset testbench over 100 fixed seeds at tt, every block extracted)"; \
 	  cat build/signoff/mc/spec/values.csv; } > doc/runs/mc.csv
 
 # outside CI: each block's shortest bench where the specification's ranges cross
@@ -55,7 +55,7 @@ crossings: netlist layout extracted
 	  cat build/signoff/crossings/spec/values.csv; } > doc/runs/crossings.csv
 
 # outside CI: the switch testbench at every gap code and four split ratios, at tt
-sweep: netlist
+sweep: tools netlist
 	signoff sim model/gap_sweep.toml gap_sweep --corner tt --out build/signoff/sweep
 	gnuplot model/gap_sweep.gp
 
@@ -135,13 +135,13 @@ model: netlist layout extracted model-binary
 	  "the make model run at tt, commit $$(git rev-parse --short HEAD)"
 
 # from the last signoff run of the filter's and the four blocks' configurations and the records in doc/runs
-datasheet:
+datasheet: tools
 	tclsh doc/gen/datasheet.tcl doc/gen/datasheet_text.md doc/datasheet.md
 
 # settle and hd3 at tt with one switch of the summed width in place of every split switch
 # a missed row does not stop the target, but the record step fails on any figure that is missing
 COMPARE := build/compare
-compare: netlist layout extracted
+compare: tools netlist layout extracted
 	rm -rf $(COMPARE)
 	tclsh doc/gen/compare.tcl prepare $(COMPARE)
 	git describe --always --dirty >$(COMPARE)/commit

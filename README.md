@@ -177,9 +177,10 @@ and 0.25 ns and with reltol=1e-5; that is why the testbench runs at reltol=1e-4.
 ### Mismatch
 
 `make mc` runs the offset testbench over 100 fixed seeds at tt, outside CI, and records the result
-in doc/runs/mc.csv. It was not rerun with every block drawn; the offset row's 30 samples in CI are
-in Results. On commit 4c1da99, with the first integrator extracted, it gave a sigma of
-1.62 mV, with samples from -4.65 to 4.75 mV, in 18 minutes on 4 cores beside other runs. By hand,
+in doc/runs/mc.csv; the offset row's 30 samples in CI are in Results. On commit 8eef75b, with every
+block extracted, it gave a sigma of 1.73 mV, with samples from -3.55 to 4.53 mV, in about 75
+minutes, two samples at a time (JOBS=2) beside other runs (1.62 mV on commit 4c1da99 with only the first integrator
+extracted). By hand,
 each 300/0.35 um input device has a threshold sigma of about 0.58 mV (5.9 mV um over the square
 root of 105 um2), so the pair alone gives 0.8 mV at OTA1's input and 1.6 mV at the output, which
 sees twice OTA1's offset. That is nearly all of the figure.
@@ -191,24 +192,23 @@ specification's ranges (benches/crossings.toml, and benches/crossings_clkgen.tom
 generator): startup for bq_bias, clocks for bq_clkgen, ota_window for bq_ota at 1.62 and 1.98 V,
 loop for the integrators and their common-mode loops, settle and hd3 for the whole filter with
 every block extracted. It records the figures in doc/runs/crossings.csv and
-doc/runs/crossings_clkgen.csv. Run on commit 656e06d (clocks on 39778e5), whose circuits are those
-of 99c252b:
+doc/runs/crossings_clkgen.csv. Run on commit 8eef75b:
 
 | crossing | process, temperature, supply, resistors and capacitors | startup (us) | phase 2, code 11 (ns) | OTA saturation margin (mV) | loop: worst phase margin, differential / common mode (deg); held level (mV) | settling int1 / int2 (%) | HD3 full scale (dBc) |
 |---|---|---|---|---|---|---|---|
-| ss_cold_hv | ss, -40 C, 1.98 V, high | 0 | 27.95 | 64.5 | 75.3 / 96.0; 2.9 | 0 / 0 | -90.00 |
-| ff_hot_lv | ff, 85 C, 1.62 V, low | 0 | 28.49 | 57.7 | 72.7 / 104.8; 9.2 | 0.0060 / 0.0253 | -77.48 |
-| ss_cold_rc_low | ss, -40 C, 1.62 V, low | 0 | 27.43 | 70.1 | 67.7 / 102.5; 5.3 | 0.0012 / **1.012** | -73.25 |
-| ff_hot_rc_high | ff, 85 C, 1.98 V, high | 0 | 28.39 | 88.4 | 75.9 / 96.2; 8.8 | 0.0006 / 0.0021 | -99.02 |
+| ss_cold_hv | ss, -40 C, 1.98 V, high | 0 | 27.95 | 64.5 | 75.3 / 96.0; 2.9 | 0 / 0.0011 | -90.00 |
+| ff_hot_lv | ff, 85 C, 1.62 V, low | 0 | 28.49 | 57.7 | 72.7 / 104.8; 9.2 | 0.0030 / 0.0169 | -77.48 |
+| ss_cold_rc_low | ss, -40 C, 1.62 V, low | 0 | 27.43 | 70.1 | 67.7 / 102.5; 5.3 | 0 / 0 | -73.25 |
+| ff_hot_rc_high | ff, 85 C, 1.98 V, high | 0 | 28.39 | 88.4 | 75.9 / 96.2; 8.8 | 0 / 0 | -99.02 |
 
 Every clock row is met at every crossing; the tightest are the smallest gap step (0.123 ns at
 ff_hot_lv against 0.1), the p2 lag (0.417 ns at ff_hot_rc_high against 0.3), the non-overlap
-(0.615 ns against 0.5) and the p1 lag (0.559 ns against 0.5), both at ff_hot_rc_high. The second
-integrator misses the settle row's 0.1% at ss_cold_rc_low with 1.012%, with both output common
-modes still 30 to 34 mV under vcm before the step. That miss came with the drawn bias and clock
-generator (0.0097% in the record before they were drawn), is not traced, and stands in
-signoff/pending (doc/failures/settle_int2_rc_low.md). CI judges the settle row at tt, ss_cold and
-ff_hot only.
+(0.615 ns against 0.5) and the p1 lag (0.559 ns against 0.5), both at ff_hot_rc_high. Every
+settling figure is under 0.02%. An earlier record read the second integrator's settling as 1.012%
+at ss_cold_rc_low: the settle testbench then read the output where p2e's falling edge crosses half
+the supply, where it already moves at up to 100 mV/ns, so the figure followed the simulator's time
+points. The testbenches now read it 0.5 ns before that crossing (doc/failures/settle_int2_rc_low.md).
+CI judges the settle row at tt, ss_cold and ff_hot only.
 
 ### HD3 at low supply and cold
 
@@ -218,8 +218,9 @@ capacitor, the third harmonic appears when the wide bottom-plate switch opens: p
 charge leaves through the top-plate gate, whose resistance follows the signal at 1.62 V and
 -40 C, and the narrow switch returns it too slowly for the gap. Both devices were halved, to 2 and
 0.75 um, after the attempts recorded in doc/failures/hd3_low_supply_cold.md. With every block
-extracted, hd3 at full and half scale (half scale from a copy of the hd3 testbench at 0.412 Vppd,
-`signoff sim` outside CI on commit 7a8a8f1):
+extracted, hd3 at full and half scale (full scale from make crossings on 8eef75b and the CI run in
+Results, half scale from a copy of the hd3 testbench at 0.412 Vppd, `signoff sim` outside CI on
+commit 7a8a8f1):
 
 | corner or crossing | full scale (dBc) | half scale (dBc) |
 |---|---|---|
@@ -384,7 +385,7 @@ run.
 summed width, 2.75 um (model/gap_sweep.tcl, model/gap_sweep.toml, outside CI), writes
 doc/runs/gap_sweep.csv and plots it to doc/gap_sweep.png. The narrowest ratio uses 0.42 um, the
 narrowest device that can be drawn. The cubic term of C1's differential charge error, in fC/V3,
-schematic switches, on commit 59bb77a:
+schematic switches, on commit 8eef75b:
 
 | wide/narrow (um) | code 00 | code 01 | code 10 | code 11 |
 |---|---|---|---|---|

@@ -340,9 +340,10 @@ net (doc/failures/bq_bias_floating_dummies.md).
 
 ## Budgets and results
 
-From commit e4661e3. vcm and vcmi are the startup testbench's operating point
-(`signoff sim signoff/bq_bias.toml startup --corner X`, with `--schematic` for the schematic), and
-the rest is from `signoff run signoff/bq_bias.toml`.
+vcm, vcmi and the currents are the startup testbench's operating point
+(`signoff sim signoff/bq_bias.toml startup --corner tt,ss_cold,ff_hot`, with `--schematic` for the
+schematic, on commit 39c8826, outside CI), and the rest is from `signoff run signoff/bq_bias.toml`
+in the CI run of the README's results.
 
 | quantity | drawn | budget | status |
 |---|---|---|---|
