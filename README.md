@@ -82,11 +82,11 @@ reset was not traced).
 ## Results
 
 The figures below come from the `signoff run` of all five configurations that .ci/run made on a
-clean clone of commit 9d9cabe on 2026-12-26 (280 tcltest cases passed, 0 failed). Each of
+clean clone of commit 95ecc68 on 2026-12-26 (280 tcltest cases passed, 0 failed). Each of
 bluquad.toml, bq_int1.toml, bq_int2.toml, bq_bias.toml and bq_clkgen.toml ended in SIGNOFF PASS
 with every row met. signoff/pending lists only the project's own misses: wiring budgets of the
-drawn integrators (layout/README.md), the second integrator's settling at one crossing outside CI
-(Crossed corners) and the CI run time (Run time). tt is 1.8 V and 27 C, ss_cold 1.62 V and -40 C
+drawn integrators and the bias's matching as drawn (layout/README.md), and the CI run time (Run
+time). tt is 1.8 V and 27 C, ss_cold 1.62 V and -40 C
 with high resistors and capacitors, ff_hot 1.98 V and 85 C with low ones. The filter testbenches
 (tones, hd3, settle, offset, power, startup) simulate all four blocks extracted from their layouts,
 with capacitance only and the fingers of the integrators and the clock generator merged
@@ -100,8 +100,8 @@ extracted.
 |---|---|---|---|---|---|
 | passband gain at 187.5 kHz (dB) | -0.5 to 0.5 | -0.047 | -0.039 | -0.052 | met, extracted |
 | gain at 1 MHz relative to 187.5 kHz (dB) | -3.8 to -2.4 | -3.229 | -3.273 | -3.230 | met, extracted |
-| settling error, first integrator (%) | at most 0.1 | 0.0006 | 0 | 0.0012 | met, extracted |
-| settling error, second integrator (%) | at most 0.1 | 0.0011 | 0.0849 | 0.0032 | met, extracted |
+| settling error, first integrator (%) | at most 0.1 | 0 | 0.0006 | 0.0006 | met, extracted |
+| settling error, second integrator (%) | at most 0.1 | 0 | 0.0108 | 0.0021 | met, extracted |
 | HD3 at full scale (dBc) | at most -60 | -92.19 | -76.31 | -90.91 | met, extracted |
 | output fundamental in the HD3 run (Vppd) | at least 0.8 | 0.820 | 0.820 | 0.819 | met, extracted |
 | output offset, sigma of 30 mismatch samples (mV) | at most 4 | 1.87 | | | met, extracted |
@@ -123,9 +123,9 @@ since their settle testbench runs the whole filter):
 
 | configuration | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| bq_int1 | settling error, first integrator (%) | at most 0.1 | 0.0006 | 0 | 0.0012 |
+| bq_int1 | settling error, first integrator (%) | at most 0.1 | 0 | 0.0006 | 0.0006 |
 | bq_int1 | area (um2), stretch | reported | 71003 | | |
-| bq_int2 | settling error, second integrator (%) | at most 0.1 | 0.0011 | 0.0849 | 0.0032 |
+| bq_int2 | settling error, second integrator (%) | at most 0.1 | 0 | 0.0108 | 0.0021 |
 | bq_int2 | area (um2), stretch | reported | 79955 | | |
 | bq_bias | start-up, 1 us and 100 us ramps, -40 C and 85 C (us) | at most 5 | 0 | 0 | 0 |
 | bq_bias | area (um2), stretch | reported | 26027 | | |
@@ -137,9 +137,13 @@ since their settle testbench runs the whole filter):
 | bq_clkgen | phase 2 at ss_cold with code 11 (ns) | at least 26.5 | | 26.65 | |
 | bq_clkgen | area (um2), stretch | reported | 7766 | | |
 
-The second integrator's settling at ss_cold, 0.0849%, is close to its 0.1% limit; with the
-second integrator, the bias and the clock generator as schematics it read 0.0032%, and the same
-mechanism reads 1.012% at the crossing ss_cold_rc_low (Crossed corners). The planted faults all
+The settle testbenches read each output 0.5 ns before p2e's falling edge crosses half the
+supply. They used to read it on that crossing, where the second integrator's output already moves
+at up to 100 mV/ns, which gave 0.0849% at ss_cold in the clean-clone CI run of an earlier commit
+that was not kept and 1.012% at the crossing ss_cold_rc_low (doc/failures/settle_int2_rc_low.md).
+By hand, the second integrator's fitted 2.49 ns time constant at ss_cold leaves about e^-10 of the
+step, 0.005%, after the 24 ns of phase 2 that follow its start delay; the 0.0108% read here is of
+that order, with part of the phase spent slewing. The planted faults all
 fail as they must in this run: the mis-biased cascode fails ota_saturation, the narrow switch
 drawn as wide as the wide one fails split_cubic, and the crossed C1 switches fail lvs.
 
@@ -154,9 +158,9 @@ and all four as schematics (without wire loads), runs of the hd3 testbench at ss
 | all four as schematics | -76.65 | `signoff sim` of a copy of bluquad.toml without layout keys, on commit 7a8a8f1, outside CI |
 
 The drawn filter reads 0.34 dB worse than its schematics, within the plan's 3 dB. Each
-integrator's own comparison, one drawn block against its schematic with the other as it then
-was, is in layout/README.md (0.25 dB for the first, 0.92 dB for the second, both before the split
-switch was halved).
+integrator's own comparison, one integrator as schematic with the other three blocks extracted, is
+in layout/README.md: the drawn first integrator reads 0.64 dB better than its schematic and the
+drawn second integrator 1.31 dB worse.
 
 ### Time step of the hd3 testbench
 
@@ -236,34 +240,39 @@ ff_hot_rc_high, where full scale reads 16 to 29 dB under the target, was not run
 
 ### Run time
 
-The CI run in Results took 49.0 minutes on 8 cores and 292.7 CPU-minutes (user and system time of
+The CI run in Results took 54.9 minutes on 8 cores and 329.9 CPU-minutes (user and system time of
 .ci/run), against the plan's 30 minutes and 150 CPU-minutes, so the run time stands in
-signoff/pending. `make test` runs bluquad.toml in one job and the four block configurations one
-after another in a second; the second job ended after about 32 minutes, and the filter's run set
-the total. With every block extracted the filter testbenches run much longer than with the first
-integrator alone extracted: hd3 at ss_cold took 26.6 minutes against 11.0 in the clean-clone run
-of 1c11ccf, near signoff's 30-minute limit for one deck.
+signoff/pending. For its first 33 minutes `make compare` ran two simulations beside it on the same
+machine, so its wall times are longer than on a machine of its own (the clean-clone run of an
+earlier commit that was not kept, with the same circuits, took 49.0 minutes and 292.7
+CPU-minutes). `make test` runs bluquad.toml in one job and the four block configurations one after
+another in a second; the second job ended after about 39 minutes, and the filter's run set the
+total. With every block extracted the filter testbenches run much longer than with the first
+integrator alone extracted: hd3 took 31.5, 32.5 and 25.2 minutes at tt, ss_cold and ff_hot in this
+run, against 11.0 at ss_cold in the clean-clone run of 1c11ccf. signoff's limit for one deck is 30
+minutes unless a testbench sets its own, so the hd3 and model testbenches of bluquad.toml may take
+60 (minutes = 60), as may make compare's hd3.
 
 Minutes each testbench took in that run, summed over its corners and samples, from its run
 folders' file times (doc/gen/bench_times.tcl on the clone's build/signoff). signoff starts several
 simulations at once, so the runs shared the 8 cores and these are wall minutes while sharing, not
-CPU time; their sum (364) exceeds the run's CPU time. The model and swfit testbenches, which the
+CPU time; their sum (435) exceeds the run's CPU time. The model and swfit testbenches, which the
 project's own commands run, are not in the table.
 
 | configuration | testbench | runs | minutes |
 |---|---|---|---|
-| bluquad | hd3 | 3 | 71.0 |
-| bluquad | offset | 30 | 48.6 |
-| bluquad | settle | 3 | 43.8 |
-| bluquad | noise | 3 | 38.8 |
-| bluquad | loop | 3 | 37.7 |
-| bluquad | tones | 3 | 36.8 |
-| bluquad | power | 1 | 1.1 |
+| bluquad | hd3 | 3 | 89.2 |
+| bluquad | offset | 30 | 63.6 |
+| bluquad | settle | 3 | 51.6 |
+| bluquad | tones | 3 | 45.5 |
+| bluquad | noise | 3 | 41.2 |
+| bluquad | loop | 3 | 38.4 |
+| bluquad | power | 1 | 1.3 |
 | bluquad | startup | 6 | 0.3 |
-| bluquad | ota_window | 6 | 0.1 |
-| bq_int1 | settle | 3 | 34.7 |
-| bq_clkgen | clocks | 3 | 27.1 |
-| bq_int2 | settle | 3 | 23.6 |
+| bluquad | ota_window | 6 | 0.2 |
+| bq_int1 | settle | 3 | 41.3 |
+| bq_int2 | settle | 3 | 34.2 |
+| bq_clkgen | clocks | 3 | 28.0 |
 | bq_bias | startup | 6 | 0.4 |
 
 `make typ` with JOBS=4 on the circuits of 9d9cabe, outside CI, ran its ten testbenches at tt in
@@ -273,7 +282,9 @@ tt figures as the CI run.
 The settle fixture spends 3.05 of its 3.6 us before the step. Measured with every block drawn,
 the output common modes come within 1.5 mV of their value at 3.6 us at tt and ss_cold, and within
 6.1 mV at ff_hot, only at 3.0 us, 2 us after reset ends, because the common-mode loops follow vcm
-as it settles, so that time was kept (doc/design_review.rst, P2).
+as it settles, so that time was kept (doc/design_review.rst, P2). At the crossing ss_cold_rc_low
+they are still 34 mV under vcm at the step, 20 mV from their settled value (Pins and timing); the
+settling figures there are 0% for both integrators (Crossed corners).
 
 ## Model
 
@@ -368,12 +379,12 @@ and hd3 testbenches at tt for both variants (hd3 with reltol=1e-5), with all fou
 For the single switch it moves the 2 um device of every split switch in both extracted integrators
 from p1w to p1n, beside the 0.75 um device, so that 2.75 um opens on p1n as one switch, and points
 each integrator's schematic at bq_swsingle (one 2.75 um nfet_01v8) for the extraction check. On
-commit 2d2e6ed, extracted (doc/runs/compare.csv):
+commit 39c8826, extracted (doc/runs/compare.csv):
 
 | switch | settling int1 / int2 (%) | HD3 (dBc) | output (Vppd) |
 |---|---|---|---|
-| split, 2.0/0.75 um | 0.0006 / 0.0011 | -92.24 | 0.820 |
-| single, 2.75 um | 0.0006 / 0.0011 | -95.64 | 0.820 |
+| split, 2.0/0.75 um | 0 / 0 | -92.24 | 0.820 |
+| single, 2.75 um | 0 / 0 | -95.64 | 0.820 |
 
 At tt the single switch is 3.4 dB better than the split switch, and settling does not change. With
 the 4.0/1.5 um switches and the second integrator as a schematic (commit 3299fc5) the split switch

@@ -248,42 +248,28 @@ drawn and the ratios hold.
 |---|---|---|
 | `make layout` | with the OTA cell, about 3 s | about 2 s |
 | drc (KLayout deck and Magic's full rules) | no errors | no errors |
-| lvs (Magic extraction, netgen) | match | match |
-| pex, capacitance only | 4782 fF of wiring (376 capacitors) | 5113 fF of wiring |
+| lvs (Magic extraction, netgen) | 138 devices and 23 ports match | 150 devices and 21 ports match |
+| pex, capacitance only | 4780 fF of wiring | 5111 fF of wiring |
 | area | 71003 um2, 205.9 by 344.9 um, 1.68:1 | 79955 um2, 231.2 by 345.9 um, 1.50:1 |
 
-bq_int1's are from the `signoff run signoff/bq_int1.toml` of the clean-clone CI run of commit
-1c11ccf (the README's results). In the same run the planted fault
-tests/faults/crossed_c1_switches.patch, applied to a copy of the tree, failed lvs, as it should.
-bq_int2's are from `signoff run signoff/bq_int2.toml --only drc,lvs,pex` on commit ec41138, where
-bq_int1's drc, lvs and pex pass again with the same area and wiring, and
-`signoff run signoff/bq_int1.toml --only faults` still sees the fault fail lvs. Both blocks meet
-the area budget of 80,000 um2 at no more than 2:1.
+Both columns are from `signoff run signoff/bq_int1.toml` and `signoff run signoff/bq_int2.toml` in
+the clean-clone CI run of commit 95ecc68 (the README's results), with the halved split switch
+drawn in both (two 1 um devices on p1w and one 0.75 um device on p1n). In the same run the planted
+fault tests/faults/crossed_c1_switches.patch, applied to a copy of the tree, failed lvs, as it
+should. Both blocks meet the area budget of 80,000 um2 at no more than 2:1.
 
-HD3 at ss_cold, from `signoff sim signoff/bluquad.toml hd3 --corner ss_cold` on commit e65c0de:
--69.48 dBc with the first integrator extracted, against -70.03 dBc with the same circuit as
-schematic, 0.55 dB apart (the architecture's budget is 3 dB). The first strip drawing lost 7 dB
-there against its schematic. The settle testbench at tt on the same extraction gives 0% for the
-first integrator (its end and reference voltages agree to the six digits it writes, about 0.0006%
-of the step) and 0.0011% for the second.
+HD3 at ss_cold, drawn against schematic, from `signoff sim` of copies of bluquad.toml without one
+integrator's layout keys, on commit 7a8a8f1 outside CI, with every other block extracted: -75.67
+dBc with bq_int1 as schematic and -77.62 dBc with bq_int2 as schematic, against -76.31 dBc with
+all four extracted in the CI run. The drawn first integrator reads 0.64 dB better than its schematic
+and the drawn second integrator 1.31 dB worse, within the architecture's budget of 3 dB. The
+schematics carry no wire loads since the blocks were drawn. Before the split switch was halved,
+the same comparison with the other integrator as it then was gave 0.55 dB for the first (commit
+e65c0de) and 0.92 dB for the second (a commit that was not kept). The first strip drawing of the
+first integrator lost 7 dB there against its schematic.
 
-For the second integrator, from the same command on commit ec41138 with the first integrator
-extracted in both runs: -69.33 dBc with bq_int2 extracted, against -70.25 dBc with bq_int2 as
-schematic (the configuration without its layout key), 0.92 dB apart. The output reaches 0.821 Vppd
-in both.
-
-`signoff run signoff/bq_int2.toml` in the clean-clone CI run of commit 9d9cabe, with all four
-blocks drawn, ends SIGNOFF PASS: drc, lvs and pex pass, and settle_int2 reads 0.0011%, 0.0849% and
-0.0032% at tt, ss_cold and ff_hot against 0.1%. On commit 63c6ab4, with the bias and the clock
-generator still schematics, it read 0.0011%, 0.0086% and 0.0021%.
-
-## Split switch halved
-
-On commit 99c252b both integrators draw the halved split switch (two 1 um devices on p1w and one
-0.75 um device on p1n, where there were two 2 um devices and one 1.5 um device). DRC and LVS of
-every block pass on that commit (`signoff run signoff/bq_int1.toml --only drc,lvs`), and
-`make wiring` there gives every figure of the tables above again, except the p1w and p1n wiring,
-which fall by 0.2 fF at most (bq_int1 34.22 and 27.54 fF, bq_int2 35.98 and 29.35 fF).
+The settle rows of both block configurations in the same CI run: settle_int1 reads 0%, 0.0006% and 0.0006% at tt,
+ss_cold and ff_hot, and settle_int2 0%, 0.0108% and 0.0021%, against 0.1%.
 
 ## Simulation netlist
 
@@ -401,23 +387,24 @@ gap switches, their top plates rising in metal4 to the lowest track (y) of the c
 
 ## Against the budgets
 
-From `signoff run signoff/bq_clkgen.toml` on commit b988b44, with the generator extracted (Magic,
-capacitance only, fingers merged) and the bias as schematic. The clocks testbench loads every clock
-line with the gates of both integrators and both common-mode loops, the filter's wire estimate, and
-the first integrator's extracted clock-line wiring twice (p1 49.2, p1b 63.5, p1w 34.4, p1n 27.6, p2
-54.0, p2b 67.2, p2e 15.2, rst 39.1 and rstb 11.1 fF each time, from `make wiring`), once for itself
-and once for the second integrator, whose drawing is not yet part of this tree.
+From `signoff run signoff/bq_clkgen.toml` in the clean-clone CI run of commit 95ecc68 (the README's
+results), with the generator extracted (Magic, capacitance only, fingers merged) and the drawn bias.
+The clocks testbench loads every clock line with the gates of both integrators and both
+common-mode loops, the filter's wire estimate, and each drawn integrator's extracted clock-line
+wiring from `make wiring` (bq_int1: p1 49.2, p1b 63.5, p1w 34.4, p1n 27.6, p2 54.0, p2b 67.2, p2e
+15.2, rst 39.1 and rstb 11.1 fF; bq_int2: 51.8, 71.3, 36.1, 29.4, 64.6, 78.2, 15.3, 41.5 and
+11.1 fF; p1w and p1n as drawn before the split switch was halved, 0.2 fF more than now).
 
 | quantity | tt | ss_cold | ff_hot | budget | status |
 |---|---|---|---|---|---|
-| phase 2, code 11 (ns) | 28.28 | 26.68 | 29.10 | 26.5 at ss_cold | met |
-| phase 1, worst code (ns) | 28.22 | 26.59 | 28.92 | 26 | met |
-| non-overlap, every code (ns) | 0.845 | 1.333 | 0.614 | 0.5 at ff_hot | met |
-| p1 lag (ns) | 0.772 | 1.267 | 0.568 | 0.5 at ff_hot | met |
-| p2 lag (ns) | 0.535 | 0.798 | 0.411 | 0.3 at ff_hot | met |
-| gap code 00 to 11 (ns) | 0.85 to 1.46 | 1.20 to 2.16 | 0.64 to 1.05 | | |
-| smallest gap step (ns) | 0.182 | 0.293 | 0.121 | 0.1 | met |
-| supply current of one generator and its loads (uA) | 98.7 | 88.4 | 115.2 | 300 | met |
+| phase 2, code 11 (ns) | 28.24 | 26.65 | 29.06 | 26.5 at ss_cold | met |
+| phase 1, worst code (ns) | 28.20 | 26.56 | 28.90 | 26 | met |
+| non-overlap, every code (ns) | 0.847 | 1.334 | 0.615 | 0.5 at ff_hot | met |
+| p1 lag (ns) | 0.786 | 1.284 | 0.579 | 0.5 at ff_hot | met |
+| p2 lag (ns) | 0.542 | 0.806 | 0.417 | 0.3 at ff_hot | met |
+| gap code 00 to 11 (ns) | 0.88 to 1.50 | 1.24 to 2.20 | 0.67 to 1.09 | | |
+| smallest gap step (ns) | 0.185 | 0.293 | 0.125 | 0.1 | met |
+| supply current of one generator and its loads (uA) | 99.0 | 88.7 | 115.5 | 300 | met |
 | area (um2) | | | | 15,000 | met, 7766 |
 
 Each internal node carries 4 to 7 fF of extracted wiring (about 1 to 1.6 fF of it each device's gate
@@ -432,5 +419,5 @@ was extracted (doc/failures/bq_clkgen_drawn_wiring.md).
 | `make layout` | the cell in about 2 s |
 | drc (KLayout deck and Magic's full rules) | no errors |
 | lvs (Magic extraction, netgen) | match |
-| pex, capacitance only | 897 fF of wiring (502 capacitors) |
+| pex, capacitance only | 896.6 fF of wiring (502 capacitors) |
 | area | 7766 um2, 90.7 by 85.6 um |
