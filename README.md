@@ -275,9 +275,10 @@ project's own commands run, are not in the table.
 | bq_clkgen | clocks | 3 | 28.0 |
 | bq_bias | startup | 6 | 0.4 |
 
-`make typ` with JOBS=4 on the circuits of 9d9cabe, outside CI, ran its ten testbenches at tt in
-20.5 minutes and 100 CPU-minutes, printing each one's figures and rows as it ended, with the same
-tt figures as the CI run.
+`make typ` with JOBS=4 on commit 95ecc68, in a fresh worktree after the CI run, outside CI, built
+every netlist, layout and extraction and ran its ten testbenches at tt in 16.5 minutes and 85.2
+CPU-minutes, printing each one's figures and rows as it ended, with the same tt figures as the CI
+run.
 
 The settle fixture spends 3.05 of its 3.6 us before the step. Measured with every block drawn,
 the output common modes come within 1.5 mV of their value at 3.6 us at tt and ss_cold, and within
