@@ -4,10 +4,6 @@ bluquad settle: full-scale input step, each integrator against a tenfold transfe
 let t1 = 3.104u
 let t2 = 3.1665u
 let long = 281.25n
-* each output is read 0.5 ns before p2e's falling edge crosses half the supply: the edge takes
-* about 0.3 ns to get there, and the second integrator's output already moves by up to 100 mV/ns
-* at that crossing, so a reading on the edge varied with the time step (doc/failures/settle_int2_rc_low.md)
-let early = 0.5n
 
 * normal clock
 run
@@ -17,9 +13,9 @@ meas tran v1start find vint1 at=$&t1
 meas tran v2start find vint2 at=$&t2
 meas tran t1end when v(xdut.p2e)=$&half fall=1 td=$&t1
 meas tran t2end when v(xdut.p2e)=$&half fall=1 td=$&t2
-let t1read = t1end - early
+let t1read = t1end - $&early
 meas tran v1end find vint1 at=$&t1read
-let t2read = t2end - early
+let t2read = t2end - $&early
 meas tran v2end find vint2 at=$&t2read
 set v1end = $&v1end
 
@@ -51,7 +47,7 @@ reset
 run
 let vint1 = v(xdut.mid_p) - v(xdut.mid_n)
 meas tran t1ref when v(xdut.p2e)=$&half fall=1 td=$&t1+$&long
-let t1refread = t1ref - early
+let t1refread = t1ref - $&early
 meas tran v1ref find vint1 at=$&t1refread
 set v1ref = $&v1ref
 
@@ -61,7 +57,7 @@ reset
 run
 let vint2 = v(outp) - v(outn)
 meas tran t2ref when v(xdut.p2e)=$&half fall=1 td=$&t2+$&long
-let t2refread = t2ref - early
+let t2refread = t2ref - $&early
 meas tran v2ref find vint2 at=$&t2refread
 set v2ref = $&v2ref
 

@@ -1,6 +1,6 @@
 * settle testbenches' shared part: the filter, a clock and sampler on one warped time axis,
-* the full-scale step and the transient; benches/settle.sp and benches/settle_int1.sp include it
-* and hold their own measurements
+* the full-scale step, the transient and the instant each output is read; benches/settle.sp,
+* settle_int1.sp and settle_int2.sp include it and hold their own measurements
 .param trst=1u tconn=1n gap1=1 gap0=1
 .param tstep=3.04625u tstr=0 extra=0
 .include benches/filter_levels.spice
@@ -9,6 +9,10 @@
 * clock and sampler on one warped time axis, so that the phase 2 starting at tstr lasts extra longer
 .param tper=62.5n
 .csparam half={vdd/2}
+* each output is read early before p2e's falling edge crosses half the supply: the edge takes about
+* 0.3 ns to get there, and the second integrator's output already moves by up to 100 mV/ns at that
+* crossing, so a reading on the edge varied with the time step (doc/failures/settle_int2_rc_low.md)
+.csparam early=0.5n
 .func warp(t) {t < tstr ? t : (t < tstr + extra ? tstr : t - extra)}
 .func phase(t, d) {(warp(t) - d) - floor((warp(t) - d) / tper) * tper}
 .func square(t, d, w) {min(1, max(0, min(phase(t, d) / 200p, (w + 400p - phase(t, d)) / 200p)))}

@@ -3,17 +3,13 @@ bluquad settle, first integrator: full-scale input step against a tenfold transf
 .control
 let t1 = 3.104u
 let long = 281.25n
-* each output is read 0.5 ns before p2e's falling edge crosses half the supply: the edge takes
-* about 0.3 ns to get there, and the second integrator's output already moves by up to 100 mV/ns
-* at that crossing, so a reading on the edge varied with the time step (doc/failures/settle_int2_rc_low.md)
-let early = 0.5n
 
 * normal clock
 run
 let vint1 = v(xdut.mid_p) - v(xdut.mid_n)
 meas tran v1start find vint1 at=$&t1
 meas tran t1end when v(xdut.p2e)=$&half fall=1 td=$&t1
-let t1read = t1end - early
+let t1read = t1end - $&early
 meas tran v1end find vint1 at=$&t1read
 set v1end = $&v1end
 set v1start = $&v1start
@@ -36,7 +32,7 @@ reset
 run
 let vint1 = v(xdut.mid_p) - v(xdut.mid_n)
 meas tran t1ref when v(xdut.p2e)=$&half fall=1 td=$&t1+$&long
-let t1refread = t1ref - early
+let t1refread = t1ref - $&early
 meas tran v1ref find vint1 at=$&t1refread
 set v1ref = $&v1ref
 

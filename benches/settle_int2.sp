@@ -4,17 +4,13 @@ bluquad settle, second integrator: full-scale input step against a tenfold trans
 let t1 = 3.104u
 let t2 = 3.1665u
 let long = 281.25n
-* each output is read 0.5 ns before p2e's falling edge crosses half the supply: the edge takes
-* about 0.3 ns to get there, and the second integrator's output already moves by up to 100 mV/ns
-* at that crossing, so a reading on the edge varied with the time step (doc/failures/settle_int2_rc_low.md)
-let early = 0.5n
 
 * normal clock
 run
 let vint2 = v(outp) - v(outn)
 meas tran v2start find vint2 at=$&t2
 meas tran t2end when v(xdut.p2e)=$&half fall=1 td=$&t2
-let t2read = t2end - early
+let t2read = t2end - $&early
 meas tran v2end find vint2 at=$&t2read
 set v2end = $&v2end
 set v2start = $&v2start
@@ -37,7 +33,7 @@ reset
 run
 let vint2 = v(outp) - v(outn)
 meas tran t2ref when v(xdut.p2e)=$&half fall=1 td=$&t2+$&long
-let t2refread = t2ref - early
+let t2refread = t2ref - $&early
 meas tran v2ref find vint2 at=$&t2refread
 set v2ref = $&v2ref
 

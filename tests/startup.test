@@ -145,4 +145,45 @@ test startup-4.2 {with the clock reference given, the later of the two start-ups
     list $code [support::figures $output]
 } -result {0 {t_start_us 1.901 t_start_us 1.901 i_final_ua 10 i_final_ua 10 iclk_final_ua 9.6 iclk_final_ua 9.6}}
 
+# the startup testbench reads the bias currents through copies of RB and RV, since the drawn
+# bias's devices are renumbered; each copy must be the schematic's resistor unit for unit
+
+proc lines_of {relative} {
+    set channel [open [file join $support::root $relative]]
+    set text [read $channel]
+    close $channel
+    return [split $text \n]
+}
+
+# width and length of each unit of the resistor NAME in xschem/gen/bq_bias.txt
+proc bias_units {name} {
+    set units {}
+    foreach line [lines_of xschem/gen/bq_bias.txt] {
+        if {[regexp "^res ${name}(_\\d+)? \\S+ \\S+ \\S+ (\\S+) (\\S+) " $line -> - w l]} {
+            lappend units [list $w $l]
+        }
+    }
+    return $units
+}
+
+# the same for its copy, the instances xNAME... in benches/startup.sp
+proc meter_units {name} {
+    set units {}
+    foreach line [lines_of benches/startup.sp] {
+        if {[regexp "^x${name}\\d* .* sky130_fd_pr__res_high_po_(\\d+)p(\\d+) l=(\\S+)\$" $line \
+                -> whole fraction l]} {
+            lappend units [list $whole.$fraction $l]
+        }
+    }
+    return $units
+}
+
+test startup-5.1 {the startup testbench's meters copy RB and RV unit for unit} -body {
+    list [meter_units rb] [meter_units rv]
+} -result [list [bias_units RB] [bias_units RV]]
+
+test startup-5.2 {RB and RV are found in the bias's device list} -body {
+    list [llength [bias_units RB]] [llength [bias_units RV]]
+} -result {1 5}
+
 cleanupTests
