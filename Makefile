@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/bluquad.toml
 JOBS ?= 4
 
-.PHONY: tools netlist typ corners mc crossings sweep test layout extracted drc lvs pex wiring compare model model-binary datasheet
+.PHONY: tools netlist typ corners mc crossings powerup sweep test layout extracted drc lvs pex wiring compare model model-binary datasheet
 
 netlist: $(NETLISTS)
 
@@ -53,6 +53,24 @@ crossings: netlist layout extracted
 	@! grep "not measured" build/signoff/crossings.log
 	{ echo "# recorded from make crossings, run on commit $$(git rev-parse --short HEAD)"; \
 	  cat build/signoff/crossings/spec/values.csv; } > doc/runs/crossings.csv
+
+# outside CI: the powerup testbench at the four crossings with rst_n held as documented, and at
+# ss_cold with rst_n released 1 us after the supply ramp, where the filter latches; a miss does not
+# stop the record, but a testbench that gave no figure does
+POWERUP := build/signoff/powerup
+powerup: netlist layout extracted
+	@mkdir -p build/signoff
+	signoff sim benches/crossings.toml powerup --corner $(CROSSINGS) -j $(JOBS) \
+	  --out $(POWERUP)_crossings >$(POWERUP)_crossings.log 2>&1 & \
+	signoff sim $(CONFIG) powerup --corner ss_cold --at thold=1u -j 1 \
+	  --out $(POWERUP)_early >$(POWERUP)_early.log 2>&1 & wait
+	@cat $(POWERUP)_crossings.log $(POWERUP)_early.log
+	@! grep -h "not measured" $(POWERUP)_crossings.log $(POWERUP)_early.log
+	{ echo "# recorded from make powerup, run on commit $$(git rev-parse --short HEAD) (every block extracted)"; \
+	  echo "where,figure,value"; \
+	  for run in $(POWERUP)_crossings/spec/powerup/* $(POWERUP)_early/spec/powerup/*; do \
+	    sed -n "s/^\([a-z0-9_]*\) = \(.*\)$$/$$(basename $$run),\1,\2/p" $$run/post.log; done; } \
+	  > doc/runs/powerup.csv
 
 # outside CI: the switch testbench at every gap code and four split ratios, at tt
 sweep: tools netlist

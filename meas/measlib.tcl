@@ -621,3 +621,158 @@ proc meas::noise_estimate {values} {
     }
     return $result
 }
+
+# power-up
+
+# least-squares a cos(wt) + b sin(wt) + c at a known frequency, by the normal
+# equations; returns the amplitude, the offset and the largest residual
+proc meas::sine_fit {times values frequency} {
+    if {[llength $times] < 3 || [llength $times] != [llength $values]} {
+        fail "a sine fit needs 3 or more samples, has [llength $times]"
+    }
+    set w [expr {2.0 * acos(-1.0) * $frequency}]
+    set t0 [lindex $times 0]
+    set basis {}
+    foreach time $times {
+        set angle [expr {$w * ($time - $t0)}]
+        lappend basis [list [expr {cos($angle)}] [expr {sin($angle)}] 1.0]
+    }
+    set matrix {}
+    for {set i 0} {$i < 3} {incr i} {
+        set row {}
+        for {set j 0} {$j < 3} {incr j} {
+            set sum 0.0
+            foreach x $basis {
+                set sum [expr {$sum + [lindex $x $i] * [lindex $x $j]}]
+            }
+            lappend row $sum
+        }
+        set sum 0.0
+        foreach x $basis y $values {
+            set sum [expr {$sum + [lindex $x $i] * $y}]
+        }
+        lappend row $sum
+        lappend matrix $row
+    }
+
+    # elimination with partial pivoting
+    for {set k 0} {$k < 3} {incr k} {
+        set pivot $k
+        for {set i [expr {$k + 1}]} {$i < 3} {incr i} {
+            if {abs([lindex $matrix $i $k]) > abs([lindex $matrix $pivot $k])} {
+                set pivot $i
+            }
+        }
+        if {abs([lindex $matrix $pivot $k]) < 1e-9 * [llength $times]} {
+            fail "the samples do not determine a sine at [format %g $frequency] Hz"
+        }
+        set swap [lindex $matrix $k]
+        lset matrix $k [lindex $matrix $pivot]
+        lset matrix $pivot $swap
+        for {set i [expr {$k + 1}]} {$i < 3} {incr i} {
+            set factor [expr {[lindex $matrix $i $k] / [lindex $matrix $k $k]}]
+            for {set j $k} {$j < 4} {incr j} {
+                lset matrix $i $j [expr {[lindex $matrix $i $j] - $factor * [lindex $matrix $k $j]}]
+            }
+        }
+    }
+    set solution {0.0 0.0 0.0}
+    for {set i 2} {$i >= 0} {incr i -1} {
+        set sum [lindex $matrix $i 3]
+        for {set j [expr {$i + 1}]} {$j < 3} {incr j} {
+            set sum [expr {$sum - [lindex $matrix $i $j] * [lindex $solution $j]}]
+        }
+        lset solution $i [expr {$sum / [lindex $matrix $i $i]}]
+    }
+    lassign $solution a b c
+
+    set worst 0.0
+    foreach x $basis y $values {
+        lassign $x cosine sine
+        set worst [expr {max($worst, abs($y - $a * $cosine - $b * $sine - $c))}]
+    }
+    return [dict create amplitude [expr {hypot($a, $b)}] offset $c residual $worst]
+}
+
+# TABLE has a row a clock period with time, vin, vout, outcm and the bias
+# lines. The record is the 128 rows from 4 us after RELEASE (s). Each bias
+# line is held to its value in the last row: t_bias_us is the time from
+# RAMP_END (s) until every line stays within 1% of it, read up to the
+# release, and bias_dev_pct the largest deviation at the release. The release
+# itself kicks the lines, so rows after it are left out of both.
+proc meas::powerup {table ramp_end release {frequency 187.5e3}} {
+    set path [dict get $table path]
+    set times [column $table time]
+    check_increasing $times "time in $path"
+    check_sampling $times
+    if {$release < $ramp_end} {
+        fail "release at [format %g $release] s comes before the ramp ends at [format %g $ramp_end] s"
+    }
+    if {$release < [lindex $times 0]} {
+        fail "release at [format %g $release] s comes before the first row of $path"
+    }
+
+    # record
+    set first [expr {$release + 4e-6 - 1e-9}]
+    set index 0
+    foreach time $times {
+        if {$time >= $first} {
+            break
+        }
+        incr index
+    }
+    set last [expr {$index + 127}]
+    if {$last >= [llength $times]} {
+        fail "$path has [expr {[llength $times] - $index}] rows from 4 us after the release, 128 needed"
+    }
+    set record_times [lrange $times $index $last]
+    set input [sine_fit $record_times [lrange [column $table vin] $index $last] $frequency]
+    set output [sine_fit $record_times [lrange [column $table vout] $index $last] $frequency]
+    set gain [gain_db [dict get $input amplitude] [dict get $output amplitude] "187.5 kHz"]
+    set sum 0.0
+    foreach value [lrange [column $table outcm] $index $last] {
+        set sum [expr {$sum + $value}]
+    }
+
+    # bias lines up to the release
+    set held -1
+    foreach time $times {
+        if {$time > $release} {
+            break
+        }
+        incr held
+    }
+    set settled 0.0
+    set deviation 0.0
+    foreach name {vbp vbpc vbnc vbn} {
+        set values [column $table $name]
+        set final [lindex $values end]
+        if {abs($final) < 1e-3} {
+            fail "$name ends at [format %.3g $final] V"
+        }
+        set band [expr {0.01 * abs($final)}]
+        set deviation [expr {max($deviation, abs([lindex $values $held] - $final) / abs($final))}]
+        set outside -1
+        for {set i 0} {$i <= $held} {incr i} {
+            if {abs([lindex $values $i] - $final) > $band} {
+                set outside $i
+            }
+        }
+        if {$outside < 0} {
+            continue
+        }
+        if {$outside == $held} {
+            set time $release
+        } else {
+            set edge [expr {[lindex $values $outside] > $final ? $final + $band : $final - $band}]
+            set time [crossing_time $times $values $outside $edge]
+        }
+        set settled [expr {max($settled, $time - $ramp_end)}]
+    }
+
+    return [dict create gain_187k_db $gain \
+                        outcm_mv [expr {1e3 * $sum / 128}] \
+                        fit_res_mv [expr {1e3 * [dict get $output residual]}] \
+                        t_bias_us [expr {1e6 * $settled}] \
+                        bias_dev_pct [expr {100.0 * $deviation}]]
+}

@@ -18,6 +18,7 @@ namespace eval datasheet {
         settle     "transistors, four blocks extracted"
         offset     "transistors, four blocks extracted"
         power      "transistors, four blocks extracted"
+        powerup    "transistors, four blocks extracted"
         loop       "schematic, both integrators' extracted loads, bq_bias and bq_clkgen extracted"
         noise      "estimate, schematic, both integrators' extracted loads, bq_bias and bq_clkgen extracted"
         clocks     "bq_clkgen and bq_bias extracted, both integrators' gates and extracted clock wiring"
