@@ -55,14 +55,14 @@ crossings: netlist layout extracted
 	  cat build/signoff/crossings/spec/values.csv; } > doc/runs/crossings.csv
 
 # outside CI: the powerup testbench at the four crossings with rst_n held as documented, and at
-# ss_cold with rst_n released 1 us after the supply ramp, where the filter latches; a miss does not
-# stop the record, but a testbench that gave no figure does
+# ss_cold with rst_n released 1, 6 and 8 us after the supply ramp (the filter latches at 1 and 6);
+# a miss does not stop the record, but a testbench that gave no figure does
 POWERUP := build/signoff/powerup
 powerup: netlist layout extracted
 	@mkdir -p build/signoff
 	signoff sim benches/crossings.toml powerup --corner $(CROSSINGS) -j $(JOBS) \
 	  --out $(POWERUP)_crossings >$(POWERUP)_crossings.log 2>&1 & \
-	signoff sim $(CONFIG) powerup --corner ss_cold --at thold=1u -j 1 \
+	signoff sim $(CONFIG) powerup --corner ss_cold --at thold=1u,6u,8u -j 3 \
 	  --out $(POWERUP)_early >$(POWERUP)_early.log 2>&1 & wait
 	@cat $(POWERUP)_crossings.log $(POWERUP)_early.log
 	@! grep -h "not measured" $(POWERUP)_crossings.log $(POWERUP)_early.log
