@@ -11,7 +11,8 @@ first drawn integrator (commit 96a4b99) whole on a clean clone, read its netlist
 layout, and ran copies of the extraction with chosen wiring capacitors edited through the hd3
 testbench at ss_cold; its findings are N1 to N7. A fifth review read the plan for drawing the
 second integrator, the bias and the clock generator against the kit's generators, the CI budget and
-the crossings record; its findings are P1 to P7. Each row gives the failing case, its
+the crossings record; its findings are P1 to P7. A run of the whole filter from zero supply with
+the clock running found Q1. Each row gives the failing case, its
 severity, the fix, and the bench, row or test that covers it now.
 
 .. list-table::
@@ -315,3 +316,9 @@ severity, the fix, and the bench, row or test that covers it now.
        fit read the fall into the zero crossing. The fit's band now ends at five times the
        overshoot (doc/failures/ota_fit_time_constant.md); the check's band stays at 0.5 to 2.
      - make model at tt, ss_cold and ff_hot (doc/runs/model.csv); tests/otafit.test
+   * - Q1
+     - Released 1 us after the supply ramp, rst_n left the filter latched at ss_cold: the OTAs'
+       bias lines settle 7 us after the bias current.
+     - high
+     - rst_n held low 10 us after power-up.
+     - powerup testbench, row powerup_passband

@@ -274,6 +274,16 @@ test datasheet-5.9 {the crossings table takes each row's limit from the run that
     lrange [split [expand "{{crossings}}"] \n] 2 4
 } -result {{| clk_phase2 | at least 0 | ns | 26.6 |  |} {| startup | at least 0 | us |  | 0 |} {| settle_int1 | at least 0 | % |  | 0.0006 |}}
 
+test datasheet-5.11 {the power-up table keeps the record's cases in order and every figure} -setup five_runs -body {
+    record doc/runs/powerup.csv "# make powerup\nwhere,figure,value\nss_cold_hv,gain_187k_db,-0.0408\nss_cold_hv,outcm_mv,-4.67\nss_cold_hv,fit_res_mv,0.0093\nss_cold_hv,t_bias_us,5.85\nss_cold_hv,bias_dev_pct,0.052\nss_cold_thold_1u,gain_187k_db,-59.66\nss_cold_thold_1u,outcm_mv,-684.2\nss_cold_thold_1u,fit_res_mv,0.07\nss_cold_thold_1u,t_bias_us,1\nss_cold_thold_1u,bias_dev_pct,272.4\n"
+    lrange [split [expand "{{powerup_table}}"] \n] 2 end
+} -result {{| ss_cold_hv | -0.0408 | -4.67 | 0.0093 | 5.85 | 0.052 |} {| ss_cold_thold_1u | -59.66 | -684.2 | 0.07 | 1 | 272.4 |}}
+
+test datasheet-5.12 {a power-up case that lacks a figure fails} -setup five_runs -body {
+    record doc/runs/powerup.csv "# make powerup\nwhere,figure,value\nss_cold_hv,gain_187k_db,-0.0408\nss_cold_hv,outcm_mv,-4.67\n"
+    failure {expand "{{powerup_table}}"}
+} -result {doc/runs/powerup.csv has no fit_res_mv for ss_cold_hv}
+
 test datasheet-5.10 {the generated line names all five runs and their verdicts} -setup five_runs -body {
     regexp -all -inline {signoff/\S+\.toml \(verdict \S+\)} [expand "{{generated}}"]
 } -result {{signoff/bluquad.toml (verdict PASS)} {signoff/bq_int1.toml (verdict PASS)} {signoff/bq_int2.toml (verdict PASS)} {signoff/bq_bias.toml (verdict PASS)} {signoff/bq_clkgen.toml (verdict PASS)}}

@@ -804,6 +804,37 @@ proc datasheet::crossings_table {runs pending} {
     return [join $lines \n]
 }
 
+# make powerup: one line a case, its figures in a fixed order
+proc datasheet::powerup_table {} {
+    set names {gain_187k_db outcm_mv fit_res_mv t_bias_us bias_dev_pct}
+    set record [read_record doc/runs/powerup.csv {where figure value} {value}]
+    set wheres {}
+    foreach row [dict get $record rows] {
+        set where [dict get $row where]
+        if {$where ni $wheres} {
+            lappend wheres $where
+        }
+        set figure [dict get $row figure]
+        if {$figure in $names} {
+            set cell($where,$figure) [format_value [dict get $row value]]
+        }
+    }
+    set lines [list "| case | gain at 187.5 kHz (dB) | output common mode minus vcm (mV) |\
+        largest sample off the fitted tone (mV) | bias lines within 1% after the ramp (us) |\
+        bias lines' largest deviation at the release (%) |" "|---|---|---|---|---|---|"]
+    foreach where $wheres {
+        set cells [list $where]
+        foreach name $names {
+            if {![info exists cell($where,$name)]} {
+                fail "doc/runs/powerup.csv has no $name for $where"
+            }
+            lappend cells $cell($where,$name)
+        }
+        lappend lines "| [join $cells { | }] |"
+    }
+    return [join $lines \n]
+}
+
 # the text
 
 proc datasheet::commit {} {
@@ -860,6 +891,7 @@ proc datasheet::expand {text} {
             model_value { set value [model_value {*}$arguments] }
             mismatch { set value [mismatch] }
             crossings { set value [crossings_table $runs $pending] }
+            powerup_table { set value [powerup_table] }
             notes {
                 set record [read_record [lindex $arguments 0] {}]
                 set value "[lindex $arguments 0] says:\n\n[comments $record]"

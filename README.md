@@ -64,7 +64,7 @@ is still an estimate (spice/bq_filter.spice).
 | inp, inn | in | differential input, common mode 0.9 V +/- 0.1 V |
 | outp, outn | out | differential output, common mode vcm (0.47 vdda) |
 | clk | in | 16 MHz, 50% duty; high is phase 1 |
-| rst_n | in | low resets both integrators, released at the next clk rising edge |
+| rst_n | in | low resets both integrators, released at the next clk rising edge; after power-up it must be held low until at least 10 us after vdda and vddd are within range |
 | gap1, gap0 | in | static gap code for the narrow switch, 00 shortest, 11 longest |
 
 The output is valid during phase 1 and is read at its end. An ADC sampler may connect no earlier
@@ -72,10 +72,17 @@ than 1 ns after the clk rising edge (the second integrator's switches are open 0
 ss_cold, the worst corner) and must open by the clk falling edge. Every filter testbench drives its
 1 pF sampler at exactly those limits.
 
-While rst_n is low, vcm sits low (0.60 V against 0.77 V at ss_cold), and after rst_n rises the
-output common mode takes about 3 us to come within a few mV of its settled value at ss_cold: 2 us
-after reset it is still 34 mV under vcm at ss, -40 C, 1.62 V with low resistors and capacitors,
-against 14 mV once settled. The differential output is settled by then (copies of the settle
+The OTAs' bias lines settle several microseconds after the bias current, so rst_n must be held low
+for at least 10 us after power-up. Released earlier, or never asserted, the filter can latch at slow
+corners and -40 C with both outputs near ground, and only another reset recovers it. With both
+supplies ramped from zero in 1 us and the clock running, the lines come within 1% of their final
+values 7.0 us after the ramp at ss_cold, and a release 6 us after the ramp latches there while 8 us
+does not (Power-up).
+
+While rst_n is low, vcm sits low (0.60 V against 0.77 V at ss_cold), and after rst_n rises, with
+the bias settled, the output common mode takes about 3 us to come within a few mV of its settled
+value at ss_cold: 2 us after reset it is still 34 mV under vcm at ss, -40 C, 1.62 V with low
+resistors and capacitors, against 14 mV once settled. The differential output is settled by then (copies of the settle
 testbench with every block extracted, run outside CI on commit 7a8a8f1; the cause of the low vcm in
 reset was not traced).
 
@@ -88,7 +95,7 @@ with every row met. signoff/pending lists only the project's own misses: wiring 
 drawn integrators and the bias's matching as drawn (layout/README.md), and the CI run time (Run
 time). tt is 1.8 V and 27 C, ss_cold 1.62 V and -40 C
 with high resistors and capacitors, ff_hot 1.98 V and 85 C with low ones. The filter testbenches
-(tones, hd3, settle, offset, power, startup) simulate all four blocks extracted from their layouts,
+(tones, hd3, settle, offset, power, powerup, startup) simulate all four blocks extracted from their layouts,
 with capacitance only and the fingers of the integrators and the clock generator merged
 (layout/README.md). The loop and noise testbenches hold both integrators as schematics with their
 extracted capacitance added as lumped capacitors (the part across each integrating capacitor stays
@@ -110,13 +117,18 @@ extracted.
 | OTA1 phase margin, phase 1 / phase 2 (deg) | at least 60 | 78.5 / 74.5 | 75.8 / 81.1 | 75.5 / 71.5 | met |
 | OTA2 phase margin, phase 1 / phase 2 (deg) | at least 60 | 87.2 / 85.3 | 95.4 / 89.7 | 84.3 / 83.5 | met |
 | common-mode loop margin, OTA1 / OTA2, worst phase (deg) | at least 45 | 99.7 / 97.9 | 99.8 / 98.5 | 101.9 / 99.8 | met |
-| start-up of the bias and the clock reference, 1 us and 100 us ramps, -40 C and 85 C (us) | at most 5 | 0 | 0 | 0 | met, extracted |
+| start-up of the bias current and the clock reference current, 1 us and 100 us ramps, -40 C and 85 C (us) | at most 5 | 0 | 0 | 0 | met, extracted |
+| passband gain at 187.5 kHz after power-up, rst_n held 10 us after the ramp (dB) | -0.5 to 0.5 | -0.047 | -0.036 | -0.052 | met, extracted |
 | model HD3 against transistors (dB) | at most 3 | 1.15 | | | met |
 | in-band SNDR at -1 dBFS, model (dB), stretch | at least 60 | 67.9 | | | met |
 | dynamic range, estimate (dB), stretch | at least 66 | 68.8 | 71.0 | 67.5 | met |
 | split switch's cubic charge error on C1 at code 11 (fC/V3) | at most 1.5 | 1.17 | | | met, schematic switch |
 | OTA output devices' saturation margin over vcm +/- 0.25 V, 1.62 / 1.98 V (mV) | at least 30 | 89.2 / 103.7 | 64.5 / 77.5 | 57.7 / 104.1 | met |
 | loop and noise testbenches' held operating point, loop / noise (mV) | at most 10 | 2.26 / 1.63 | 0.95 / 1.26 | 9.82 / 9.82 | met |
+
+The start-up rows' 0 us is the time for the bias current and the clock reference's current. The
+OTAs' bias lines settle several microseconds later, which sets the reset that rst_n needs after
+power-up (Pins and timing, Power-up).
 
 The block configurations, each on its drawn block (bq_int1.toml and bq_int2.toml list all four,
 since their settle testbench runs the whole filter):
@@ -127,7 +139,7 @@ since their settle testbench runs the whole filter):
 | bq_int1 | area (um2), stretch | reported | 71003 | | |
 | bq_int2 | settling error, second integrator (%) | at most 0.1 | 0 | 0.0108 | 0.0021 |
 | bq_int2 | area (um2), stretch | reported | 79955 | | |
-| bq_bias | start-up, 1 us and 100 us ramps, -40 C and 85 C (us) | at most 5 | 0 | 0 | 0 |
+| bq_bias | start-up of the bias current and the clock reference current, 1 us and 100 us ramps, -40 C and 85 C (us) | at most 5 | 0 | 0 | 0 |
 | bq_bias | area (um2), stretch | reported | 26027 | | |
 | bq_clkgen | smallest gap step between codes (ns) | at least 0.1 | 0.185 | 0.293 | 0.125 |
 | bq_clkgen | non-overlap (ns) | at least 0.5 | 0.847 | 1.334 | 0.615 |
@@ -213,6 +225,31 @@ at ss_cold_rc_low: the settle testbench then read the output where p2e's falling
 the supply, where it already moves at up to 100 mV/ns, so the figure followed the simulator's time
 points. The testbenches now read it 0.5 ns before that crossing (doc/failures/settle_int2_rc_low.md).
 CI judges the settle row at tt, ss_cold and ff_hot only.
+
+### Power-up
+
+The powerup testbench (benches/powerup.sp) starts the whole filter, every block extracted, from
+zero supply. vdda and vddd ramp from 0 V in 1 us with the clock, the gap code and a 0.4 Vppd
+187.5 kHz tone already applied, rst_n is held low for 10 us after the ramp, and the 128 samples
+from 4 us after the release are fitted with the tone. CI holds its gain to the passband limits at
+tt, ss_cold and ff_hot (row powerup_passband). `make powerup` runs it at the four crossings, and
+at ss_cold with rst_n released 1, 6 and 8 us after the ramp. Run on commit ffe47d7, outside CI
+(doc/runs/powerup.csv):
+
+| case | gain at 187.5 kHz (dB) | output common mode minus vcm (mV) | bias lines within 1% after the ramp (us) | largest bias deviation at the release (%) |
+|---|---|---|---|---|
+| ss_cold_hv, rst_n held 10 us | -0.041 | -4.7 | 5.85 | 0.05 |
+| ff_hot_lv, rst_n held 10 us | -0.057 | -6.3 | 3.69 | 0.25 |
+| ss_cold_rc_low, rst_n held 10 us | -0.035 | -8.6 | 5.20 | 0.07 |
+| ff_hot_rc_high, rst_n held 10 us | -0.048 | -13.9 | 4.57 | 0.12 |
+| ss_cold, rst_n held 1 us | -59.66 | -684.2 | not settled | 272 |
+| ss_cold, rst_n held 6 us | -59.10 | -682.5 | not settled | 4.3 |
+| ss_cold, rst_n held 8 us | -0.036 | -6.1 | 7.02 | 0.21 |
+
+Released 1 or 6 us after the ramp, the filter latches at ss_cold with both outputs near ground and
+stays so to the end of the run. Released after 8 us it works. The documented 10 us is 3 us more
+than the bias lines take there. Only the 1 us ramp was run. The cause is in
+doc/failures/powerup_latch.md.
 
 ### HD3 at low supply and cold
 
@@ -438,6 +475,7 @@ gnuplot-nox) where they are missing and checks the tools that come with the mach
 | `make corners` | the testbenches of `make typ` at tt, ss_cold and ff_hot, one at a time |
 | `make mc` | the offset testbench over 100 fixed-seed mismatch samples, outside CI, recorded in doc/runs/mc.csv |
 | `make crossings` | each block's shortest testbench and hd3 at the four crossed corners of benches/crossings.toml, outside CI, recorded in doc/runs/crossings.csv |
+| `make powerup` | the powerup testbench at the four crossed corners, and at ss_cold with rst_n released 1, 6 and 8 us after the supply ramp, outside CI, recorded in doc/runs/powerup.csv |
 | `make model` | fits and runs the model at tt, ss_cold and ff_hot, recorded in doc/runs/model.csv and doc/runs/model_response.csv |
 | `make compare` | the settle and hd3 testbenches at tt with one switch of the summed width in place of every split switch, recorded in doc/runs/compare.csv and doc/compare.png |
 | `make sweep` | the switch testbench at every gap code and four split ratios at tt, recorded in doc/runs/gap_sweep.csv and doc/gap_sweep.png |

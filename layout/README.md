@@ -337,7 +337,7 @@ in the CI run of the README's results.
 | vcm at tt, ss_cold, ff_hot (mV) | 857.14, 771.43, 942.86, as on the schematic | within 2 mV of the schematic | met |
 | vcmi at tt, ss_cold, ff_hot (mV) | 97.297, 87.568, 107.03, as on the schematic | within 2 mV of the schematic | met |
 | decoupling of vcm and vcmi | 10.94 pF each at tt (9.62 pF with low capacitors), plus 499 and 506 fF of wiring to vss | at least 10 pF | met |
-| start-up, both ramps, -40 and 85 C | 0 us at tt, ss_cold and ff_hot | 5 us | met |
+| start-up of the bias current and the clock reference current, both ramps, -40 and 85 C | 0 us at tt, ss_cold and ff_hot | 5 us | met |
 
 | check | result |
 |---|---|

@@ -57,7 +57,7 @@ saturation voltage, so every output device stays saturated over vcm +/- 0.25 V a
 | inp, inn | in | differential input, common mode 0.9 V +/- 0.1 V |
 | outp, outn | out | differential output, common mode vcm (0.47 vdda) |
 | clk | in | 16 MHz, 50% duty, high is phase 1 |
-| rst_n | in | low resets both integrators, released at the next clk rising edge |
+| rst_n | in | low resets both integrators, released at the next clk rising edge; after power-up it must be held low until at least 10 us after vdda and vddd are within range |
 | gap1, gap0 | in | static gap code for the narrow switch, 00 shortest, 11 longest |
 
 ## Clock phases and timing
@@ -83,13 +83,22 @@ phase. The clock generator's own configuration (Block configurations) gives the 
 at ff_hot) and the shortest phase 2 ({{value clk_phase2 ss_cold}} ns at ss_cold).
 
 The output is valid during phase 1 and is read at its end. An ADC sampler may connect no earlier
-than 1 ns after the clk rising edge and must open by the clk falling edge. While rst is high, both
-OTA inputs are tied to vcmi, both outputs to vcm and the common-mode control nodes to vbn, with the
-clocks running. rst falls at the start of a phase 1. vcm sits low while rst is high, and after
-rst falls the output common mode takes about 3 us to come within a few mV of its settled value at
-ss_cold: 2 us after reset it is still 34 mV under vcm at 1.62 V and -40 C with low resistors and
-capacitors, against 14 mV once settled (a copy of the settle testbench with every block extracted,
-run outside CI on commit 7a8a8f1). The differential output is settled by then.
+than 1 ns after the clk rising edge and must open by the clk falling edge.
+
+The OTAs' bias lines settle several microseconds after the bias current, so rst_n must be held low
+for at least 10 us after power-up. Released earlier, or never asserted, the filter can latch at slow
+corners and -40 C with both outputs near ground, and only another reset recovers it. With both
+supplies ramped from zero in 1 us and the clock running, the lines come within 1% of their final
+values 7.0 us after the ramp at ss_cold, and a release 6 us after the ramp latches there while 8 us
+does not (Power-up).
+
+While rst is high, both OTA inputs are tied to vcmi, both outputs to vcm and the common-mode
+control nodes to vbn, with the clocks running. rst falls at the start of a phase 1. vcm sits low
+while rst is high, and after rst falls, with the bias settled, the output common mode takes about
+3 us to come within a few mV of its settled value at ss_cold: 2 us after reset it is still 34 mV
+under vcm at 1.62 V and -40 C with low resistors and capacitors, against 14 mV once settled (a copy
+of the settle testbench with every block extracted, run outside CI on commit 7a8a8f1). The
+differential output is settled by then.
 
 ## Split bottom-plate switch
 
@@ -161,6 +170,28 @@ lumped capacitors. Where a row holds two figures at one corner, they are the two
 The settle testbenches read each output 0.5 ns before p2e's falling edge crosses half the supply,
 before the edge begins to move charge, in the normal and the stretched run alike. The settling
 figures are resolved to about 0.001% of the step, and 0 means below that.
+
+The start-up row's 0 us is the time for the bias current and the clock reference's current. The
+OTAs' bias lines settle several microseconds later, which sets the reset that rst_n needs after
+power-up (Clock phases and timing).
+
+### Power-up
+
+The powerup testbench starts the whole filter, every block extracted, from zero supply. vdda and
+vddd ramp from 0 V in 1 us with the clock, the gap code and a 0.4 Vppd 187.5 kHz tone already
+applied, rst_n is held low for 10 us after the ramp, and the 128 samples from 4 us after the
+release are fitted with the tone. Its gain is held to the passband limits at every corner (the
+row on the gain after power-up above). `make powerup` runs it at the four crossings of the
+specification's ranges, and at ss_cold with rst_n released 1, 6 and 8 us after the ramp. Where the
+bias lines had not settled by the release, their settling time reads the whole hold.
+
+{{powerup_table}}
+
+{{notes doc/runs/powerup.csv}}
+
+Released 1 or 6 us after the ramp, the filter latches at ss_cold with both outputs near ground and
+stays so to the end of the run. Released after 8 us it works. The documented 10 us is 3 us more
+than the bias lines take there. Only the 1 us ramp was run.
 
 ## Block configurations
 
