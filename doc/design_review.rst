@@ -109,10 +109,9 @@ severity, the fix, and the bench, row or test that covers it now.
      - The ADC has only clk and no phase; if its sampler connects before p2e falls, a discharged
        1 pF disturbs the second integrator's transfer.
      - medium
-     - Phase 1 is while clk is high. The sampler may connect no earlier than 1 ns after the clk
-       rising edge, later than the clocks bench's t_rise_p2off_ns at every corner (0.56 ns at
-       ss_cold), and must open by the clk falling edge. The benches drive their sampler at exactly
-       those limits.
+     - Phase 1 is while clk is high. The sampler connects from 1 ns after the clk rising edge
+       until its falling edge. p2e falls 1.24 ns after that edge at ss_cold (t_rise_p2off_ns), so
+       there it connects during the transfer, as in every filter bench.
      - clocks bench (t_rise_p2off_ns), filter benches' sampler timing
    * - L1
      - The noise estimate took the integrated .noise of each held OTA's output as a white sample.

@@ -68,9 +68,11 @@ is still an estimate (spice/bq_filter.spice).
 | gap1, gap0 | in | static gap code for the narrow switch, 00 shortest, 11 longest |
 
 The output is valid during phase 1 and is read at its end. An ADC sampler may connect no earlier
-than 1 ns after the clk rising edge (the second integrator's switches are open 0.65 ns after it at
-ss_cold, the worst corner) and must open by the clk falling edge. Every filter testbench drives its
-1 pF sampler at exactly those limits.
+than 1 ns after the clk rising edge and must open by the clk falling edge. At ss_cold, p2e falls
+1.24 ns after the clk rising edge (t_rise_p2off_ns of the clocks testbench), and p2 and p2b
+later still, so at slow corners the sampler connects before the second integrator's phase-2
+switches have opened. The documented figures include that, because every filter testbench drives
+its 1 pF sampler at exactly those limits.
 
 The OTAs' bias lines settle several microseconds after the bias current, so rst_n must be held low
 for at least 10 us after power-up. Released earlier, or never asserted, the filter can latch at slow

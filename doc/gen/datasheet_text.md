@@ -83,7 +83,10 @@ phase. The clock generator's own configuration (Block configurations) gives the 
 at ff_hot) and the shortest phase 2 ({{value clk_phase2 ss_cold}} ns at ss_cold).
 
 The output is valid during phase 1 and is read at its end. An ADC sampler may connect no earlier
-than 1 ns after the clk rising edge and must open by the clk falling edge.
+than 1 ns after the clk rising edge and must open by the clk falling edge. At ss_cold, p2e falls
+1.24 ns after the clk rising edge (the clocks testbench), and p2 and p2b later still, so at slow
+corners the sampler connects before the second integrator's phase-2 switches have opened. Every
+filter testbench drives its sampler at exactly those limits, so the figures here include that.
 
 The OTAs' bias lines settle several microseconds after the bias current, so rst_n must be held low
 for at least 10 us after power-up. Released earlier, or never asserted, the filter can latch at slow
