@@ -76,10 +76,7 @@ its 1 pF sampler at exactly those limits.
 
 The OTAs' bias lines settle several microseconds after the bias current, so rst_n must be held low
 for at least 10 us after power-up. Released earlier, or never asserted, the filter can latch at slow
-corners and -40 C with both outputs near ground, and only another reset recovers it. With both
-supplies ramped from zero in 1 us and the clock running, the lines come within 1% of their final
-values 7.0 us after the ramp at ss_cold, and a release 6 us after the ramp latches there while 8 us
-does not (Power-up).
+corners and -40 C with both outputs near ground, and only another reset recovers it (Power-up).
 
 While rst_n is low, vcm sits low (0.60 V against 0.77 V at ss_cold), and after rst_n rises, with
 the bias settled, the output common mode takes about 3 us to come within a few mV of its settled
@@ -91,15 +88,15 @@ reset was not traced).
 ## Results
 
 The figures below come from the `signoff run` of all five configurations that .ci/run made on a
-clean clone of commit 95ecc68 on 2026-12-26 (280 tcltest cases passed, 0 failed). Each of
+clean clone of commit 652f326 on 2026-12-26 (303 tcltest cases passed, 0 failed). Each of
 bluquad.toml, bq_int1.toml, bq_int2.toml, bq_bias.toml and bq_clkgen.toml ended in SIGNOFF PASS
 with every row met. signoff/pending lists only the project's own misses: wiring budgets of the
 drawn integrators and the bias's matching as drawn (layout/README.md), and the CI run time (Run
-time). tt is 1.8 V and 27 C, ss_cold 1.62 V and -40 C
-with high resistors and capacitors, ff_hot 1.98 V and 85 C with low ones. The filter testbenches
-(tones, hd3, settle, offset, power, powerup, startup) simulate all four blocks extracted from their layouts,
-with capacitance only and the fingers of the integrators and the clock generator merged
-(layout/README.md). The loop and noise testbenches hold both integrators as schematics with their
+time). tt is 1.8 V and 27 C, ss_cold 1.62 V and -40 C with high resistors and capacitors, ff_hot
+1.98 V and 85 C with low ones. The filter testbenches (tones, hd3, settle, offset, power, powerup)
+simulate all four blocks extracted from their layouts, with capacitance only and the fingers of
+the integrators and the clock generator merged (layout/README.md), and the startup testbench the
+bias extracted. The loop and noise testbenches hold both integrators as schematics with their
 extracted capacitance added as lumped capacitors (the part across each integrating capacitor stays
 across it, the rest goes to ground). The noise figures are estimates. The model's figures come from
 the model, fitted on transistors, against the transistors' own hd3 run with the four blocks
@@ -128,9 +125,8 @@ extracted.
 | OTA output devices' saturation margin over vcm +/- 0.25 V, 1.62 / 1.98 V (mV) | at least 30 | 89.2 / 103.7 | 64.5 / 77.5 | 57.7 / 104.1 | met |
 | loop and noise testbenches' held operating point, loop / noise (mV) | at most 10 | 2.26 / 1.63 | 0.95 / 1.26 | 9.82 / 9.82 | met |
 
-The start-up rows' 0 us is the time for the bias current and the clock reference's current. The
-OTAs' bias lines settle several microseconds later, which sets the reset that rst_n needs after
-power-up (Pins and timing, Power-up).
+The start-up rows' 0 us is the time for the bias current and the clock reference's current, not
+for the OTAs' bias lines, which set the reset that rst_n needs after power-up (Pins and timing).
 
 The block configurations, each on its drawn block (bq_int1.toml and bq_int2.toml list all four,
 since their settle testbench runs the whole filter):
@@ -249,8 +245,9 @@ at ss_cold with rst_n released 1, 6 and 8 us after the ramp. Run on commit ffe47
 | ss_cold, rst_n held 8 us | -0.036 | -6.1 | 7.02 | 0.21 |
 
 Released 1 or 6 us after the ramp, the filter latches at ss_cold with both outputs near ground and
-stays so to the end of the run. Released after 8 us it works. The documented 10 us is 3 us more
-than the bias lines take there. Only the 1 us ramp was run. The cause is in
+stays so to the end of the run. Released after 8 us it works. With rst_n held 10 us the bias lines
+come within 1% of their final values 7.0 us after the ramp at ss_cold (CI run in Results), so the
+documented 10 us is 3 us more than they take there. Only the 1 us ramp was run. The cause is in
 doc/failures/powerup_latch.md.
 
 ### HD3 at low supply and cold
@@ -279,39 +276,39 @@ ff_hot_rc_high, where full scale reads 16 to 29 dB under the target, was not run
 
 ### Run time
 
-The CI run in Results took 54.9 minutes on 8 cores and 329.9 CPU-minutes (user and system time of
+The CI run in Results took 55.4 minutes on 8 cores and 374.4 CPU-minutes (user and system time of
 .ci/run), against the plan's 30 minutes and 150 CPU-minutes, so the run time stands in
-signoff/pending. For its first 33 minutes `make compare` ran two simulations beside it on the same
-machine, so its wall times are longer than on a machine of its own (the clean-clone run of an
-earlier commit that was not kept, with the same circuits, took 49.0 minutes and 292.7
-CPU-minutes). `make test` runs bluquad.toml in one job and the four block configurations one after
-another in a second; the second job ended after about 39 minutes, and the filter's run set the
-total. With every block extracted the filter testbenches run much longer than with the first
-integrator alone extracted: hd3 took 31.5, 32.5 and 25.2 minutes at tt, ss_cold and ff_hot in this
-run, against 11.0 at ss_cold in the clean-clone run of 1c11ccf. signoff's limit for one deck is 30
-minutes unless a testbench sets its own, so the hd3 and model testbenches of bluquad.toml may take
-60 (minutes = 60), as may make compare's hd3.
+signoff/pending. Nothing else ran on the machine during it. `make test` runs bluquad.toml in one
+job and the four block configurations one after another in a second; the second job ended after
+about 37 minutes, and the filter's run set the total. With every block extracted the filter
+testbenches run much longer than with the first integrator alone extracted: hd3 took 27.9, 29.2
+and 27.6 minutes at tt, ss_cold and ff_hot in this run, against 11.0 at ss_cold in the clean-clone
+run of 1c11ccf. The powerup testbench took 7.6 to 9.2 minutes a corner and was among the last to
+start. signoff's limit for one deck is 30 minutes unless a testbench sets its own, so the hd3 and
+model testbenches of bluquad.toml may take 60 (minutes = 60), as may make compare's hd3.
 
 Minutes each testbench took in that run, summed over its corners and samples, from its run
-folders' file times (doc/gen/bench_times.tcl on the clone's build/signoff). signoff starts several
-simulations at once, so the runs shared the 8 cores and these are wall minutes while sharing, not
-CPU time; their sum (435) exceeds the run's CPU time. The model and swfit testbenches, which the
-project's own commands run, are not in the table.
+folders' file times (`tclsh doc/gen/bench_times.tcl build/signoff bluquad bq_int1 bq_int2
+bq_clkgen bq_bias` on the clone). signoff starts several simulations at once, so the runs shared
+the 8 cores and these are wall minutes while sharing, not CPU time; their sum (436.5) exceeds the
+run's CPU time. The model and swfit testbenches, which the project's own commands run, are not in
+the table.
 
 | configuration | testbench | runs | minutes |
 |---|---|---|---|
-| bluquad | hd3 | 3 | 89.2 |
-| bluquad | offset | 30 | 63.6 |
-| bluquad | settle | 3 | 51.6 |
-| bluquad | tones | 3 | 45.5 |
-| bluquad | noise | 3 | 41.2 |
-| bluquad | loop | 3 | 38.4 |
-| bluquad | power | 1 | 1.3 |
-| bluquad | startup | 6 | 0.3 |
+| bluquad | hd3 | 3 | 84.6 |
+| bluquad | offset | 30 | 57.5 |
+| bluquad | noise | 3 | 52.2 |
+| bluquad | loop | 3 | 47.8 |
+| bluquad | settle | 3 | 37.8 |
+| bluquad | tones | 3 | 34.0 |
+| bluquad | powerup | 3 | 25.1 |
+| bluquad | power | 1 | 1.5 |
+| bluquad | startup | 6 | 0.2 |
 | bluquad | ota_window | 6 | 0.2 |
-| bq_int1 | settle | 3 | 41.3 |
-| bq_int2 | settle | 3 | 34.2 |
-| bq_clkgen | clocks | 3 | 28.0 |
+| bq_clkgen | clocks | 3 | 34.9 |
+| bq_int1 | settle | 3 | 32.6 |
+| bq_int2 | settle | 3 | 27.9 |
 | bq_bias | startup | 6 | 0.4 |
 
 `make typ` with JOBS=4 on commit 95ecc68, in a fresh worktree after the CI run, outside CI, built

@@ -253,7 +253,7 @@ drawn and the ratios hold.
 | area | 71003 um2, 205.9 by 344.9 um, 1.68:1 | 79955 um2, 231.2 by 345.9 um, 1.50:1 |
 
 Both columns are from `signoff run signoff/bq_int1.toml` and `signoff run signoff/bq_int2.toml` in
-the clean-clone CI run of commit 95ecc68 (the README's results), with the halved split switch
+the clean-clone CI run of commit 652f326 (the README's results), with the halved split switch
 drawn in both (two 1 um devices on p1w and one 0.75 um device on p1n). In the same run the planted
 fault tests/faults/crossed_c1_switches.patch, applied to a copy of the tree, failed lvs, as it
 should. Both blocks meet the area budget of 80,000 um2 at no more than 2:1.
@@ -387,7 +387,7 @@ gap switches, their top plates rising in metal4 to the lowest track (y) of the c
 
 ## Against the budgets
 
-From `signoff run signoff/bq_clkgen.toml` in the clean-clone CI run of commit 95ecc68 (the README's
+From `signoff run signoff/bq_clkgen.toml` in the clean-clone CI run of commit 652f326 (the README's
 results), with the generator extracted (Magic, capacitance only, fingers merged) and the drawn bias.
 The clocks testbench loads every clock line with the gates of both integrators and both
 common-mode loops, the filter's wire estimate, and each drawn integrator's extracted clock-line

@@ -90,10 +90,7 @@ filter testbench drives its sampler at exactly those limits, so the figures here
 
 The OTAs' bias lines settle several microseconds after the bias current, so rst_n must be held low
 for at least 10 us after power-up. Released earlier, or never asserted, the filter can latch at slow
-corners and -40 C with both outputs near ground, and only another reset recovers it. With both
-supplies ramped from zero in 1 us and the clock running, the lines come within 1% of their final
-values 7.0 us after the ramp at ss_cold, and a release 6 us after the ramp latches there while 8 us
-does not (Power-up).
+corners and -40 C with both outputs near ground, and only another reset recovers it (Power-up).
 
 While rst is high, both OTA inputs are tied to vcmi, both outputs to vcm and the common-mode
 control nodes to vbn, with the clocks running. rst falls at the start of a phase 1. vcm sits low
@@ -174,9 +171,9 @@ The settle testbenches read each output 0.5 ns before p2e's falling edge crosses
 before the edge begins to move charge, in the normal and the stretched run alike. The settling
 figures are resolved to about 0.001% of the step, and 0 means below that.
 
-The start-up row's 0 us is the time for the bias current and the clock reference's current. The
-OTAs' bias lines settle several microseconds later, which sets the reset that rst_n needs after
-power-up (Clock phases and timing).
+The start-up row's 0 us is the time for the bias current and the clock reference's current, not
+for the OTAs' bias lines, which set the reset that rst_n needs after power-up (Clock phases and
+timing).
 
 ### Power-up
 
@@ -193,8 +190,9 @@ bias lines had not settled by the release, their settling time reads the whole h
 {{notes doc/runs/powerup.csv}}
 
 Released 1 or 6 us after the ramp, the filter latches at ss_cold with both outputs near ground and
-stays so to the end of the run. Released after 8 us it works. The documented 10 us is 3 us more
-than the bias lines take there. Only the 1 us ramp was run.
+stays so to the end of the run. Released after 8 us it works, and the bias lines come within 1% of
+their final values 7.0 us after the ramp there, so the documented 10 us is 3 us more than they
+take. Only the 1 us ramp was run.
 
 ## Block configurations
 
