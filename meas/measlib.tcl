@@ -1,4 +1,5 @@
 package require Tcl 8.6
+package require math::linearalgebra
 
 namespace eval meas {
     variable fs 16e6
@@ -624,67 +625,27 @@ proc meas::noise_estimate {values} {
 
 # power-up
 
-# least-squares a cos(wt) + b sin(wt) + c at a known frequency, by the normal
-# equations; returns the amplitude, the offset and the largest residual
+# least-squares a cos(wt) + b sin(wt) + c at a known frequency; returns the
+# amplitude, the offset and the largest residual
 proc meas::sine_fit {times values frequency} {
     if {[llength $times] < 3 || [llength $times] != [llength $values]} {
         fail "a sine fit needs 3 or more samples, has [llength $times]"
     }
     set w [expr {2.0 * acos(-1.0) * $frequency}]
     set t0 [lindex $times 0]
-    set basis {}
-    foreach time $times {
+    set basis [lmap time $times {
         set angle [expr {$w * ($time - $t0)}]
-        lappend basis [list [expr {cos($angle)}] [expr {sin($angle)}] 1.0]
-    }
-    set matrix {}
-    for {set i 0} {$i < 3} {incr i} {
-        set row {}
-        for {set j 0} {$j < 3} {incr j} {
-            set sum 0.0
-            foreach x $basis {
-                set sum [expr {$sum + [lindex $x $i] * [lindex $x $j]}]
-            }
-            lappend row $sum
-        }
-        set sum 0.0
-        foreach x $basis y $values {
-            set sum [expr {$sum + [lindex $x $i] * $y}]
-        }
-        lappend row $sum
-        lappend matrix $row
-    }
-
-    # elimination with partial pivoting
-    for {set k 0} {$k < 3} {incr k} {
-        set pivot $k
-        for {set i [expr {$k + 1}]} {$i < 3} {incr i} {
-            if {abs([lindex $matrix $i $k]) > abs([lindex $matrix $pivot $k])} {
-                set pivot $i
-            }
-        }
-        if {abs([lindex $matrix $pivot $k]) < 1e-9 * [llength $times]} {
-            fail "the samples do not determine a sine at [format %g $frequency] Hz"
-        }
-        set swap [lindex $matrix $k]
-        lset matrix $k [lindex $matrix $pivot]
-        lset matrix $pivot $swap
-        for {set i [expr {$k + 1}]} {$i < 3} {incr i} {
-            set factor [expr {[lindex $matrix $i $k] / [lindex $matrix $k $k]}]
-            for {set j $k} {$j < 4} {incr j} {
-                lset matrix $i $j [expr {[lindex $matrix $i $j] - $factor * [lindex $matrix $k $j]}]
-            }
-        }
-    }
-    set solution {0.0 0.0 0.0}
-    for {set i 2} {$i >= 0} {incr i -1} {
-        set sum [lindex $matrix $i 3]
-        for {set j [expr {$i + 1}]} {$j < 3} {incr j} {
-            set sum [expr {$sum - [lindex $matrix $i $j] * [lindex $solution $j]}]
-        }
-        lset solution $i [expr {$sum / [lindex $matrix $i $i]}]
+        list [expr {cos($angle)}] [expr {sin($angle)}] 1.0
+    }]
+    if {[catch {math::linearalgebra::leastSquaresSVD $basis $values} solution]} {
+        fail "the samples do not determine a sine at [format %g $frequency] Hz: $solution"
     }
     lassign $solution a b c
+    foreach value $solution {
+        if {[catch {expr {abs($value) < 1e300}} finite] || !$finite} {
+            fail "the samples do not determine a sine at [format %g $frequency] Hz"
+        }
+    }
 
     set worst 0.0
     foreach x $basis y $values {
